@@ -1,0 +1,180 @@
+#!/usr/bin/env tclsh
+# post.tcl BENCH -- figures of one run of a transient bench, printed as `name = number`.
+#
+# Run after each run of a deck, from the project's root, with the run folder in
+# $SIGNOFF_DIR and the clock in $SIGNOFF_FCLK (and the supply in $SIGNOFF_VDD for the
+# calibration benches). Reads $SIGNOFF_DIR/BENCH.dat (wrdata: time, vd, dcs, and done, rstn
+# for calibration) and $SIGNOFF_DIR/run.log (cf_eff, vp as `name = number`; if the log prints
+# `tstop = T`, the data must reach T). Every mean is over whole clock periods, after the
+# first periods of each dcs step (post::skips). Exits non-zero, with the reason on stderr, when
+# anything is missing or garbled.
+#
+#   gain       err_pos_pct err_neg_pct vzero_mv vpos_mv vneg_mv   dcs at 0, +100f, -100f
+#   linearity  inl_pct gain_err_pct                              nine or more dcs steps
+#   offset     vout_mv                                           dcs held at 0
+#   cal        periods residual_mv                               rstn release to done
+#   main       periods err_pct vpos_mv vneg_mv                   cal, then dcs at +-100f
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    # Periods left out after each dcs step (and after done), unless the deck's log prints
+    # `skip_periods = N`: a deck whose output filter settles slowly asks for more.
+    variable skip 3
+    variable dc 100e-15     ;# the gain and main benches' step of delta-C
+    variable tol 1e-16      ;# a dcs segment matches a level within 0.1 fF
+}
+
+proc post::env {name} {
+    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Figures are kept until the bench is done, so that a failure prints none.
+proc post::figure {name value} {
+    variable figures
+    lappend figures [format "%s = %.8g" $name $value]
+}
+
+# cf_eff and vp from the log, into the caller's variables of those names.
+proc post::params {logfile} {
+    set p [rocap::read_log $logfile {cf_eff vp}]
+    dict for {name value} $p {
+        if {$value <= 0} {error "$name = $value in $logfile; it must be positive"}
+    }
+    uplevel 1 [list set cf_eff [dict get $p cf_eff]]
+    uplevel 1 [list set vp [dict get $p vp]]
+}
+
+# The one segment of SEGS whose value is LEVEL (within tol); WHAT names it in messages.
+proc post::level {segs level what} {
+    variable tol
+    set found {}
+    foreach seg $segs {
+        if {abs([lindex $seg 0] - $level) <= $tol} {lappend found $seg}
+    }
+    if {[llength $found] == 0} {error "no dcs segment at $level F$what"}
+    if {[llength $found] > 1} {error "[llength $found] dcs segments at $level F$what; expected one"}
+    return [lindex $found 0]
+}
+
+# Release and done times of a calibration run, and its periods.
+proc post::calibration {data period} {
+    set vdd [rocap::number [env SIGNOFF_VDD] SIGNOFF_VDD]
+    set release [rocap::crossing $data rstn [expr {$vdd / 2}] -rising]
+    set done [rocap::crossing $data done [expr {$vdd / 2}] -after $release -rising]
+    figure periods [rocap::periods $release $done $period]
+    return $done
+}
+
+proc post::run {bench} {
+    variable skip
+    variable dc
+    variable figures {}
+    if {$bench ni {gain linearity offset cal main}} {
+        error "unknown bench \"$bench\" (gain, linearity, offset, cal, main)"
+    }
+    set dir [env SIGNOFF_DIR]
+    set fclk [rocap::number [env SIGNOFF_FCLK] SIGNOFF_FCLK]
+    if {$fclk <= 0} {error "SIGNOFF_FCLK must be positive"}
+    set period [expr {1.0 / $fclk}]
+    set logfile [file join $dir run.log]
+    if {![file isfile $logfile]} {error "no log $logfile"}
+    set fd [open $logfile]
+    set log [read $fd]
+    close $fd
+    if {[regexp -line {^\s*(Error|ERROR|Fatal)\y.*|.*Timestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
+        error "$logfile reports a failed run: [string trim $line]"
+    }
+    if {[regexp -line -nocase {^\s*skip_periods\s*=} $log]} {
+        set skip [dict get [rocap::read_log $logfile skip_periods] skip_periods]
+        if {$skip != int($skip) || $skip < 0} {error "skip_periods = $skip in $logfile: a whole number is needed"}
+        set skip [expr {int($skip)}]
+    }
+    set until {}
+    if {[regexp -line -nocase {^\s*tstop\s*=} $log]} {
+        set until [list -until [dict get [rocap::read_log $logfile tstop] tstop]]
+    }
+    set data [rocap::read_data [file join $dir $bench.dat] {*}$until]
+    foreach vec {vd dcs} {
+        if {![dict exists $data $vec]} {error "$bench.dat has no vector $vec"}
+    }
+    set segs [rocap::segments $data dcs]
+    switch -- $bench {
+        gain {
+            params $logfile
+            set vzero [rocap::settled $data vd [level $segs 0.0 ""] $period $skip]
+            set sp [level $segs $dc ""]
+            set sn [level $segs [expr {-$dc}] ""]
+            set vpos [rocap::settled $data vd $sp $period $skip]
+            set vneg [rocap::settled $data vd $sn $period $skip]
+            figure err_pos_pct [rocap::gain_error $vpos $vzero [lindex $sp 0] $vp $cf_eff]
+            figure err_neg_pct [rocap::gain_error $vneg $vzero [lindex $sn 0] $vp $cf_eff]
+            figure vzero_mv [expr {1e3 * $vzero}]
+            figure vpos_mv [expr {1e3 * $vpos}]
+            figure vneg_mv [expr {1e3 * $vneg}]
+        }
+        linearity {
+            params $logfile
+            if {[llength $segs] < 9} {error "[llength $segs] dcs segments, fewer than 9"}
+            set xs {}
+            set ys {}
+            foreach seg $segs {
+                lappend xs [lindex $seg 0]
+                lappend ys [rocap::settled $data vd $seg $period $skip]
+            }
+            figure inl_pct [rocap::inl_pct $xs $ys]
+            # Slope of the least-squares line against the ideal 2*VP/CF.
+            set slope [lindex [rocap::line $xs $ys] 0]
+            figure gain_err_pct [expr {($slope / (2.0 * $vp / $cf_eff) - 1.0) * 100.0}]
+        }
+        offset {
+            if {[llength $segs] != 1} {error "[llength $segs] dcs segments; the offset bench holds dcs at 0"}
+            set seg [lindex $segs end]
+            if {abs([lindex $seg 0]) > 1e-18} {error "dcs is [lindex $seg 0] F; the offset bench holds it at 0"}
+            figure vout_mv [expr {1e3 * [rocap::settled $data vd $seg $period $skip]}]
+        }
+        cal {
+            set done [calibration $data $period]
+            if {![llength $segs]} {error "dcs holds no segment"}
+            lassign [lindex $segs end] - ts te
+            set start [expr {max($ts, $done) + $skip * $period}]
+            set whole [expr {int(floor(($te - $start) / $period + 1e-6))}]
+            if {$whole < 2} {
+                error "[format {%d whole period(s) after done + %d periods (from %.6g s, data to %.6g s); 2 needed} $whole $skip $start $te]"
+            }
+            set end [expr {min($start + $whole * $period, $te)}]
+            figure residual_mv [expr {1e3 * [rocap::mean $data vd $start $end]}]
+        }
+        main {
+            params $logfile
+            set done [calibration $data $period]
+            set after {}
+            foreach seg $segs {
+                if {[lindex $seg 1] >= $done} {lappend after $seg}
+            }
+            set sp [level $after $dc " after done"]
+            set sn [level $after [expr {-$dc}] " after done"]
+            set vpos [rocap::settled $data vd $sp $period $skip]
+            set vneg [rocap::settled $data vd $sn $period $skip]
+            # Half the step between the two levels: the span is against 4 * DC * VP / CF.
+            set step [expr {([lindex $sp 0] - [lindex $sn 0]) / 2}]
+            figure err_pct [rocap::span_error $vpos $vneg $step $vp $cf_eff]
+            figure vpos_mv [expr {1e3 * $vpos}]
+            figure vneg_mv [expr {1e3 * $vneg}]
+        }
+    }
+    puts [join $figures \n]
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: post.tcl gain|linearity|offset|cal|main"
+    exit 2
+}
+if {[catch {post::run [lindex $argv 0]} message]} {
+    puts stderr "post [lindex $argv 0]: $message"
+    exit 1
+}
+exit 0

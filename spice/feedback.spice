@@ -1,0 +1,78 @@
+* feedback: the charge amplifier's two Cf arrays, their selection, the phase-1 reset switches
+* and the 10 pF dummy on INP.
+*
+* Ports: VDD VSS INP INN OUTP OUTN CF1 CF0 CALF PH1 PH1B
+*   Cf from OUTP to INN and from OUTN to INP (OUTP rises for C1 > C2, R2).
+*   Code table (CALF = 0):  CF1 CF0 = 00: 1 pF   01: 2 pF   10: 4 pF   11: 4 pF (spare code)
+*   CALF = 1 forces 1 pF (calibration), whatever CF1 CF0.
+*   Units: A 1 pF (always in), B 1 pF (selB = (CF1 | CF0) & !CALF), C 2 pF as two 1 pF units
+*   (selC = CF1 & !CALF). An unselected unit has its bottom plate on the summing node, so it
+*   holds no charge and adds only switch junctions to that node ("held reset").
+*   Top plates on the summing nodes, bottom plates on the output side.
+*   PH1 closes the reset switches (Cf shorted, the OTA in unity feedback).
+* Unit: 1 pF = 25.77 um square (1.5 fF/um2 * 664 um2 + 0.04 fF/um * 103 um at typical).
+.subckt feedback VDD VSS INP INN OUTP OUTN CF1 CF0 CALF PH1 PH1B
+* --- decode, static CMOS, minimum devices (static pins) ---
+* n01 = NOR(CF1, CF0)
+XD1P1 d1 CF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD1P2 n01 CF0 d1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD1N1 n01 CF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD1N2 n01 CF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* selB = NOR(n01, CALF)
+XD2P1 d2 n01 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD2P2 selB CALF d2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD2N1 selB n01 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD2N2 selB CALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cf1b = NOT CF1; selC = NOR(cf1b, CALF)
+XD3P cf1b CF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD3N cf1b CF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD4P1 d4 cf1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4P2 selC CALF d4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4N1 selC cf1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD4N2 selC CALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* complements
+XD5P selBb selB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD5N selBb selB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD6P selCb selC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD6N selCb selC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* --- side N: Cf from OUTP to INN ---
+XCAN INN OUTP cap_cmim w=25.77u l=25.77u
+XCBN INN BBN cap_cmim w=25.77u l=25.77u
+XCC1N INN BCN cap_cmim w=25.77u l=25.77u
+XCC2N INN BCN cap_cmim w=25.77u l=25.77u
+* selection switches: static, 4 um, R_on about 1 kohm in series with 1-2 pF (ns)
+XSBON BBN selB OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSBOP BBN selBb OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSBIN BBN selBb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSBIP BBN selB INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCON BCN selC OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCOP BCN selCb OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCIN BCN selCb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCIP BCN selC INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset: 20 um transmission gate; with about 11 pF of MASS on INN its R_on*C must stay well
+* below the phase-1 loop's crossover (R7).
+XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+
+* --- side P: Cf from OUTN to INP, the same ---
+XCAP INP OUTN cap_cmim w=25.77u l=25.77u
+XCBP INP BBP cap_cmim w=25.77u l=25.77u
+XCC1P INP BCP cap_cmim w=25.77u l=25.77u
+XCC2P INP BCP cap_cmim w=25.77u l=25.77u
+XSBOPN BBP selB OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSBOPP BBP selBb OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSBIPN BBP selBb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSBIPP BBP selB INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCOPN BCP selC OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCOPP BCP selCb OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCIPN BCP selCb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSCIPP BCP selC INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRPN INP PH1 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+XRPP INP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+
+* --- dummy: 10 pF on INP in two 5 pF devices (57.7 um square), bottom plates on VSS. It
+* matches the 10 pF of C1 + C2 on MASS, so both halves have the same feedback factor.
+XCD1 INP VSS cap_cmim w=57.7u l=57.7u
+XCD2 INP VSS cap_cmim w=57.7u l=57.7u
+.ends feedback

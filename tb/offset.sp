@@ -1,0 +1,22 @@
+Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
+* The whole IP as transistors with C1 = C2 and the trim code at zero (the calibration logic
+* held in reset), Cf = 4 pF. One mismatch sample per run (the row's samples draw them).
+* Figure (scripts/post.tcl offset): vout_mv, the mean of V(OUTP) - V(OUTN) over the last
+* whole periods.
+.include env.spice
+.include pins.spice
+.param mis = 0
+.option method=gear reltol=1e-4
+VDCS dc_pf 0 0
+.tran 100n {14*tp}
+.meas tran tstop param='14*tp'
+.meas tran skip_periods param='7'
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vd = v(outp) - v(outn)
+let dcs = v(dc_pf) * 1e-12
+wrdata offset.dat vd dcs
+.endc
+.end
