@@ -11,7 +11,7 @@
 *   CTAT part (3 uA at typ): M7 copies V(NG) = Vgs(M1) onto R2, so I2 = Vgs/R2. The falling Vgs
 *     and the rising rppd resistance (+170 ppm/K) nearly cancel the rppd corners: I2 stays
 *     within a few % over the corners.
-*   Weights 0.4/0.6 put the sum at 0.90x (slow) .. 1.14x (fast) of typical.
+*   Weights 0.4/0.6 put the sum at 0.89x (slow) .. 1.15x (fast) of typical (bias_tb).
 * Supply current at typical: core 4 uA + outputs 25 uA + start-up leg < 0.1 uA.
 *
 * Start-up: MS2A/B (long PMOS pull-up) charge X while NG sits at 0 V; MS1 then pulls current out

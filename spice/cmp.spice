@@ -1,15 +1,45 @@
+* cmp: StrongARM comparator with a NAND SR latch.
+*
+* STB low: PMOS precharge holds OA, OB, P1, P2 at VDD; the SR latch holds OUT.
+* STB rising: the tail MT turns on, the input pair discharges P1/P2 and then OA/OB, and the
+* cross-coupled pair M3-M6 regenerates; OA falls when INP > INN, which sets OUT = 1.
+* Inputs 0.35..0.75 V, both near each other (common mode 0.45-0.65 V). OUT drives ~100 fF.
+* No static current: the supply current is CV^2f only (~0.03 uA at 100 kHz, typ).
+*
+* Offset (kit Pelgrom coefficients NMOS 3.9 mV.um, PMOS 2.2 mV.um; input-referred weights
+* from simulation with a 10 mV step on one gate: M1 1.0, M3 0.30, M5 0.025):
+*   pair M1/M2 16u x 1u: sqrt(2)*3.9/4 = 1.38 mV; latch M3/M4 4u x 0.5u: sqrt(2)*2.76*0.30 =
+*   1.17 mV; M5/M6: 0.08 mV; pair beta mismatch: ~0.2 mV. sigma(offset) = 1.8 mV.
+*
+* Between the latch and the SR latch, two inverters a side. The first is skewed (NMOS
+* 1u/0.13u against PMOS 0.3u/0.5u, threshold ~0.3 V): OA and OB fall together before they
+* separate, and near balance both would cross a mid-rail threshold, setting both NAND inputs
+* low and glitching OUT. The inverters also give OA and OB equal loads whatever OUT holds (a
+* NAND input's load depends on its output state, which made the comparator favour its last
+* decision).
+
 .subckt cmp VDD VSS INP INN STB OUT
+
+* --- StrongARM ---
+* MT: clocked tail, short and wide for a fast start (2 x 4u / 0.13u).
 XMT TL STB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* M1, M2: input pair, 16u x 1u (WL = 16 um^2) for 1.38 mV pair sigma; separate instances.
 XM1 P1 INP TL VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XM2 P2 INN TL VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* M3, M4: NMOS of the latch, 4u x 0.5u (its offset enters at 0.30 of the input's).
 XM3 OA OB P1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 OB OA P2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* M5, M6: PMOS of the latch, 2u x 0.5u (they turn on last; weight 0.025).
 XM5 OA OB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 OB OA VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MR1-MR4: precharge while STB is low; the inner nodes P1/P2 too, so that no charge from the
+* previous decision is left (no memory).
 XMR1 OA STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR2 OB STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR3 P1 STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR4 P2 STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* --- buffers: skewed inverter (low threshold), then a plain inverter, each side ---
 XMIA1P IA OA VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIA1N IA OA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIA2P SAB IA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -18,6 +48,9 @@ XMIB1P IB OB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28
 XMIB1N IB OB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIB2P SBB IB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIB2N SBB IB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* --- SR latch: OUT = NAND(SAB, QB), QB = NAND(SBB, OUT); SAB low sets OUT = 1 ---
+* 1u/0.13u devices: OUT into 100 fF in well under 1 ns.
 XMGAP1 OUT SAB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGAP2 OUT QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGAN1 OUT SAB SA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -26,4 +59,5 @@ XMGBP1 QB SBB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMGBP2 QB OUT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGBN1 QB SBB SB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGBN2 SB OUT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .ends cmp

@@ -3,8 +3,8 @@
 * What a deck that includes it must define: the parameter mis (C1 - C2 at rest, F), the
 * node dc_pf (dC in pF as volts, a PWL source in the deck), and the levels of the pins CF1 CF0
 * CALF T5..T0 (static sources here, or the calibration logic in tb/logic.spice).
-* Every source reaches the IP through a real impedance: the supply through 1 ohm, references
-* through 1 kohm, the clock through a kit inverter (the source has 1 ns edges), static logic
+* Every source reaches the IP through a real impedance: supply and references as tb/refs.spice
+* gives them, the clock through a kit inverter (the source has 1 ns edges), static logic
 * pins through 10 kohm. Outputs load 2 pF each (an ADC driver's input). Sensor: C0 = 5 pF,
 * 1 pF pads on MASS, E1 and E2 (tb/sensor.spice).
 .include ../spice/rocap.spice
@@ -15,23 +15,11 @@
 * itl4: SG13G2 runs with the 1 ohm supply stopped with "timestep too small" at clock edges
 * under the default of 10 Newton iterations a time point; 100 lets them converge.
 .option itl4=100
-* supply through 1 ohm; the IP's own decoupling is on chip elsewhere: 100 pF here
-VDDS vdds 0 {vdd}
-RVDD vdds vdd 1
-CVDD vdd 0 100p
-* references through 1 kohm, each with the 1 nF a reference buffer pin would show
-VCMIS vcmis 0 0.65
-RCMI vcmis vcmi 1k
-VCMOS vcmos 0 0.55
-RCMO vcmos vcmo 1k
-VEXHS vexhs 0 0.9
-REXH vexhs vexh 1k
-VEXLS vexls 0 0.3
-REXL vexls vexl 1k
+.include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low
 VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
-* the sensor, moved by the node dcs
+* the sensor, moved by the node dc_pf
 XSENS e1 e2 mass dc_pf 0 sensor c0=5p mis={mis}
 * output loads
 COUTP outp 0 2p

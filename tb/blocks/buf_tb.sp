@@ -51,9 +51,10 @@ ac dec 50 0.01 1g
 let t = -v(OUTA)/v(INNA)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac a0_db find tdb at=0.01
+meas ac a0 find tdb at=0.01
 meas ac fu when tdb=0
 meas ac ph_u find tph at=fu
+let a0_db = a0
 let ugb_mhz = fu/1e6
 let pm_deg = 180 + ph_u
 print a0_db ugb_mhz pm_deg

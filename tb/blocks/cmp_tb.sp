@@ -42,7 +42,7 @@ CL OUT 0 100f
 .control
 set num_threads=1
 save v(STB) v(OUT) v(HALF) i(Vsup)
-tran 0.1n 80u uic
+tran 5n 80u uic
 let h = v(HALF)[0]
 let tp = 10u
 let worst = 0
@@ -67,8 +67,8 @@ while k < 8
   let k = k + 1
 end
 let t_resolve_ns = worst
-meas tran idd_ua avg i(Vsup) from=5u to=80u
-let idd_ua = -idd_ua*1e6
+meas tran isup avg i(Vsup) from=5u to=80u
+let idd_ua = -isup*1e6
 print t_resolve_ns errors idd_ua
 .endc
 .end
