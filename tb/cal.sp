@@ -10,7 +10,7 @@ Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis
 .option method=gear reltol=1e-4
 VDCS dc_pf 0 0
 .param tstop = {trst + 32*tp}
-.tran 100n {tstop}
+.tran 100n {tstop} uic
 .meas tran tstop param='tstop'
 .meas tran skip_periods param='7'
 .control

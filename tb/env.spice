@@ -10,11 +10,10 @@
 .include ../spice/rocap.spice
 .include sensor.spice
 .param tp = {1/fclk}
-* rshunt: 1 pS on every node; SG13G2 rppd runs stopped with "timestep too small" without it
-.option rshunt=1e12
-* itl4: SG13G2 runs with the 1 ohm supply stopped with "timestep too small" at clock edges
-* under the default of 10 Newton iterations a time point; 100 lets them converge.
-.option itl4=100
+* itl4, abstol: with the 1 ohm supply, SG13G2 runs stopped with "timestep too small, trouble
+* with node vdd" at clock edges under the defaults (10 Newton iterations a time point, 1 pA).
+* 100 iterations and 100 pA (against currents of uA) let them converge.
+.option itl4=100 abstol=1e-10
 .include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low
 VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})

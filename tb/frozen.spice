@@ -19,15 +19,18 @@
 .include ../spice/cmp.spice
 .include sensor.spice
 
-* frozen2: phase 2 at Cf = 4 pF with the sensor, pads, trim array (code 0) and dummy.
-.subckt frozen2 VDD VSS VCMI VCMO VEXH VEXL GP GN SP SN CMCG CMCS OUTP OUTN
+* frozen: the charge amplifier at Cf = 4 pF with the sensor, pads, trim array (code 0), dummy,
+* CDS and output path, its phases given as static levels on the ports PH1..PH2SB (phase 2:
+* PH2 = PH2S = VDD, PH1 = PH1E = 0; phase 1 the reverse).
+.subckt frozen VDD VSS VCMI VCMO VEXH VEXL GP GN SP SN CMCG CMCS OUTP OUTN PH1 PH1B PH1E PH1EB
++ PH2 PH2B PH2S PH2SB
 XB VDD VSS ib ibp ibn iph isp bias
 XO VDD VSS GP GN aop aon CMCG ib ota
-XC VDD VSS SP SN aop aon CMCS VCMI ib VSS VDD VDD VSS cmfb
-XD VDD VSS aop aon hp hn VCMO VSS VDD VDD VSS cds
-XF VDD VSS SP SN aop aon VDD VSS VSS VSS VDD feedback
-XT VDD VSS SN VSS VSS VSS VSS VSS VSS VDD VSS VEXH VEXL trim
-XE VDD VSS e1 e2 VDD VSS VEXH VEXL drive
+XC VDD VSS SP SN aop aon CMCS VCMI ib PH1E PH1EB PH2 PH2B cmfb
+XD VDD VSS aop aon hp hn VCMO PH1E PH1EB PH2S PH2SB cds
+XF VDD VSS SP SN aop aon VDD VSS VSS PH1 PH1B feedback
+XT VDD VSS SN VSS VSS VSS VSS VSS VSS PH2 PH2B VEXH VEXL trim
+XE VDD VSS e1 e2 PH2 PH2B VEXH VEXL drive
 VDC dcpf VSS 0
 XS e1 e2 SN dcpf VSS sensor c0=5p mis=0
 XBP VDD VSS hp bop bop ibp buf
@@ -51,33 +54,7 @@ L3 hp VCMO 1G
 L4 hn VCMO 1G
 BCM cmr VSS V = V(ib) + (V(SP) + V(SN))/2 - 0.65
 L5 cmr CMCS 1G
-.ends frozen2
-
-* frozen1: phase 1, the OTA in unity feedback through the Cf reset switches, MASS loaded.
-.subckt frozen1 VDD VSS VCMI VCMO VEXH VEXL GP GN SP SN
-XB VDD VSS ib ibp ibn iph isp bias
-XO VDD VSS GP GN aop aon cmc ib ota
-XC VDD VSS SP SN aop aon cmc VCMI ib VDD VSS VSS VDD cmfb
-XD VDD VSS aop aon hp hn VCMO VDD VSS VSS VDD cds
-XF VDD VSS SP SN aop aon VDD VSS VSS VDD VSS feedback
-XT VDD VSS SN VSS VSS VSS VSS VSS VSS VSS VDD VEXH VEXL trim
-XE VDD VSS e1 e2 VSS VDD VEXH VEXL drive
-VDC dcpf VSS 0
-XS e1 e2 SN dcpf VSS sensor c0=5p mis=0
-XBP VDD VSS hp bop bop ibp buf
-XBN VDD VSS hn bon bon ibn buf
-XL VSS bop bon outp outn lpf
-XK VDD VSS bop bon VSS cmpo cmp
-COP outp VSS 2p
-CON outn VSS 2p
-CW1 SP VSS 20f
-CW2 SN VSS 70f
-CW3 aop VSS 20f
-CW4 aon VSS 20f
-CW5 cmc VSS 10f
-BCM cmr VSS V = V(ib) + (V(SP) + V(SN))/2 - 0.65
-L5 cmr cmc 1G
-.ends frozen1
+.ends frozen
 
 * outbuf: the two output buffers at unity gain on held inputs at VCMO, driving the filter, the
 * comparator and the 2 pF loads; the P buffer's inverting input G is a port apart from its

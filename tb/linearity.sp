@@ -14,7 +14,7 @@ VDCS dc_pf 0 pwl(0 -0.1 {8.7*tp} -0.1 {8.7*tp+100n} -0.075 {14.7*tp} -0.075 {14.
 + {20.7*tp} -0.05 {20.7*tp+100n} -0.025 {26.7*tp} -0.025 {26.7*tp+100n} 0 {32.7*tp} 0
 + {32.7*tp+100n} 0.025 {38.7*tp} 0.025 {38.7*tp+100n} 0.05 {44.7*tp} 0.05 {44.7*tp+100n} 0.075
 + {50.7*tp} 0.075 {50.7*tp+100n} 0.1)
-.tran 100n {57*tp}
+.tran 100n {57*tp} uic
 .meas tran cf_eff param='cfu'
 .meas tran vp param='0.9-0.3'
 .meas tran tstop param='57*tp'

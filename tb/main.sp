@@ -13,7 +13,7 @@ Rocap main bench: the whole IP from power-up, calibrated at Cf = 1 pF, then dC =
 .param t1 = {trst + 16.7*tp}
 VDCS dc_pf 0 pwl(0 0 {t1} 0 {t1+100n} 0.1 {t1+10*tp} 0.1 {t1+10*tp+100n} -0.1)
 .param tstop = {t1 + 20.3*tp}
-.tran 100n {tstop}
+.tran 100n {tstop} uic
 .meas tran cf_eff param='4*cfu'
 .meas tran vp param='0.9-0.3'
 .meas tran tstop param='tstop'

@@ -1,16 +1,16 @@
 Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * The whole IP as transistors with C1 = C2 and the trim code at zero (the calibration logic
 * held in reset), Cf = 4 pF. One mismatch sample per run (the row's samples draw them).
-* Figure (scripts/post.tcl offset): vout_mv, the mean of V(OUTP) - V(OUTN) over the last
-* whole periods.
+* The supply ramps from 0 V (tb/refs.spice). Figure (scripts/post.tcl offset): vout_mv, the mean
+* of V(OUTP) - V(OUTN) over the 6 whole periods after 10 periods of power-up and settling.
 .include env.spice
 .include pins.spice
 .param mis = 0
 .option method=gear reltol=1e-4
 VDCS dc_pf 0 0
-.tran 100n {14*tp}
-.meas tran tstop param='14*tp'
-.meas tran skip_periods param='7'
+.tran 100n {16*tp} uic
+.meas tran tstop param='16*tp'
+.meas tran skip_periods param='10'
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,15 +1,14 @@
 * powerup: the calibration benches' power-up and the calibration logic around the IP.
 *
-* VDD ramps from 0 V to {vdd} in 10 us (every node starts at 0 V) with CLK running, and RST_N
-* is held low for trst = 10 us + nrst clock periods, the IP's reset requirement: RST_N low for at
-* least 8 clock periods after VDD is valid with CLK running, for the bias, the SC CMFB (which
-* gains charge once a period) and the CDS memory to settle before the first decision. RST_N is
-* then released through a kit inverter at a point of phase 2.
+* VDD ramps from 0 V to {vdd} in 10 us (tb/refs.spice; every node starts at 0 V) with CLK
+* running, and RST_N is held low for trst = 10 us + nrst clock periods: the IP's reset
+* requirement is RST_N low for at least 8 clock periods after VDD is valid with CLK running, for
+* the bias, the SC CMFB (which gains charge once a period) and the CDS memory to settle before the
+* first decision. The benches hold it exactly that long. RST_N is then released through a kit
+* inverter at a point of phase 2.
 * The logic (tb/logic.spice: d_cosim + kit output buffers) drives T5..T0 and CALF; CF1 CF0 = 10
 * (Cf = 4 pF once calibration ends).
 .include logic.spice
-.param vdd0 = 0
-.param tramp = 10u
 .param nrst = 8
 .param trst = {tramp + nrst*tp}
 VHI hi 0 {vdd}

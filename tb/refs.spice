@@ -1,9 +1,10 @@
 * refs: the supply and reference sources of the benches, each through a real impedance: the
 * supply through 1 ohm (with 100 pF of decoupling), VCMI = 0.65 V, VCMO = 0.55 V, VEXH = 0.9 V
-* and VEXL = 0.3 V through 1 kohm. The supply ramps from vdd0 to {vdd} at tramp (defaults: up
-* from the start).
-.param vdd0 = {vdd}
-.param tramp = 1n
+* and VEXL = 0.3 V through 1 kohm. The supply ramps from vdd0 to {vdd} at tramp: by default from
+* 0 V in 10 us, and the transient benches start with every node at 0 V (uic), which spares the
+* operating point that SG13G2 circuits of this size often fail to find at the slow corner.
+.param vdd0 = 0
+.param tramp = 10u
 VDDS vdds 0 pwl(0 {vdd0} {tramp} {vdd})
 RVDD vdds vdd 1
 CVDD vdd 0 100p

@@ -8,7 +8,7 @@ Rocap supply bench: mean VDD current over whole clock periods in normal operatio
 .param mis = 0
 .option method=gear reltol=1e-4
 VDCS dc_pf 0 0.1
-.tran 100n {10*tp}
+.tran 100n {10*tp} uic
 .meas tran idd avg i(VDDS) from={6*tp} to={10*tp}
 .meas tran idd_ua param='-idd*1e6'
 .end

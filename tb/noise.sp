@@ -1,0 +1,71 @@
+Rocap noise bench: output noise in 0.1-200 Hz at Cf = 4 pF, an estimate from .noise
+* ngspice has no periodic noise analysis, and its devices are silent in transient, so this
+* figure is an ESTIMATE from .noise on the frozen circuits of tb/frozen.spice, with the
+* sampling written out here:
+*   s1 = noise power on the CDS nodes A (A+ minus A-) in phase 1, integrated over fclk/2..1 GHz:
+*        the reset sample (the switches' kT/C and the OTA's wideband noise) that CAZ stores.
+*   s2 = noise power on the held nodes H (H+ minus H-) in phase 2 with the sample-and-hold
+*        closed, over fclk/2..1 GHz: the signal sample.
+*   CDS takes the difference of the two samples, whose wideband parts are uncorrelated, so the
+*   held value carries s1 + s2 once a period. Sampled at fclk this power folds evenly into
+*   0..fclk/2: in 0.1-200 Hz it is (s1 + s2) * (200 - 0.1) / (fclk/2). Noise below fclk/2 (the
+*   OTA's 1/f noise) is cancelled by CDS to first order and is left out; the 1 GH inductors that
+*   set the DC point are noiseless.
+*   sb = the output buffers' and filters' own noise at OUTP - OUTN in 0.1-200 Hz, continuous
+*        (circuit C of the loop bench, held inputs at VCMO).
+*   vn_uv = sqrt((s1 + s2) * 2 * 199.9 / fclk + sb) in uV rms.
+.include frozen.spice
+.include refs.spice
+* the supply is up from the start here: this bench needs an operating point
+.param vdd0 = {vdd}
+XA vdd 0 vcmi vcmo vexh vexl inp inn inp inn cmc cmc outpa outna ph1 ph1b ph1e ph1eb ph2
++ ph2b ph2s ph2sb frozen
+XC vdd 0 vcmo boc boc outpc outnc outbuf
+VHI hi 0 {vdd}
+VPH1 ph1 0 {vdd}
+VPH1B ph1b 0 0
+VPH1E ph1e 0 {vdd}
+VPH1EB ph1eb 0 0
+VPH2 ph2 0 0
+VPH2B ph2b 0 {vdd}
+VPH2S ph2s 0 0
+VPH2SB ph2sb 0 {vdd}
+VFS fs 0 {fclk}
+* noise analyses need an input source with an AC value; this one drives nothing but its load
+VNIN nin 0 dc 0 ac 1
+RNIN nin 0 1k
+.control
+* Values are carried between plots as control variables (set), since each analysis makes a
+* new current plot.
+op
+let fh = v(fs)/2
+let vv = v(hi)
+set fh = "$&fh"
+set vv = "$&vv"
+* phase 1: the reset sample on A, over fclk/2 .. 1 GHz
+noise v(xa.xd.ap, xa.xd.an) vnin dec 20 $fh 1g
+let s1 = onoise_total^2
+set s1 = "$&s1"
+alter @VPH1[dc] = 0
+alter @VPH1B[dc] = $vv
+alter @VPH1E[dc] = 0
+alter @VPH1EB[dc] = $vv
+alter @VPH2[dc] = $vv
+alter @VPH2B[dc] = 0
+alter @VPH2S[dc] = $vv
+alter @VPH2SB[dc] = 0
+* phase 2: the signal sample on H
+op
+noise v(xa.hp, xa.hn) vnin dec 20 $fh 1g
+let s2 = onoise_total^2
+set s2 = "$&s2"
+* the buffers and filters, continuous, in band
+noise v(outpc, outnc) vnin dec 20 0.1 200
+let sb = onoise_total^2
+let s1_uv = 1e6*sqrt($s1)
+let s2_uv = 1e6*sqrt($s2)
+let sb_uv = 1e6*sqrt(sb)
+let vn_uv = 1e6*sqrt(($s1 + $s2)*2*199.9/(2*$fh) + sb)
+print s1_uv s2_uv sb_uv vn_uv
+.endc
+.end
