@@ -10,10 +10,8 @@
 .include ../spice/rocap.spice
 .include sensor.spice
 .param tp = {1/fclk}
-* itl4, abstol: with the 1 ohm supply, SG13G2 runs stopped with "timestep too small, trouble
-* with node vdd" at clock edges under the defaults (10 Newton iterations a time point, 1 pA).
-* 100 iterations and 100 pA (against currents of uA) let them converge.
-.option itl4=100 abstol=1e-10
+* itl4: up to 100 Newton iterations a time point (default 10) at the clock edges.
+.option itl4=100
 .include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low
 VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})

@@ -1,8 +1,7 @@
 Rocap supply bench: mean VDD current over whole clock periods in normal operation
 * The whole IP as transistors at Cf = 4 pF, trim code 0, with dC = +100 fF so that the
 * signal path moves every period. The mean is taken over 4 whole periods after 6 periods of
-* settling, from the current in the 1 ohm supply resistor (the 100 pF decoupling carries no
-* mean current over whole periods once settled).
+* the power-up from 0 V, from the current of the supply source.
 .include env.spice
 .include pins.spice
 .param mis = 0
