@@ -4,9 +4,6 @@
 # Alone: make -f mk/logic.mk ROOT=$PWD BUILD=$PWD/build logic-so
 #
 #   $(BUILD)/rocap_cal_ng.so     loaded by the d_cosim instance in tb/logic.spice
-#   $(BUILD)/rocap_logic.spice   tb/logic.spice with $ROOT written out, for decks run by
-#                                scripts/ngrun.tcl, which replaces $ROOT in the deck only and not in
-#                                the files that the deck includes
 #   logic-test                   the Icarus benches in tests/logic: the search against a model of
 #                                the path (failures = N) and the reset test (unknown_outputs = N)
 #
@@ -27,7 +24,7 @@ LOGIC_VFLAGS := --top-module rocap_cal_ng -Wall
 
 .PHONY: logic-so logic-lint logic-test
 
-logic-so: $(BUILD)/rocap_cal_ng.so $(BUILD)/rocap_logic.spice
+logic-so: $(BUILD)/rocap_cal_ng.so
 
 $(BUILD)/rocap_cal_ng.so: $(LOGIC_RTL) $(LOGIC_WRAP) $(LOGIC_MK)
 	rm -rf $(LOGIC_VLTDIR) $@
@@ -37,10 +34,6 @@ $(BUILD)/rocap_cal_ng.so: $(LOGIC_RTL) $(LOGIC_WRAP) $(LOGIC_MK)
 	cd $(LOGIC_VLTDIR) && for so in rocap_cal_ng.so .so; do \
 	  if [ -f $$so ]; then mv $$so $@; break; fi; done
 	@test -f $@ || { cat $(LOGIC_VLTDIR)/vlnggen.log; echo "logic.mk: vlnggen made no library" >&2; exit 1; }
-
-$(BUILD)/rocap_logic.spice: $(ROOT)/tb/logic.spice
-	mkdir -p $(BUILD)
-	sed -e 's|\$$ROOT|$(ROOT)|g' $< > $@
 
 logic-lint: $(LOGIC_RTL) $(LOGIC_WRAP)
 	verilator --lint-only -Wall $(LOGIC_RTL)

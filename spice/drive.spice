@@ -10,11 +10,11 @@
 * inside the plan's 0.5 us.
 .subckt drive VDD VSS E1 E2 PH2 PH2B VEXH VEXL
 XE1HN E1 PH2B VEXH VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE1HP E1 PH2 VEXH VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XE1HP E1 PH2 VEXH VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XE1LN E1 PH2 VEXL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE1LP E1 PH2B VEXL VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XE1LP E1 PH2B VEXL VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XE2HN E2 PH2 VEXH VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE2HP E2 PH2B VEXH VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XE2HP E2 PH2B VEXH VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XE2LN E2 PH2B VEXL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE2LP E2 PH2 VEXL VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XE2LP E2 PH2 VEXL VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends drive

@@ -46,14 +46,14 @@ XSBON BBN selB OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XSBOP BBN selBb OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSBIN BBN selBb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSBIP BBN selB INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSCON BCN selC OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
-XSCOP BCN selCb OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCON BCN selC OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSCOP BCN selCb OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSCIN BCN selCb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSCIP BCN selC INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * reset: 20 um transmission gate; with about 11 pF of MASS on INN its R_on*C must stay well
 * below the phase-1 loop's crossover (R7).
-XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
-XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * --- side P: Cf from OUTN to INP, the same ---
 XCAP INP OUTN cap_cmim w=25.77u l=25.77u
@@ -64,12 +64,12 @@ XSBOPN BBP selB OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 XSBOPP BBP selBb OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSBIPN BBP selBb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSBIPP BBP selB INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSCOPN BCP selC OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
-XSCOPP BCP selCb OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+XSCOPN BCP selC OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSCOPP BCP selCb OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSCIPN BCP selCb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSCIPP BCP selC INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRPN INP PH1 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
-XRPP INP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+XRPN INP PH1 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRPP INP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * --- dummy: 10 pF on INP in two 5 pF devices (57.7 um square), bottom plates on VSS. It
 * matches the 10 pF of C1 + C2 on MASS, so both halves have the same feedback factor.

@@ -12,8 +12,7 @@
 *
 * The path to the library is in double quotes: ngspice keeps the case of a quoted string, while an
 * unquoted path is lower-cased and read as an expression. $ROOT is written out by the tool that
-* reads the deck (signoff does it in included files; for scripts/ngrun.tcl, include
-* build/rocap_logic.spice, which `make logic-so` writes with $ROOT replaced).
+* reads the deck (signoff and scripts/ngrun.tcl both do it in included files).
 * d_cosim does not stop the run when the library fails to load: it prints a message and holds every
 * output at 0. A bench must therefore check that CALF and DONE move.
 .subckt rocap_logic VDD VSS PH1 CMPO RST_N T5 T4 T3 T2 T1 T0 CALF DONE vth={vdd/2} vhi={vdd}

@@ -1,7 +1,7 @@
 logic_tb: the calibration logic through d_cosim, calibrating C1 - C2 = {mis} against 10 fF steps
-* Needs `make logic-so` (mk/logic.mk): build/rocap_cal_ng.so and build/rocap_logic.spice.
-* Run: tclsh scripts/ngrun.tcl typ tb/blocks/logic_tb.sp (mis is set here: a .param given to
-* ngrun.tcl stands above the deck and is overridden by this one)
+* Needs `make logic-so` (mk/logic.mk): build/rocap_cal_ng.so.
+* Run: tclsh scripts/ngrun.tcl typ tb/blocks/logic_tb.sp [mis=-170e-15] (a .param given to
+* ngrun.tcl follows the deck and wins over the deck's default)
 *
 * PH1 (100 kHz, {fclk}) comes from a kit inverter fed by a pulse with 1 ns edges; its rising edges
 * fall at 5 us + n/fclk. RST_N is released at 12 us through a kit inverter.
@@ -13,7 +13,7 @@ logic_tb: the calibration logic through d_cosim, calibrating C1 - C2 = {mis} aga
 * C1 - C2 - trim larger than one step, or an output off its rail prints an Error line, which fails
 * the run. The search keeps a trial bit while the residual keeps its sign, so it ends with a
 * residual of that sign within one step (a residual of exactly 0 reads as CMPO = 0).
-.include $ROOT/build/rocap_logic.spice
+.include $ROOT/tb/logic.spice
 .param mis=230e-15
 .param tstop={12e-6+20/fclk}
 

@@ -5,7 +5,7 @@ schematic unless said otherwise.
 
 ## Charge amplifier and CDS
 
-**OTA gain 49 dB on the first cut (ota, open-loop ac, typical).** Cause: the cascode gate biases
+**OTA gain 49 dB on the first cut (tb/blocks/ota_tb.sp, typical).** Cause: the cascode gate biases
 were wrong by hundreds of mV (the PMOS cascode diode had W/L = 1/6, the NMOS one 1/8), leaving the
 top sources at 0.13 V of drain-source voltage; and L = 0.5 um devices gave an intrinsic gain of 26
 to 52. Fix: L = 2 um for the pair and both cascodes, L = 4 um bottom sources, cascode diodes
@@ -16,7 +16,7 @@ under the plan's 66 dB; the gain rows carry the difference (0.4 % at Cf = 4 pF).
 is proportional: it holds CMC - VBN = sensed common mode - VCMI, so any CMC that the OTA needs
 other than VBN appears one-for-one at the summing nodes; the bottom sources carried less than
 their mirror reference at 0.29 V of drain voltage. Fix: bottom sources widened (W = 2.3 um) so
-that CMC = VBN balances the OTA: the offset is 2 to 5 mV over the corners (ideal-CMFB op bench).
+that CMC = VBN balances the OTA: the offset is 2 to 5 mV over the corners (tb/blocks/ota_tb.sp, cmc_minus_vbn_mv: +1.7, -2.4, +5.3 mV at typ, slow, fast).
 
 **Common-mode loop gain of 5.5 (loop bench, typical).** Cause: CMC steered half of the bottom
 current, and the 100 fF sense capacitors shared CMC with about 0.25 pF of gate capacitance. The
