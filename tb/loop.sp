@@ -49,6 +49,9 @@ VXC gc jc 0 ac 0
 VYC jc boc 0
 IIC 0 jc 0 ac 0
 
+* The bias blocks' zero-current state is also a DC solution: these initial guesses (not
+* constraints) start the operating point in the running state, as the start-up circuit does.
+.nodeset v(xa.ib)=0.4 v(xa.xb.ng)=0.3 v(xa.xb.pg)={vdd-0.55} v(xc.xb.ng)=0.3 v(xc.xb.pg)={vdd-0.55}
 .control
 * ---- phase 2 ----
 op

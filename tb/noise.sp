@@ -34,6 +34,9 @@ VFS fs 0 {fclk}
 * noise analyses need an input source with an AC value; this one drives nothing but its load
 VNIN nin 0 dc 0 ac 1
 RNIN nin 0 1k
+* The bias blocks' zero-current state is also a DC solution: these initial guesses (not
+* constraints) start the operating point in the running state, as the start-up circuit does.
+.nodeset v(xa.xb.ng)=0.3 v(xa.xb.pg)={vdd-0.55} v(xc.xb.ng)=0.3 v(xc.xb.pg)={vdd-0.55}
 .control
 * Values are carried between plots as control variables (set), since each analysis makes a
 * new current plot.
