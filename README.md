@@ -32,7 +32,43 @@ subtracted from the sense phase's sample.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no layout is drawn yet: the core's estimated wire loads are
+simulated), from `signoff run signoff/rocap.toml` on 2026-12-23 (the loop and noise rows from
+`signoff sim signoff/rocap.toml loop noise` of the same day, after their operating-point fix).
+Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res/cap wcs), fast (ff, 1.32 V,
+85 C, res/cap bcs). "Not measured" means ngspice stopped before the figure (docs/failures.md).
+The verdict is SIGNOFF OPEN: what is unmet or not built stands in signoff/pending.
+
+| row | figure | limit | result (worst, where) | status |
+|---|---|---|---|---|
+| main_typ | main.err_pct | +-3 % | -0.39 % typ | met |
+| main | main.err_pct | +-3 % | -0.51 % fast (typ -0.39, slow -0.40) | met |
+| main_cf2 (own row, Cf = 2 pF) | main.err_pct | +-3 % | -0.78 % fast, -0.62 % typ; slow not measured | unmet (pending) |
+| gain_pos | gain.err_pos_pct | +-3 % | -0.51 % fast, -0.39 % typ; slow not measured | unmet (pending) |
+| gain_neg | gain.err_neg_pct | +-3 % | -0.50 % fast, -0.39 % typ; slow not measured | unmet (pending) |
+| nonlinearity | linearity.inl_pct | <= 0.5 % FS | 5.70 % fast, 4.52 % slow, 2.98 % typ (1.08 V) | missed (pending) |
+| offset | offset.vout_mv, 3 sigma, 30 samples | +-8 mV | 9 of 30 samples not measured; the 21 others -2.06 to +1.34 mV | unmet (pending) |
+| residual_p230 | cal.residual_mv | +-12 mV | 1.33 mV slow (typ 0.84, fast 0.62) | met |
+| residual_m170 | cal.residual_mv | +-12 mV | -1.20 mV fast, -0.62 mV typ; slow not measured | unmet (pending) |
+| cal_periods | cal.periods | 1..32 | 13 wherever it ran; slow -170 fF not measured | unmet (pending) |
+| ota_pm | loop.pm_dm_deg | >= 60 deg | 88.3 deg fast (88.8 typ, 93.2 slow) | met |
+| ota_pm_reset | loop.pm_reset_deg | >= 45 deg | 93.2 deg slow (103.5 typ, 113.2 fast) | met |
+| cmfb_pm | loop.pm_cm_deg | >= 60 deg | 94.7 deg fast (94.8 typ, 97.4 slow) | met |
+| buffer_pm | loop.pm_buf_deg | >= 60 deg | 65.4 deg fast (68.2 typ, 71.2 slow) | met |
+| startup | startup.ibias_ua | >= 1 uA | 4.49 uA slow (5.04 typ, 5.80 fast) | met |
+| supply | supply.idd_ua | <= 550 uA | 148.3 uA typ | met |
+| model_gain | model.gain_diff_pct | +-2 % | no model yet | not built (pending) |
+| logic_bench | logic.failures | 0 | 0 of 1803 cases | met |
+| logic_reset | logic.unknown_outputs | 0 | 0 | met |
+| flow_* (5 rows) | flow.* | slack >= 0, 0 violations | no flow script yet | not built (pending) |
+| noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 19.6 uV fast (18.2 typ, 16.6 slow) | met |
+| gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | slow not measured | printed |
+| residual_p230_250k, residual_m170_250k (stretch) | cal.residual_mv at 250 kHz | +-12 mV | 1.35 mV slow, -1.46 mV fast | met |
+| cal_periods_250k (stretch) | cal.periods at 250 kHz | 1..32 | 13 | met |
+
+Supply current 148 uA at typical (budget 300 uA, limit 550 uA). The planted fault
+sh_wrong_phase (tests/faults/sh_wrong_phase.patch: the sample-and-hold on PH1E) is caught by
+main_typ.
 
 ## Tools and commands
 

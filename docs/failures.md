@@ -29,11 +29,33 @@ in one deck, ngspice's gmin and source stepping failed and it fell back to a tra
 point, which with 1 GH inductors never ends; .nodeset made it worse. Fix: one frozen copy, its
 phase levels turned over between the phase-2 and phase-1 analyses with `alter`.
 
-**Transient runs stopped with "timestep too small, trouble with node vdd" (whole IP, typical).**
-Cause: the 1 ohm supply with 100 pF makes the supply node stiff, and at clock edges SG13G2's
-devices did not converge within ngspice's default 10 Newton iterations a time point (ideal supply:
-no failure; each group of blocks alone on the 1 ohm supply: no failure). Fix: `.option itl4=100`
-in tb/env.spice.
+**Whole-IP transients stop with "timestep too small" (gain, cal, main, offset; mostly at the
+slow corner).** Seen: ngspice cuts the step to 1.25e-19 s at a clock edge or as PH2S rises, and
+names a node without a source on it: first vdd (through 1 ohm), then vcmi once the supply was
+ideal, then a bias node once the references were ideal. Tried on the failing decks, each
+failing again at the same or another event: gear, gear with maxord 1 and 2, and trapezoidal
+integration; reltol 1e-3 and 5e-3, vntol 1e-5 and 1e-4, abstol 1e-11 to 1e-9, trtol 1 and 20,
+itl4 up to 500, gmin 1e-15 to 1e-10, rshunt 1e9 to 1e12, cshunt 1e-16 and 1e-15, KLU, bypass off,
+a 20 ns step limit, ideal resistors in place of every rppd, plain capacitors in place of the
+sensor's moving part, ideal bias currents, and 100 pF to 100 nF on the supply. Taking out any
+one of several blocks (the comparator, the trim array, the drivers, the output buffers) or
+moving the sample-and-hold to PH2 lets the failing run pass, and the same change makes another
+run fail: no single device was isolated. Cause: not found. What helps: itl4 = 100 (the first
+edges no longer fail) and an ideal supply (the plan's 1 ohm is left out; signoff/pending).
+About a third of the slow-corner runs still stop; the rows they hide stay in signoff/pending.
+
+**Loop and noise benches found no operating point at the slow corner.** Cause: the bias block's
+zero-current state is also a DC solution, and gmin and source stepping failed between the two.
+Fix: .nodeset initial guesses on the bias nodes (and on the OTA's IB node in the loop bench),
+which start Newton in the running state, as the start-up circuit does in the chip.
+
+**Nonlinearity 2.98 % FS at typical, 5.70 % at fast (linearity bench at 1.08 V, Cf = 1 pF).**
+Cause: at 1.08 V the PMOS cascode bias (MB5, a 1/2 diode) leaves the cascodes M5/M6 about
+0.11 V of drain-source voltage with the output at 0.65 V, so the OTA's gain falls to 48.5 dB at
+typical and 38.5 dB at fast (tb/blocks/ota_tb.sp at vdd=1.08) and the +100 fF side, where OUTP
+rises by 133 mV, compresses. A stronger MB5 (1/1, 2/1, 4/1, 8/1) starves the top sources at some
+corners instead. Not fixed yet: the OTA needs a cascode bias that tracks the top sources'
+headroom over supply and corner (signoff/pending).
 
 ## Output path and bias
 
