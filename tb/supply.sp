@@ -1,7 +1,8 @@
 Rocap supply bench: mean VDD current over whole clock periods in normal operation
 * The whole IP as transistors at Cf = 4 pF, trim code 0, with dC = +100 fF so that the
 * signal path moves every period. The mean is taken over 4 whole periods after 6 periods of
-* the power-up from 0 V, from the current of the supply source.
+* the power-up from 0 V, from the current of the supply source. That current includes the
+* bench's kit inverter that drives CLK (tb/env.spice), a few uA, so the figure errs high.
 .include env.spice
 .include pins.spice
 .param mis = 0

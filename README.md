@@ -20,16 +20,6 @@ subtracted from the sense phase's sample.
  bias (beta multiplier + start-up) -> 5 uA to each block, one spare output for a second axis
 ```
 
-## Using it
-
-- Pins (spice/rocap.spice): VDD VSS CLK (100 kHz, high = reset phase) VCMI (0.65 V) VCMO
-  (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
-- Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
-- Reset: hold RST_N of the calibration logic low for at least 8 clock periods after VDD is
-  valid, with CLK running (bias, CMFB and CDS settle in that time); calibration then ends within
-  16 periods (13 at every corner simulated) and the code holds until the next reset.
-- The logic is rtl/rocap_cal.sv (clock PH1, input CMPO, outputs T5..T0, CALF, done).
-
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet: the core's estimated wire loads are
@@ -69,6 +59,16 @@ The verdict is SIGNOFF OPEN: what is unmet or not built stands in signoff/pendin
 Supply current 148 uA at typical (budget 300 uA, limit 550 uA). The planted fault
 sh_wrong_phase (tests/faults/sh_wrong_phase.patch: the sample-and-hold on PH1E) is caught by
 main_typ.
+
+## Using it
+
+- Pins (spice/rocap.spice): VDD VSS CLK (100 kHz, high = reset phase) VCMI (0.65 V) VCMO
+  (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
+- Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
+- Reset: hold RST_N of the calibration logic low for at least 8 clock periods after VDD is
+  valid, with CLK running (bias, CMFB and CDS settle in that time); calibration then ends within
+  16 periods (13 at every corner simulated) and the code holds until the next reset.
+- The logic is rtl/rocap_cal.sv (clock PH1, input CMPO, outputs T5..T0, CALF, done).
 
 ## Tools and commands
 
