@@ -37,7 +37,7 @@ The verdict is SIGNOFF OPEN: what is unmet or not built stands in signoff/pendin
 | gain_pos | gain.err_pos_pct | +-3 % | -0.51 % fast, -0.39 % typ; slow not measured | unmet (pending) |
 | gain_neg | gain.err_neg_pct | +-3 % | -0.50 % fast, -0.39 % typ; slow not measured | unmet (pending) |
 | nonlinearity | linearity.inl_pct | <= 0.5 % FS | 5.70 % fast, 4.52 % slow, 2.98 % typ (1.08 V) | missed (pending) |
-| offset | offset.vout_mv, 3 sigma, 30 samples | +-8 mV | 9 of 30 samples not measured; the 21 others -2.06 to +1.34 mV | unmet (pending) |
+| offset | offset.vout_mv, 3 sigma, 30 samples | +-8 mV | 9 of 30 samples not measured; the 21 others -2.06 to +1.34 mV, mean +- 3 sigma -2.85..+2.67 mV (runs/mc.txt, make mc) | unmet (pending) |
 | residual_p230 | cal.residual_mv | +-12 mV | 1.33 mV slow (typ 0.84, fast 0.62) | met |
 | residual_m170 | cal.residual_mv | +-12 mV | -1.20 mV fast, -0.62 mV typ; slow not measured | unmet (pending) |
 | cal_periods | cal.periods | 1..32 | 13 wherever it ran; slow -170 fF not measured | unmet (pending) |
