@@ -14,11 +14,13 @@
 * only the refresh charge. First cut: the plan's boosted NMOS switches (R4) replace them with
 * the corners.
 .subckt cmfb VDD VSS INP INN OUTP OUTN CMC VCMI VBN PH1E PH1EB PH2 PH2B
-* CS: 100 fF each (8.1 um square), 1 % of the 10 pF on each summing node, so the feedback
-* factor barely moves; top plate on the summing node, bottom plate on CMC.
+* CS: 250 fF each (12.9 um square), 2.5 % of the 10 pF on each summing node, so the feedback
+* factor barely moves, and large against the 0.3 pF of OTA gate on CMC: the common-mode loop
+* gain is about 12 (loop bench); 100 fF gave 5.5. Top plate on the summing node, bottom on CMC.
 XCS1 INP CMC cap_cmim w=12.9u l=12.9u
 XCS2 INN CMC cap_cmim w=12.9u l=12.9u
-* CR: 100 fF each, equal to CS: CMC moves half-way to its target each period at start-up.
+* CR: 250 fF each, equal to CS: CMC moves a good part of the way to its target each period at
+* start-up.
 XCR1 RA1 RB1 cap_cmim w=12.9u l=12.9u
 XCR2 RA2 RB2 cap_cmim w=12.9u l=12.9u
 * phase 1 (PH1E): across CS, through the outputs (= summing nodes while Cf is reset)
