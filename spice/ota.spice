@@ -20,10 +20,13 @@
 XMB1 IB IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MB2: 3x MB1 = 15 uA into the PMOS diode MB3 that sets the top sources.
 XMB2 VBP IB VSS VSS sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* MB3: PMOS diode, the top sources' W/L (16/2), so they carry about 15 uA each.
+* MB3: PMOS diode at 15 uA, the top sources' W/L (16/2); at their lower drain voltage they carry
+* about 15-17 uA each.
 XMB3 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * MB4/MB5: 5 uA through a weak PMOS diode (1/2) sets the PMOS cascode gate about 0.8 V below
-* VDD, leaving the top sources about 0.25 V of drain-source voltage.
+* VDD, leaving the top sources about 0.25-0.3 V of drain-source voltage at 1.2 V. At 1.08 V this
+* bias leaves the cascodes only about 0.11 V with the output at 0.65 V, and the gain falls to
+* 38-49 dB: not yet fixed (docs/failures.md, the nonlinearity row in signoff/pending).
 XMB4 VCP IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB5 VCP VCP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MB6/MB7: 5 uA into a weak NMOS diode (1/3) sets the NMOS cascode gate about 0.6 V, leaving

@@ -1,6 +1,7 @@
 Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
-* The whole IP as transistors with C1 = C2 and the trim code at zero (the calibration logic
-* held in reset), Cf = 4 pF. One mismatch sample per run (the row's samples draw them).
+* The whole IP as transistors with C1 = C2 and the trim code at zero, Cf = 4 pF. The logic is
+* not in this bench: tb/pins.spice ties T5..T0 and CALF low through 10 kohm, the levels that
+* the logic drives while RST_N is held low. One mismatch sample per run (the row's samples draw them).
 * The supply ramps from 0 V (tb/refs.spice). Figure (scripts/post.tcl offset): vout_mv, the mean
 * of V(OUTP) - V(OUTN) over the 6 whole periods after 10 periods of power-up and settling.
 .include env.spice

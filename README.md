@@ -66,7 +66,8 @@ main_typ.
   (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
 - Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
 - Reset: hold RST_N of the calibration logic low for at least 8 clock periods after VDD is
-  valid, with CLK running (bias, CMFB and CDS settle in that time); calibration then ends within
+  valid, with CLK running. The 8 periods are a choice (bias, CMFB and CDS settle well within it
+  at every corner simulated); a shorter reset has not been simulated. Calibration then ends within
   16 periods (13 at every corner simulated) and the code holds until the next reset.
 - The logic is rtl/rocap_cal.sv (clock PH1, input CMPO, outputs T5..T0, CALF, done).
 

@@ -108,6 +108,15 @@ node); the gaps then agree with trapezoidal integration to 0.01 ns.
 asynchronous reset saw no falling edge. Fix: the bench drives a falling edge; the reset test
 starts rst_n unknown.
 
+**A parameter given to scripts/ngrun.tcl had no effect (logic bench, mis = -170e-15).** Cause:
+ngrun wrote the corner's .params above the deck, and the deck's own default came later and won.
+Fix: ngrun writes them after the deck, as signoff does.
+
+**The planted fault first caught nothing (signoff run, faults check).** Cause: it was aimed at
+gain_pos, which already fails without it (its slow-corner run stops in ngspice), so no passing
+item could turn into a failing one. Fix: it is aimed at main_typ, which passes; with the fault
+main_typ reads about -100 % (faults check passed on the clean-clone CI run).
+
 ## Measurement procedures
 
 **Samples on a step read the new level (synthetic cases).** Cause: generated times k*dt fell one
