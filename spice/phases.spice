@@ -1,13 +1,17 @@
 * phases: clock-phase generator of Rocap (CLK high is phase 1).
 *
 * Ports: VDD VSS; CLK the 100 kHz clock ({fclk}); IB 5 uA sourced by the bias block, ending in
-* the diode MB; outputs PH1 PH1E PH2 PH2S PH2E STB and the complements PH1B PH1EB PH2B PH2SB PH2EB.
+* the diode MB; outputs PH1 PH1E PHAZ PH2 PH2S PH2E STB and the complements PH1B PH1EB PHAZB PH2B
+* PH2SB PH2EB.
 *
 * CLK rising:  PH2E and PH2S fall at once (S/H opens); STB rises one delay unit later (comparator
-*              strobe); PH2 falls after two units; PH1 and PH1E rise one unit after PH2 (gap).
-* CLK falling: STB and PH1E fall at once; PH1 falls one unit later; PH2 and PH2E rise two units
-*              after PH1 (gap); PH2S rises about 1 us after PH2, when a capacitor discharged by a
-*              current mirrored from IB reaches a gate threshold; it falls with PH2E at CLK rising.
+*              strobe); PH2 falls after two units; PH1, PH1E and PHAZ rise one unit after PH2 (gap).
+* CLK falling: STB and PH1E fall at once (the CMFB's refresh opens); PH1 falls one unit later (the
+*              Cf reset opens); PHAZ, the CDS auto-zero, falls one unit after PH1, so that the
+*              reset level it stores already holds the reset switch's kT/C and charge injection;
+*              PH2 and PH2E rise two units after PHAZ (gap); PH2S rises about 1 us after PH2,
+*              when a capacitor discharged by a current mirrored from IB reaches a gate
+*              threshold; it falls with PH2E at CLK rising.
 *
 * A delay unit is an inverter driving an rppd resistor into a cap_cmim, read by a second inverter
 * (about 17 ns at typical). It moves with the resistor and capacitor corners (+-10 % each) rather
@@ -19,7 +23,8 @@
 * fingers of 1 um with 4 shared inner drains and 3 inner sources (0.38u strips) and two 0.34u end
 * sources: ad = 4*1u*0.38u, pd = 8*(1u + 0.38u), as = 1u*(2*0.34u + 3*0.38u),
 * ps = 2*(5*1u + 2*0.34u + 3*0.38u).
-.subckt phases VDD VSS CLK IB PH1 PH1B PH1E PH1EB PH2 PH2B PH2S PH2SB PH2E PH2EB STB
+.subckt phases VDD VSS CLK IB PH1 PH1B PH1E PH1EB PHAZ PHAZB PH2 PH2B PH2S PH2SB PH2E PH2EB
++ STB
 
 * --- input buffer: ck and ckb each drive three NAND inputs and a delay unit or MI1 (7-9 um of
 * gate); 1/2.5 um for edges well under 1 ns. ckb switches first: it opens the S/H (PH2E, PH2S).
@@ -74,15 +79,15 @@ XMT3N STB stb_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMT3P STB stb_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * --- non-overlap core: x1 low (PH1 on) needs CLK high and PH2 off (PH2B high); x2 low (PH2 on)
-* needs CLK low and PH1 off (PH1B high).
+* needs CLK low and the auto-zero off (PHAZB high), which implies PH1 off: PHAZ covers PH1.
 XMX1NA x1 ck x1_s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMX1NB x1_s PH2B VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMX1PA x1 ck VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX1PB x1 PH2B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX2NA x2 ckb x2_s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMX2NB x2_s PH1B VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMX2NB x2_s PHAZB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMX2PA x2 ckb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMX2PB x2 PH1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX2PB x2 PHAZB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- PH1/PH1B and PH2/PH2B: a1, a2 have the phase's polarity. MA 0.7/1.7 um drives about 11 um
 * of gate (the B driver, the inner inverter, a NAND input, for a2 also the ramp's precharge).
@@ -131,6 +136,30 @@ XMQ2IN q2_b e2_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XMQ2IP q2_b e2_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMQ2XN PH2E q2_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ2XP PH2E q2_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* --- PHAZ: PH1 stretched by one delay unit at its fall. D4 delays a1 (PH1's polarity) to a1d;
+* PHAZ = a1 OR a1d rises with PH1 and falls one unit (about 17 ns) after it. Gates as for PH1E.
+XMD4DN d4_r a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4DP d4_r a1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XRD4 d4_r d4_m VSS rppd w=0.5u l=120u b=0
+XCD4 d4_m VSS cap_cmim w=16.2u l=16.2u
+XMD4RN a1d d4_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4RP a1d d4_m VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* The delay unit inverts once (driver) and once more (reader): a1d has a1's polarity.
+* az_n = NOR(a1, a1d): series PMOS 2 um for a rise near the NAND gates' fall.
+XMZNA az_n a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZNB az_n a1d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZPA az_p a1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZPB az_n a1d az_p VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZAN az_a az_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZAP az_a az_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* Output drivers 1/2.5 um, as PH1E's: PHAZ drives the four CDS reset gates and a NAND input.
+XMQZBN PHAZB az_a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQZBP PHAZB az_a VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMQZIN qz_b az_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQZIP qz_b az_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMQZXN PHAZ qz_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQZXP PHAZ qz_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * --- PH2S: current-starved delay. MB: the IB diode, 8 x 1/2 um fingers (5 uA at about 0.30 V,
 * weak inversion; long L for a mirror that holds over the ramp's drain swing). MRS, one finger:

@@ -23,11 +23,12 @@
 .subckt rocap VDD VSS CLK VCMI VCMO VEXH VEXL MASS E1 E2 OUTP OUTN CF1 CF0 T5 T4 T3 T2 T1 T0
 + CALF CMPO PH1
 xbias VDD VSS ibota ibbufp ibbufn ibph ispare bias
-xph VDD VSS CLK ibph PH1 ph1b ph1e ph1eb ph2 ph2b ph2s ph2sb ph2e ph2eb stb phases
+xph VDD VSS CLK ibph PH1 ph1b ph1e ph1eb phaz phazb ph2 ph2b ph2s ph2sb ph2e ph2eb stb phases
 xdrv VDD VSS E1 E2 ph2 ph2b VEXH VEXL drive
 xtrim VDD VSS MASS T5 T4 T3 T2 T1 T0 ph2 ph2b VEXH VEXL trim
 xfb VDD VSS inp MASS aop aon CF1 CF0 CALF PH1 ph1b feedback
-xcore VDD VSS inp MASS aop aon ibota VCMI VCMO hp hn ph1e ph1eb ph2 ph2b ph2s ph2sb core
+xcore VDD VSS inp MASS aop aon ibota VCMI VCMO hp hn ph1e ph1eb phaz phazb ph2 ph2b ph2s ph2sb
++ core
 xbufp VDD VSS hp bop bop ibbufp buf
 xbufn VDD VSS hn bon bon ibbufn buf
 xlpf VSS bop bon OUTP OUTN lpf

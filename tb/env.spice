@@ -10,6 +10,8 @@
 .include ../spice/rocap.spice
 .include sensor.spice
 .param tp = {1/fclk}
+* bench-only breakpoints through each period's latch and switch events (tb/steps.tcl)
+.include steps.spice
 * itl4: up to 100 Newton iterations a time point (default 10) at the clock edges.
 .option itl4=100
 .include refs.spice

@@ -3,7 +3,7 @@
 * 1 ohm supply impedance is left out, since with any impedance on VDD (1 ohm, or 1 mohm, with
 * 100 pF to 100 nF of decoupling) ngspice stopped with "timestep too small, trouble with node
 * vdd" at the slow corner as the phase generator's PH2S ramp crossed its threshold, under every
-* integration method and tolerance tried (docs/failures.md); signoff/pending lists it. The supply ramps from vdd0 to {vdd} at tramp: by default from
+* integration method and tolerance tried (doc/failures.md); signoff/pending lists it. The supply ramps from vdd0 to {vdd} at tramp: by default from
 * 0 V in 10 us, and the transient benches start with every node at 0 V (uic), which spares the
 * operating point that SG13G2 circuits of this size often fail to find at the slow corner.
 .param vdd0 = 0

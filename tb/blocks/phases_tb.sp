@@ -10,7 +10,9 @@ phases_tb: clock phases from CLK ({fclk}): order, gaps, strobe-to-PH1 delay and 
 *                ph1e_ph1   PH1 rises -> PH1E rises (together: within a fraction of a ns)
 *   CLK falling: stb_ph1e   STB falls -> PH1E falls (both first; negative: PH1E first)
 *                ph1e_ph1f  PH1E falls -> PH1 falls
-*                gap_12     PH1 falls -> PH2 rises (non-overlap)
+*                ph1_phaz   PH1 falls -> PHAZ falls (the auto-zero samples after the Cf reset opens)
+*                phaz_ph2   PHAZ falls -> PH2 rises (non-overlap)
+*                gap_12     PH1 falls -> PH2 rises
 *                ph2_ph2e   PH2 rises -> PH2E rises (together)
 *                ph2s_ns    PH2 rises -> PH2S rises (current-starved delay)
 * and the edges (10-90 %) of PH1 and PH2 into 1 pF, the largest skew of a complement pair, and
@@ -30,7 +32,7 @@ XICK CLK CKN VDD 0 sg13g2_inv_1
 IIB VDD IBS 5u
 RIB IBS IB 1k
 
-XDUT VDD 0 CLK IB PH1 PH1B PH1E PH1EB PH2 PH2B PH2S PH2SB PH2E PH2EB STB phases
+XDUT VDD 0 CLK IB PH1 PH1B PH1E PH1EB PHAZ PHAZB PH2 PH2B PH2S PH2SB PH2E PH2EB STB phases
 
 CPH1 PH1 0 1p
 CPH2 PH2 0 1p
@@ -38,6 +40,8 @@ CPH1B PH1B 0 0.3p
 CPH2B PH2B 0 0.3p
 CPH1E PH1E 0 0.3p
 CPH1EB PH1EB 0 0.3p
+CPHAZ PHAZ 0 0.3p
+CPHAZB PHAZB 0 0.3p
 CPH2E PH2E 0 0.3p
 CPH2EB PH2EB 0 0.3p
 CPH2S PH2S 0 0.3p
@@ -55,7 +59,7 @@ VPFCLK PFCLK 0 {fclk}
 
 .control
 set num_threads=1
-save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2S) v(PH2SB) v(PH2E) v(PH2EB)
+save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PHAZ) v(PH2) v(PH2B) v(PH2S) v(PH2SB) v(PH2E) v(PH2EB)
 + v(STB) v(PVDD) v(PFCLK) i(Vsup)
 run
 let vdd = v(PVDD)[0]
@@ -69,7 +73,7 @@ let tr = 2.5/fclk - 0.2/fclk
 let tf = 3/fclk - 0.2/fclk
 * sentinels: a measure that finds no point leaves its value at -1
 let names = 0
-foreach m t_clkr t_clkf t_ph2e_f t_ph2s_f t_stb_r t_ph2_f t_ph1_r t_ph1e_r t_stb_f t_ph1e_f t_ph1_f t_ph2_r t_ph2e_r t_ph2s_r t_ph1b_r t_ph1b_f t_ph2b_r t_ph2b_f t_ph1eb_r t_ph1eb_f t_ph2eb_r t_ph2eb_f t_ph2sb_r t_ph2sb_f ph1_rise ph1_fall ph2_rise ph2_fall idd_ua
+foreach m t_clkr t_clkf t_ph2e_f t_ph2s_f t_stb_r t_ph2_f t_ph1_r t_ph1e_r t_stb_f t_ph1e_f t_ph1_f t_phaz_f t_ph2_r t_ph2e_r t_ph2s_r t_ph1b_r t_ph1b_f t_ph2b_r t_ph2b_f t_ph1eb_r t_ph1eb_f t_ph2eb_r t_ph2eb_f t_ph2sb_r t_ph2sb_f ph1_rise ph1_fall ph2_rise ph2_fall idd_ua
   let $m = -1
 end
 meas tran t_clkr when v(CLK)=half rise=1 from=tr
@@ -83,6 +87,7 @@ meas tran t_ph1e_r when v(PH1E)=half rise=1 from=tr
 meas tran t_stb_f when v(STB)=half fall=1 from=tf
 meas tran t_ph1e_f when v(PH1E)=half fall=1 from=tf
 meas tran t_ph1_f when v(PH1)=half fall=1 from=tf
+meas tran t_phaz_f when v(PHAZ)=half fall=1 from=tf
 meas tran t_ph2_r when v(PH2)=half rise=1 from=tf
 meas tran t_ph2e_r when v(PH2E)=half rise=1 from=tf
 meas tran t_ph2s_r when v(PH2S)=half rise=1 from=tf
@@ -104,7 +109,7 @@ let isup = -i(Vsup)*1e6
 let t2 = 2/fclk
 let t3 = 3/fclk
 meas tran idd_ua avg isup from=t2 to=t3
-foreach m t_clkr t_clkf t_ph2e_f t_ph2s_f t_stb_r t_ph2_f t_ph1_r t_ph1e_r t_stb_f t_ph1e_f t_ph1_f t_ph2_r t_ph2e_r t_ph2s_r t_ph1b_r t_ph1b_f t_ph2b_r t_ph2b_f t_ph1eb_r t_ph1eb_f t_ph2eb_r t_ph2eb_f t_ph2sb_r t_ph2sb_f ph1_rise ph1_fall ph2_rise ph2_fall idd_ua
+foreach m t_clkr t_clkf t_ph2e_f t_ph2s_f t_stb_r t_ph2_f t_ph1_r t_ph1e_r t_stb_f t_ph1e_f t_ph1_f t_phaz_f t_ph2_r t_ph2e_r t_ph2s_r t_ph1b_r t_ph1b_f t_ph2b_r t_ph2b_f t_ph1eb_r t_ph1eb_f t_ph2eb_r t_ph2eb_f t_ph2sb_r t_ph2sb_f ph1_rise ph1_fall ph2_rise ph2_fall idd_ua
   if $m lt 0
     echo Error: phases_tb: measure $m found no point
     let bad = 1
@@ -119,6 +124,8 @@ let ph1e_ph1 = (t_ph1e_r - t_ph1_r)*1e9
 let stb_ph1e = (t_ph1e_f - t_stb_f)*1e9
 let ph1e_ph1f = (t_ph1_f - t_ph1e_f)*1e9
 let gap_12 = (t_ph2_r - t_ph1_f)*1e9
+let ph1_phaz = (t_phaz_f - t_ph1_f)*1e9
+let phaz_ph2 = (t_ph2_r - t_phaz_f)*1e9
 let ph2_ph2e = (t_ph2e_r - t_ph2_r)*1e9
 let ph2s_ns = (t_ph2s_r - t_ph2_r)*1e9
 let ph2s_us = ph2s_ns/1000
@@ -142,14 +149,15 @@ let sk[8] = abs(t_ph2sb_r - t_ph2s_f)
 let sk[9] = abs(t_ph2sb_f - t_ph2s_r)
 let skew_ns = vecmax(sk)*1e9
 print clk_ph2e h2_stb stb_ph2 gap_21 stb_ph1 ph1e_ph1
-print clk_ph1e stb_ph1e ph1e_ph1f gap_12 ph2_ph2e ph2s_ns ph2s_us
+print clk_ph1e stb_ph1e ph1e_ph1f ph1_phaz phaz_ph2 gap_12 ph2_ph2e ph2s_ns ph2s_us
 print ph1_rise_ns ph1_fall_ns ph2_rise_ns ph2_fall_ns skew_ns idd_ua
-let gaps = vector(5)
+let gaps = vector(6)
 let gaps[0] = h2_stb
 let gaps[1] = stb_ph2
 let gaps[2] = gap_21
 let gaps[3] = ph1e_ph1f
-let gaps[4] = gap_12
+let gaps[4] = ph1_phaz
+let gaps[5] = phaz_ph2
 let gmin = vecmin(gaps)
 if gmin lt 10
   echo Error: phases_tb: a gap under 10 ns

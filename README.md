@@ -26,7 +26,7 @@ Every figure is from the schematic (no layout is drawn yet: the core's estimated
 simulated), from `signoff run signoff/rocap.toml` on 2026-12-23 (the loop and noise rows from
 `signoff sim signoff/rocap.toml loop noise` of the same day, after their operating-point fix).
 Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res/cap wcs), fast (ff, 1.32 V,
-85 C, res/cap bcs). "Not measured" means ngspice stopped before the figure (docs/failures.md).
+85 C, res/cap bcs). "Not measured" means ngspice stopped before the figure (doc/failures.md).
 The verdict is SIGNOFF OPEN: what is unmet or not built stands in signoff/pending.
 
 | row | figure | limit | result (worst, where) | status |
@@ -95,7 +95,7 @@ mismatch samples at the slow corner, recorded in runs/mc.txt with its failures),
 
 - spice/: one subcircuit a file (bias, ota, cmfb, cds, core, feedback, trim, drive, phases,
   buf, lpf, cmp, rocap), with the reasons for the sizes beside the devices.
-- tb/: the benches (docs/benches.md), tb/blocks/ the block benches used while designing
+- tb/: the benches (doc/benches.md), tb/blocks/ the block benches used while designing
   (run by hand with `tclsh scripts/ngrun.tcl CORNER DECK`).
 - rtl/: the calibration logic; tb/cosim/ its ngspice wrapper; mk/logic.mk its builds.
 - scripts/: measure.tcl and post.tcl, the measurement procedures that read the benches' data;
