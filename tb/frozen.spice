@@ -21,13 +21,14 @@
 
 * frozen: the charge amplifier at Cf = 4 pF with the sensor, pads, trim array (code 0), dummy,
 * CDS and output path, its phases given as static levels on the ports PH1..PH2SB (phase 2:
-* PH2 = PH2S = VDD, PH1 = PH1E = 0; phase 1 the reverse).
+* PH2 = PH2S = VDD, PH1 = PH1E = PHAZ = 0; phase 1 the reverse; the auto-zero state between
+* them: PHAZ = VDD, every other phase 0).
 .subckt frozen VDD VSS VCMI VCMO VEXH VEXL GP GN SP SN CMCG CMCS OUTP OUTN PH1 PH1B PH1E PH1EB
-+ PH2 PH2B PH2S PH2SB
++ PHAZ PHAZB PH2 PH2B PH2S PH2SB
 XB VDD VSS ib ibp ibn iph isp bias
 XO VDD VSS GP GN aop aon CMCG ib ota
 XC VDD VSS SP SN aop aon CMCS VCMI ib PH1E PH1EB PH2 PH2B cmfb
-XD VDD VSS aop aon hp hn VCMO PH1E PH1EB PH2S PH2SB cds
+XD VDD VSS aop aon hp hn VCMO PHAZ PHAZB PH2S PH2SB cds
 XF VDD VSS SP SN aop aon VDD VSS VSS PH1 PH1B feedback
 XT VDD VSS SN VSS VSS VSS VSS VSS VSS PH2 PH2B VEXH VEXL trim
 XE VDD VSS e1 e2 PH2 PH2B VEXH VEXL drive

@@ -19,8 +19,9 @@ Rocap loop bench: stability of the charge amplifier's loops and of an output buf
 * the supply is up from the start here: this bench needs an operating point
 .param vdd0 = {vdd}
 .option method=gear reltol=1e-4
-XA vdd 0 vcmi vcmo vexh vexl gap gan inp inn cmcg cmcs outpa outna ph1 ph1b ph1e ph1eb ph2
-+ ph2b ph2s ph2sb frozen
+* The CDS auto-zero (PHAZ) has PH1E's level in both frozen phases: its ports take ph1e, ph1eb.
+XA vdd 0 vcmi vcmo vexh vexl gap gan inp inn cmcg cmcs outpa outna ph1 ph1b ph1e ph1eb ph1e
++ ph1eb ph2 ph2b ph2s ph2sb frozen
 XC vdd 0 vcmo gc boc outpc outnc outbuf
 * phase levels (phase 2 here; the control section turns them over for phase 1)
 VHI hi 0 {vdd}

@@ -2,8 +2,11 @@ Rocap noise bench: output noise in 0.1-200 Hz at Cf = 4 pF, an estimate from .no
 * ngspice has no periodic noise analysis, and its devices are silent in transient, so this
 * figure is an ESTIMATE from .noise on the frozen circuits of tb/frozen.spice, with the
 * sampling written out here:
-*   s1 = noise power on the CDS nodes A (A+ minus A-) in phase 1, integrated over fclk/2..1 GHz:
-*        the reset sample (the switches' kT/C and the OTA's wideband noise) that CAZ stores.
+*   s1 = noise power on the CDS nodes A (A+ minus A-) in the auto-zero state, integrated over
+*        fclk/2..1 GHz: the reset sample that CAZ stores when PHAZ falls. The Cf reset (PH1) has
+*        opened by then, so its kT/C and charge injection sit on Cf in both samples and cancel;
+*        what is stored is the A switches' kT/C and the OTA's wideband noise through the phase-2
+*        network (Cf in feedback, E1 and E2 still at their phase-1 levels).
 *   s2 = noise power on the held nodes H (H+ minus H-) in phase 2 with the sample-and-hold
 *        closed, over fclk/2..1 GHz: the signal sample.
 *   CDS takes the difference of the two samples, whose wideband parts are uncorrelated, so the
@@ -18,14 +21,20 @@ Rocap noise bench: output noise in 0.1-200 Hz at Cf = 4 pF, an estimate from .no
 .include refs.spice
 * the supply is up from the start here: this bench needs an operating point
 .param vdd0 = {vdd}
-XA vdd 0 vcmi vcmo vexh vexl inp inn inp inn cmc cmc outpa outna ph1 ph1b ph1e ph1eb ph2
-+ ph2b ph2s ph2sb frozen
+XA vdd 0 vcmi vcmo vexh vexl inp inn inp inn cmc cmc outpa outna ph1 ph1b ph1e ph1eb phaz
++ phazb ph2 ph2b ph2s ph2sb frozen
 XC vdd 0 vcmo boc boc outpc outnc outbuf
 VHI hi 0 {vdd}
-VPH1 ph1 0 {vdd}
-VPH1B ph1b 0 0
-VPH1E ph1e 0 {vdd}
-VPH1EB ph1eb 0 0
+* first the auto-zero state: PH1 and PH1E open, PHAZ closed, PH2 not yet. Both sets of the
+* CMFB's refresh switches are open then, so their capacitors' plates have no DC path: rshunt
+* (1 pS on every node, open at fclk/2 and above) gives them one.
+.option rshunt=1e12
+VPH1 ph1 0 0
+VPH1B ph1b 0 {vdd}
+VPH1E ph1e 0 0
+VPH1EB ph1eb 0 {vdd}
+VPHAZ phaz 0 {vdd}
+VPHAZB phazb 0 0
 VPH2 ph2 0 0
 VPH2B ph2b 0 {vdd}
 VPH2S ph2s 0 0
@@ -45,14 +54,12 @@ let fh = v(fs)/2
 let vv = v(hi)
 set fh = "$&fh"
 set vv = "$&vv"
-* phase 1: the reset sample on A, over fclk/2 .. 1 GHz
+* auto-zero state: the reset sample on A, over fclk/2 .. 1 GHz
 noise v(xa.xd.ap, xa.xd.an) vnin dec 20 $fh 1g
 let s1 = onoise_total^2
 set s1 = "$&s1"
-alter @VPH1[dc] = 0
-alter @VPH1B[dc] = $vv
-alter @VPH1E[dc] = 0
-alter @VPH1EB[dc] = $vv
+alter @VPHAZ[dc] = 0
+alter @VPHAZB[dc] = $vv
 alter @VPH2[dc] = $vv
 alter @VPH2B[dc] = 0
 alter @VPH2S[dc] = $vv
