@@ -1,14 +1,14 @@
-* refs: the supply and reference sources of the benches: VCMI = 0.65 V, VCMO = 0.55 V,
-* VEXH = 0.9 V and VEXL = 0.3 V each through 1 kohm. The supply is an ideal source: the plan's
-* 1 ohm supply impedance is left out, since with any impedance on VDD (1 ohm, or 1 mohm, with
-* 100 pF to 100 nF of decoupling) ngspice stopped with "timestep too small, trouble with node
-* vdd" at the slow corner as the phase generator's PH2S ramp crossed its threshold, under every
-* integration method and tolerance tried (doc/failures.md); signoff/pending lists it. The supply ramps from vdd0 to {vdd} at tramp: by default from
-* 0 V in 10 us, and the transient benches start with every node at 0 V (uic), which spares the
-* operating point that SG13G2 circuits of this size often fail to find at the slow corner.
+* refs: the supply and reference sources of the benches: the supply through 1 ohm, and VCMI =
+* 0.65 V, VCMO = 0.55 V, VEXH = 0.9 V and VEXL = 0.3 V each through 1 kohm. The supply ramps
+* from vdd0 to {vdd} at tramp: by default from 0 V in 10 us, and the transient benches start
+* with every node at 0 V (uic), which spares the operating point that SG13G2 circuits of this
+* size often fail to find at the slow corner. (The first cut left the 1 ohm out: ngspice
+* stopped at the slow corner as latches decided; the breakpoints of tb/steps.spice cured that,
+* doc/failures.md.)
 .param vdd0 = 0
 .param tramp = 10u
-VDDS vdd 0 pwl(0 {vdd0} {tramp} {vdd})
+VDDS vdds 0 pwl(0 {vdd0} {tramp} {vdd})
+RDD vdds vdd 1
 * references through 1 kohm
 VCMIS vcmis 0 0.65
 RCMI vcmis vcmi 1k
