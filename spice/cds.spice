@@ -1,24 +1,38 @@
 * cds: correlated double sampling of the charge amplifier's outputs, with sample-and-hold.
 *
-* Ports: VDD VSS OUTP OUTN HP HN VCMO PH1E PH1EB PH2S PH2SB
-*   Phase 1: node A (AP/AN) is held at VCMO while PH1E is high; when PH1E falls, CAZ stores
-*   the reset level of the OTA output, offset and 1/f noise included, shifted to VCMO.
+* Ports: VDD VSS OUTP OUTN HP HN VCMO PHAZ PHAZB PH2S PH2SB
+*   Phase 1: node A (AP/AN) is held at VCMO while PHAZ is high. PHAZ falls one delay unit after
+*   PH1 (the Cf reset) has opened and before PH2 rises (spice/phases.spice), so CAZ stores the
+*   reset level of the OTA output with the offset, the 1/f noise, and the reset switch's kT/C
+*   and charge injection on Cf all included, shifted to VCMO: the phase-2 sample minus it
+*   cancels all of them.
 *   Phase 2: A follows OUTP - OUTP(reset); PH2S joins A to CH only once the amplifier has
 *   settled (R3) and opens before the next reset, so HP/HN hold the difference.
-*   Path gain CAZ / (CAZ + C on node A): the switches' junctions and wiring on A are about
-*   10 fF, 0.25 % of CAZ, against the plan's 1 %.
+*   Path gain CAZ / (CAZ + C on node A): the switches' junctions are a few fF; the drawn core's
+*   wiring adds about 15 fF from each node A to VSS and 5 fF from AP to AN (extracted,
+*   layout/core.tcl), about 0.5 % of CAZ against the plan's 1 %.
 * Switches: transmission gates, 1 um, minimum length, first cut (R4: boosted NMOS switches come
 * with the corners). Charge injection is common to both sides to first order.
-.subckt cds VDD VSS OUTP OUTN HP HN VCMO PH1E PH1EB PH2S PH2SB
-* CAZ: 4 pF per side (51.6 um square), the plan's minimum: kT/C and the path gain.
-* Top plate on the floating node A, bottom plate on the OTA output (low impedance).
-XCAZP AP OUTP cap_cmim w=51.6u l=51.6u
-XCAZN AN OUTN cap_cmim w=51.6u l=51.6u
-* A reset to VCMO on PH1E
-XRPN AP PH1E VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRPP AP PH1EB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRNN AN PH1E VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRNP AN PH1EB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.subckt cds VDD VSS OUTP OUTN HP HN VCMO PHAZ PHAZB PH2S PH2SB
+* CAZ: 4 pF per side, the plan's minimum: kT/C and the path gain. Each side is four 1 pF units
+* (25.77 um square, the Cf unit of spice/feedback.spice; 4.001 pF against the 4.002 pF of one
+* 51.6 um square): the kit's cap_cmim is drawn up to 30 um a side, the layout sets the units of
+* both sides in a common-centroid array, and separate instances (not m=) each get their own
+* mismatch draw. Top plate on the floating node A, bottom plate on the OTA output (low
+* impedance).
+XCAZP1 AP OUTP cap_cmim w=25.77u l=25.77u
+XCAZP2 AP OUTP cap_cmim w=25.77u l=25.77u
+XCAZP3 AP OUTP cap_cmim w=25.77u l=25.77u
+XCAZP4 AP OUTP cap_cmim w=25.77u l=25.77u
+XCAZN1 AN OUTN cap_cmim w=25.77u l=25.77u
+XCAZN2 AN OUTN cap_cmim w=25.77u l=25.77u
+XCAZN3 AN OUTN cap_cmim w=25.77u l=25.77u
+XCAZN4 AN OUTN cap_cmim w=25.77u l=25.77u
+* A reset to VCMO on PHAZ
+XRPN AP PHAZ VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRPP AP PHAZB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRNN AN PHAZ VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRNP AN PHAZB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sample-and-hold on PH2S: R_on about 5 kohm at typical, R_on*CH = 2.5 ns
 XHPN AP PH2S HP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHPP AP PH2SB HP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

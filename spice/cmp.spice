@@ -8,8 +8,11 @@
 *
 * Offset (kit Pelgrom coefficients NMOS 3.9 mV.um, PMOS 2.2 mV.um; input-referred weights
 * from simulation with a 10 mV step on one gate: M1 1.0, M3 0.30, M5 0.025):
-*   pair M1/M2 16u x 1u: sqrt(2)*3.9/4 = 1.38 mV; latch M3/M4 4u x 0.5u: sqrt(2)*2.76*0.30 =
-*   1.17 mV; M5/M6: 0.08 mV; pair beta mismatch: ~0.2 mV. sigma(offset) = 1.8 mV.
+*   pair M1/M2 32u x 1u: sqrt(2)*3.9/sqrt(32) = 0.98 mV; latch M3/M4 8u x 0.5u:
+*   sqrt(2)*3.9/2*0.30 = 0.83 mV; M5/M6: 0.08 mV; pair beta mismatch: ~0.15 mV. Estimate
+*   sigma(offset) = 1.3 mV at typical. The first cut (pair 16u x 1u, latch 4u x 0.5u) read
+*   sigma 2.35 mV at typ and 2.89 mV at fast over 30 mismatch samples (tb/cmpoff.sp), over the
+*   plan's 2.5 mV (R8): the latch's weight grows at 85 C. Both were doubled in width.
 *
 * Between the latch and the SR latch, two inverters a side. The first is skewed (NMOS
 * 1u/0.13u against PMOS 0.3u/0.5u, threshold ~0.3 V): OA and OB fall together before they
@@ -23,12 +26,14 @@
 * --- StrongARM ---
 * MT: clocked tail, short and wide for a fast start (2 x 4u / 0.13u).
 XMT TL STB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* M1, M2: input pair, 16u x 1u (WL = 16 um^2) for 1.38 mV pair sigma; separate instances.
-XM1 P1 INP TL VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XM2 P2 INN TL VSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* M3, M4: NMOS of the latch, 4u x 0.5u (its offset enters at 0.30 of the input's).
-XM3 OA OB P1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 OB OA P2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* M1, M2: input pair, 32u x 1u (WL = 32 um^2) for 0.98 mV pair sigma; separate instances.
+* Four 8 um fingers: outer sources 2 x 8u x 0.34u, one inner source and two drains 8u x 0.38u.
+* Gate about 80 fF on each buffer output, which the buffers' unity-gain loop holds.
+XM1 P1 INP TL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM2 P2 INN TL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* M3, M4: NMOS of the latch, 8u x 0.5u (its offset enters at 0.30 of the input's), two fingers.
+XM3 OA OB P1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM4 OB OA P2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * M5, M6: PMOS of the latch, 2u x 0.5u (they turn on last; weight 0.025).
 XM5 OA OB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 OB OA VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
