@@ -7,10 +7,23 @@
 *   IB       5 uA sourced by the bias block, terminated here in the diode MB1; its voltage is
 *            the bottom sources' gate voltage VBN, which the CMFB takes as its reference for CMC
 *
-* Currents (typical): tail 20 uA, PMOS sources about 17 uA each, folded branches about 7 uA
-* each; bias branches 15 + 5 + 5 uA. About 70 uA from VDD (tb/blocks/ota_tb.sp; budget 120 uA).
-* Open loop (2 pF a side, ideal CM loop): A0 64.4 dB typical, 62.0 slow, 65.7 fast; UGB 18 MHz;
-* the plan asks 66 dB (docs/failures.md).
+* Headroom. In phase 2 OUTN stays at 0.65 V and OUTP alone carries the signal, up to 0.65 +- 0.14
+* V; at VDD = 1.08 V that leaves 0.29 V for the PMOS top source and cascode together. Both are
+* therefore wide and in weak inversion (Vdsat about 0.11-0.13 V), and the cascode gate VCP comes
+* from a self-cascode (MB8 under the diode MB5, both gated by VCP) whose MB5 runs at the
+* cascodes' current density: the fold node sits where MB8's drain sits, VDD - n*UT*ln(S5/S8),
+* about 0.11 V at -40 C, 0.13 V at 27 C and 0.15 V at 85 C below VDD, rising with temperature as
+* the top sources' saturation voltage does, and it follows the cascodes' Vgs over process. The
+* rest of the supply goes to the cascodes.
+* Currents. The top sources' current is mirrored from MB2/MB3, and the branch current (top
+* minus half the tail) is the small difference of two mirrored currents that the bottom sources
+* must carry at CMC = VBN: MB9 holds MB3 at the top sources' drain voltage and MB10 holds MB2 at
+* MB1's drain voltage (its gate from the replica stack MB12-MB14), so both mirrors copy within
+* about 1 % at every corner. The cascode biases hang from VCP, which needs only IB, so the bias
+* has no state without current.
+* Typical at 1.2 V: tail 23.5 uA, top sources 15.5 uA each, branches 3.7 uA each, bias
+* 5 + 5 + 2.5 + 5 + 5 uA; about 54 uA from VDD. Figures (schematic, tb/blocks/ota_tb.sp):
+* runs/ota.txt.
 * Junction areas and perimeters follow the kit's finger layout (outer diffusions 0.34 um, shared
 * ones 0.38 um), written out on each device.
 .subckt ota VDD VSS INP INN OUTP OUTN CMC IB
@@ -18,47 +31,68 @@
 * --- bias, from the 5 uA into IB ---
 * MB1: diode, W/L = 4/4 at 5 uA: VBN about 0.37 V; L = 4u as every NMOS mirror here.
 XMB1 IB IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MB2: 3x MB1 = 15 uA into the PMOS diode MB3 that sets the top sources.
-XMB2 VBP IB VSS VSS sg13_lv_nmos w=12u l=4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* MB3: PMOS diode at 15 uA, the top sources' W/L (16/2); at their lower drain voltage they carry
-* about 15-17 uA each.
-XMB3 VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* MB4/MB5: 5 uA through a weak PMOS diode (1/2) sets the PMOS cascode gate about 0.8 V below
-* VDD, leaving the top sources about 0.25-0.3 V of drain-source voltage at 1.2 V. At 1.08 V this
-* bias leaves the cascodes only about 0.11 V with the output at 0.65 V, and the gain falls to
-* 38-49 dB: not yet fixed (docs/failures.md, the nonlinearity row in signoff/pending).
-XMB4 VCP IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB5 VCP VCP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* MB6/MB7: 5 uA into a weak NMOS diode (1/3) sets the NMOS cascode gate about 0.6 V, leaving
-* the bottom sources about 0.25-0.3 V (the output can go down to about 0.45 V).
-XMB6 VCN VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* VCP: MB4 sinks 2.5 uA (half of MB1) through the self-cascode MB5 over MB8. MB5: 96/1 at 2.5 uA,
+* the cascodes' density (M5/M6 128/1 at 3.7 uA), so that the fold node sits at MB8's drain.
+* MB8: 3.5/1 sets the top sources' drain-source voltage: 3u gave 0.14 V at typ and left the
+* cascodes 5 mV at ff/85 C/1.08 V at the top of the swing, 4u gave 0.12 V and left the top
+* sources 0 mV there; 3.5u splits it (tb/blocks/ota_tb.sp hr_m4_mv, hr_m6_mv).
+XMB4 VCP IB VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB5 VCP VCP X VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
+XMB8 X VCP VDD VDD sg13_lv_pmos w=3.5u l=1u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* VBP: MB2 (= MB1, 5 uA) through its cascode MB10 and MB3's cascode MB9 into MB3, the top
+* sources' diode (32/1 in two 16u fingers, a third of M3/M4's six: 15 uA each).
+* MB9: 64/1 with gate VCP holds MB3's drain near the fold node (0.10 V from VDD where M3/M4 have
+* 0.13 V): M3 carries 3.09-3.10 x MB3 at every corner.
+* MB10: 20/2, the input devices' density at 5 uA; its gate VCS = VBN + its own Vgs from the
+* replica stack, so that MB2's drain Z sits at VBN like MB1's: 4.98-5.02 uA over the corners
+* (with its drain at VBP, 0.6-0.8 V, MB2 moved by -4..+4 % and CMC by 21 mV).
+XMB2 Z IB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB10 VBP VCS Z VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMB9 VBP VCP Y VDD sg13_lv_pmos w=64u l=1u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMB3 Y VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+* Replica stack for VCS: MB12 (gate VCP, a copy of MB8 at twice its width: about 5 uA) into
+* MB13 (= MB10) over MB14 (= MB1).
+XMB12 VCS VCP VDD VDD sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMB13 VCS VCS W VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMB14 W W VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MB6/MB7: about 5 uA (MB6, gate VCP, twice MB8) into a weak NMOS diode (1/3) sets the NMOS
+* cascode gate at 0.50-0.55 V, leaving the bottom sources 0.19-0.27 V (ss..ff): at OUTP = 0.51 V
+* the cascodes keep 90-220 mV and the bottom sources 43-56 mV above saturation (1/4 gave 50 and
+* 95 mV at ff, 195 and 67 mV at ss).
+XMB6 VCN VCP VDD VDD sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMB7 VCN VCN VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- input pair and tail ---
-* M0: tail 20 uA = 4x MB1; drain near 0.4 V with the inputs at 0.65 V (0.32 V at slow).
+* M0: tail 23.5 uA (4x MB1 drawn, 4.7x carried, the same at every corner); drain near
+* 0.4 V with the inputs at 0.65 V (0.33 V at slow).
 XM0 TAIL IB VSS VSS sg13_lv_nmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* M1/M2: 10 uA each in weak inversion (gm about 280 uS) for UGB and thermal noise; L = 2u for
+* M1/M2: 11.7 uA each in weak inversion (gm about 265 uS) for UGB and thermal noise; L = 2u for
 * output resistance at the fold nodes (L = 0.5u gave 49 dB); about 1 pF of gate on each summing
 * node, 10 % of its 11 pF.
 XM1 F1 INP TAIL VSS sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 XM2 F2 INN TAIL VSS sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
 * --- folded branches ---
-* M3/M4: PMOS sources (10 uA for the pair + the branch current); L = 2u for output resistance.
-XM3 F1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XM4 F2 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* M5/M6: PMOS cascodes; L = 2u for intrinsic gain, W = 16u keeps the fold pole near 70 MHz.
-XM5 OUTN VCP F1 VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XM6 OUTP VCP F2 VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* M3/M4: PMOS sources, 15.5 uA (11.7 for the pair + the branch). 96/1 in six 16u fingers: weak
+* inversion, Vdsat 0.12-0.14 V against 0.21 V at the former 16/2; their drains sit 0.11-0.15 V
+* below VDD (the self-cascode above).
+XM3 F1 VBP VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
+XM4 F2 VBP VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
+* M5/M6: PMOS cascodes at 3.7 uA, 128/1 in eight fingers: deep weak inversion (Vdsat about 0.11
+* V at 27 C) so that they keep some gain with 0.14-0.16 V at the top of the swing; L = 1u keeps
+* more gm/gds than 2u at Vds = 0.12-0.15 V.
+XM5 OUTN VCP F1 VDD sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.64u pd=131.04u
+XM6 OUTP VCP F2 VDD sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.64u pd=131.04u
 * M7/M8: NMOS cascodes, L = 2u for intrinsic gain.
 XM7 OUTN VCN S1 VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM8 OUTP VCN S2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * M9/M10: bottom sources, all steered by CMC (two devices a side, for a common-centroid
-* layout). L = 4u for output resistance. W = 2.3u makes them carry the branch current at
-* CMC = VBN, so that the proportional SC CMFB leaves the summing nodes within 2-5 mV of VCMI
-* (W = 2u: 33 mV); all of the bottom current on CMC gives a common-mode loop gain of about 12.
-XM9A S1 CMC VSS VSS sg13_lv_nmos w=2.3u l=4u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XM9B S1 CMC VSS VSS sg13_lv_nmos w=2.3u l=4u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XM10A S2 CMC VSS VSS sg13_lv_nmos w=2.3u l=4u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XM10B S2 CMC VSS VSS sg13_lv_nmos w=2.3u l=4u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+* layout). L = 4u for output resistance. W = 1.75u makes them carry the 3.7 uA branch at
+* CMC = VBN: cmc_minus_vbn_mv of tb/blocks/ota_tb.sp within +-5 mV at every corner (1.7u: 3.1,
+* 7.0, -0.7 mV; 1.8u: -2.6, 2.0, -7.1 mV at typ, slow, fast), so that the proportional SC CMFB
+* leaves the summing nodes near VCMI.
+XM9A S1 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM9B S1 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM10A S2 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM10B S2 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 .ends ota

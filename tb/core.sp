@@ -20,6 +20,9 @@ Rocap core bench: gain of the drawn core from the sensor to the held CDS output,
 .include ../spice/bias.spice
 .include sensor.spice
 .param tp = {1/fclk}
+* bench-only breakpoints through each period's switch events (tb/steps.tcl): without them the
+* slow corner stopped with "timestep too small" as PH1 rose (105 us)
+.include steps.spice
 .option method=gear reltol=1e-4 itl4=100
 .include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low
