@@ -51,12 +51,57 @@ Fix: .nodeset initial guesses on the bias nodes (and on the OTA's IB node in the
 which start Newton in the running state, as the start-up circuit does in the chip.
 
 **Nonlinearity 2.98 % FS at typical, 5.70 % at fast (linearity bench at 1.08 V, Cf = 1 pF).**
-Cause: at 1.08 V the PMOS cascode bias (MB5, a 1/2 diode) leaves the cascodes M5/M6 about
-0.11 V of drain-source voltage with the output at 0.65 V, so the OTA's gain falls to 48.5 dB at
-typical and 38.5 dB at fast (tb/blocks/ota_tb.sp at vdd=1.08) and the +100 fF side, where OUTP
-rises by 133 mV, compresses. A stronger MB5 (1/1, 2/1, 4/1, 8/1) starves the top sources at some
-corners instead. Not fixed yet: the OTA needs a cascode bias that tracks the top sources'
-headroom over supply and corner (signoff/pending).
+Cause (design review F1): at 1.08 V the PMOS cascode bias (a 1/2 diode) and the moderate-
+inversion 16/2 top sources and cascodes left M5/M6 about -140 mV below saturation with OUTP at
+0.79 V: the OTA's gain fell to 29 dB there (tb/blocks/ota_tb.sp at typ, 1.08 V) and the +100 fF
+side compressed. A stronger diode starved the top sources at other corners. Fix (spice/ota.spice):
+M3-M6 wide and in weak inversion (saturation voltages 0.11-0.14 V), and the cascode gate from a
+self-cascode (MB8 under the diode MB5, both gated by VCP) whose MB5 runs at the cascodes' current
+density, so the fold node sits 108 / 131 / 149 mV below VDD at ss / tt / ff, rising with
+temperature as the top sources' saturation voltage does. Loop gain at 1 kHz, fast, 1.08 V: 630
+(was 17); nonlinearity 0.071 % FS at fast, 1.08 V (schematic; runs/ota.txt). Still short of the
+plan: at ff, 85 C, 1.08 V the gain at OUTP = 0.79 V is 59.8 dB (plan 66 dB) and changes 68 %
+over the swing (plan 20 %); the specification's row, the nonlinearity, is met.
+
+**CMC level moved with the corner after the OTA's bias was redone (ota bench).** Cause: the
+branch current is the 3.7 uA difference of two mirrored currents, and MB2, at 0.6-0.8 V of drain
+voltage against MB1's 0.37 V, moved it by about 4 %, some 21 mV of CMC, which the proportional
+CMFB leaves on the summing nodes. Fix: MB10 holds MB2's drain at VBN through the replica stack
+MB12-MB14, and MB9 holds MB3 at the fold node's voltage: cmc_minus_vbn 0.2 / 4.5 / -4.0 mV
+(typ / slow / fast).
+
+**The OTA bench settled on a false operating point (tb/blocks/ota_tb.sp).** Cause: an unbounded
+bench-side servo on the pinning currents settled with CMC at -190 V on gate leakage. Fix: each
+servo is bounded by a tanh.
+
+**Linearity figures unread at typ and slow (post.tcl).** Cause: the breakpoints make steps under
+0.1 ps, and two rows of linearity.dat printed the same time with wrdata's ten digits; the reader
+refused time that does not increase. Fix: the reader keeps the first of rows with equal printed
+times (scripts/measure.tcl) and still refuses time that decreases.
+
+**The first drawn core read -4.7 % (typ), -4.3 % (slow), -5.3 % (fast) of gain (core bench,
+extracted).** Cause: node A picked up 50 fF from AP to AN, 26 fF from AN to OUTP and 17-19 fF to
+VSS from long adjacent Metal3 tracks and Metal4 trunks: charge sharing with CAZ. Fix: in every
+channel and trunk each node A runs between two wires of its own OTA output, whose coupling sits
+across CAZ and does no harm: -1.16 / -1.03 / -1.38 % (signoff run signoff/core.toml).
+
+**Capacitor plates shorted in the first drawn core (LVS: INP and INN shorted).** Cause: the
+script measured the generator's cells before switching Magic to microns, so both capacitor tabs
+landed at the cell centre and TopVia1 sat on the bottom plate. Fix: `units microns` before
+drawing and measuring. Also: `select area m6` does not select TopMetal1 drawn as the MIM contact
+(select m6,mimcc), and Magic exits 0 on a Tcl error (layout/core.tcl catches every error and
+exits 1; mk/layout.mk checks that the GDS exists).
+
+**DRC M4.d, 36 places (drawn core).** Cause: 0.3 x 0.3 um Metal4 pads in via stacks and short
+one-track trunks under the minimum area. Fix: 0.4 um pads and trunks at least 0.6 um long.
+
+**Core bench stopped at slow with "timestep too small" at 105 us (PH1 rising).** Cause: the
+bench lacked the breakpoints of the whole-IP benches. Fix: tb/core.sp includes tb/steps.spice.
+
+**Comparator offset 2.89 mV sigma at fast (cmpoff bench, 30 samples).** Cause: the latch's
+weight grows at 85 C; pair 16u x 1u and latch 4u x 0.5u were sized for 1.8 mV at typical. Fix:
+both doubled in width: sigma 1.75 mV typ, 2.26 mV fast (mean +- 3 sigma 5.4 and 7.06 mV
+against 7.5).
 
 **The auto-zero phase stayed high on its first cut (phases bench, every corner).** Cause: the
 delay unit (inverter, RC, inverter) does not invert, but PHAZ = a1 OR a1d was built with one
