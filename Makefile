@@ -18,6 +18,8 @@ MIS   ?= 230f
 SIGNOFF ?= signoff
 
 include mk/logic.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all typ cal mc test check
 
@@ -38,7 +40,7 @@ mc:
 test: logic-test
 	tclsh tests/all.tcl
 
-check: logic-so test
+check: logic-so test layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

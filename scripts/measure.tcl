@@ -14,7 +14,7 @@ package provide rocap::measure 1.0
 
 namespace eval rocap {
     namespace export read_data read_log mean segments settled gain_error span_error \
-        line inl_pct crossing periods
+        line full_scale inl_pct crossing periods
 
     # A number as ngspice writes it: decimal, optional exponent; no hex, nan or inf.
     variable num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -122,14 +122,45 @@ proc rocap::read_data {file args} {
         error "read_data: $file: \"$columns\" is not a number"
     }
     if {$rows < 2} {error "read_data: $file has $rows row(s) of data, fewer than 2"}
+    # Every data line as wrdata writes it: WIDTH fields of printf's "% .Ne" (sign or blank, one
+    # digit, a point, N digits, an exponent of two or three digits), N the same throughout, so a
+    # last line cut to a shorter number that still parses fails; and the file ends with the
+    # newline that ends its last line (a file cut at a field's end fails too).
+    set first [lindex $body 0]
+    if {![regexp {^[ \t]*-?[0-9]\.([0-9]+)e[-+][0-9]{2,3}(?:[ \t]|$)} $first - digits]} {
+        error "read_data: $file: the first row is not in wrdata's format (% .Ne fields): [string range $first 0 60]"
+    }
+    set field "-?\[0-9\]\\.\[0-9\]{[string length $digits]}e\[-+\]\[0-9\]{2,3}"
+    set row "^\[ \t\]*${field}(?:\[ \t\]+${field}){[expr {$width - 1}]}\[ \t\]*\$"
+    set lineno [expr {[llength $lines] - [llength $body]}]
+    set last [expr {[llength $body] - 1}]
+    if {[lindex $body end] eq ""} {incr last -1}
+    foreach line [lrange $body 0 $last] {
+        incr lineno
+        if {![regexp $row $line]} {
+            error "read_data: $file line $lineno is not in wrdata's format ($width fields of\
+                % .[string length $digits]e): [string range $line 0 80]"
+        }
+    }
+    if {[string index $text end] ne "\n"} {
+        error "read_data: $file does not end with a newline: its last line may be cut short"
+    }
+    # Time must not decrease. Two rows may print the same time: the benches' breakpoints make
+    # steps under 0.1 ps, below wrdata's ten digits; the first of such rows is kept.
     set time [lindex $columns 0]
     set prev [lindex $time 0]
+    set drop {}
     set k 0
     foreach t [lrange $time 1 end] {
         incr k
-        if {$t <= $prev} {error "read_data: $file: time does not increase at row [expr {$k + 1}] ($t after $prev)"}
+        if {$t < $prev} {error "read_data: $file: time decreases at row [expr {$k + 1}] ($t after $prev)"}
+        if {$t == $prev} {lappend drop $k}
         set prev $t
     }
+    foreach k [lreverse $drop] {
+        set columns [lmap column $columns {lreplace $column $k $k}]
+    }
+    if {[llength [lindex $columns 0]] < 2} {error "read_data: $file has fewer than 2 distinct times"}
     if {$until ne "" && $prev < $until - 1e-9 * abs($until)} {
         error "read_data: $file ends at $prev s, before $until s: the run was cut short"
     }
@@ -287,15 +318,23 @@ proc rocap::line {xs ys} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
+# full_scale XS YS -- the full scale of nonlinearity: |slope * max(x)| of the least-squares
+# line, the output change from 0 to the largest x.
+proc rocap::full_scale {xs ys} {
+    lassign [line $xs $ys] slope
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set fs [expr {abs($slope * $xmax)}]
+    if {$fs == 0} {error "full scale is zero (slope $slope, largest x $xmax)"}
+    return $fs
+}
+
 # inl_pct XS YS -- largest deviation from the least-squares line, percent of |slope * max(x)|.
 proc rocap::inl_pct {xs ys} {
     set n [llength $xs]
     if {$n != [llength $ys]} {error "inl_pct: [llength $xs] x values against [llength $ys] y values"}
     if {$n < 9} {error "inl_pct: $n points, fewer than 9"}
     lassign [line $xs $ys] slope intercept
-    set xmax [tcl::mathfunc::max {*}$xs]
-    set fs [expr {abs($slope * $xmax)}]
-    if {$fs == 0} {error "inl_pct: full scale is zero (slope $slope, largest x $xmax)"}
+    if {[catch {full_scale $xs $ys} fs]} {error "inl_pct: $fs"}
     set worst 0.0
     foreach x $xs y $ys {
         set d [expr {abs($y - ($intercept + $slope * $x))}]

@@ -1,27 +1,39 @@
 #!/usr/bin/env tclsh
-# ngrun.tcl CORNER DECK [name=value ...]
+# ngrun.tcl ?-dir DIR? CORNER DECK [name=value ...]
 #
 # Runs a hand-written block deck at one of the project's corners, for design work outside
 # `signoff`. The deck holds no model lines of its own: this script writes the kit's corner
 # sections, .temp and the corner's .params (vdd, fclk and any name=value given) above it,
 # includes the kit's standard cells, reads in the project's included files with $ROOT replaced by the
-# project's root, and runs ngspice in batch mode on one thread in
-# build/ngrun/DECK-CORNER/. The corners are those of signoff/rocap.limits.toml.
+# project's root, and runs ngspice in batch mode on one thread in DIR (by default
+# build/ngrun/DECK-CORNER/). The corners are those of signoff/rocap.limits.toml (typ, slow,
+# fast) and the crossings of its extremes, which the limits file does not run:
+#   slowcold_pbcs  ss, -40 C, 1.08 V, res and cap bcs (slow devices, fast passives)
+#   fasthot        ff, 85 C, 1.08 V, res and cap bcs (fast devices at the low supply)
+#   fasthot_pwcs   ff, 85 C, 1.08 V, res and cap wcs (fast devices, slow passives)
 # It prints ngspice's output and exits non-zero when ngspice reports an error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set dir {}
+if {[lindex $argv 0] eq "-dir"} {
+    set dir [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+array set corners {
+    typ           {tt 1.2  27  typ typ}
+    slow          {ss 1.08 -40 wcs wcs}
+    fast          {ff 1.32 85  bcs bcs}
+    slowcold_pbcs {ss 1.08 -40 bcs bcs}
+    fasthot       {ff 1.08 85  bcs bcs}
+    fasthot_pwcs  {ff 1.08 85  wcs wcs}
+}
 if {[llength $argv] < 2} {
-    puts stderr "usage: ngrun.tcl typ|slow|fast DECK \[name=value ...\]"
+    puts stderr "usage: ngrun.tcl ?-dir DIR? [join [lsort [array names corners]] |] DECK \[name=value ...\]"
     exit 2
 }
 lassign $argv corner deck
-array set corners {
-    typ  {tt 1.2  27  typ typ}
-    slow {ss 1.08 -40 wcs wcs}
-    fast {ff 1.32 85  bcs bcs}
-}
 if {![info exists corners($corner)]} {
-    puts stderr "ngrun: no corner $corner (typ, slow, fast)"
+    puts stderr "ngrun: no corner $corner ([join [lsort [array names corners]] {, }])"
     exit 2
 }
 lassign $corners($corner) process vdd temp res cap
@@ -54,7 +66,9 @@ proc inline {path root {depth 0}} {
     return [join $out \n]
 }
 set body [inline $deck $root]
-set dir [file join $root build ngrun [file rootname [file tail $deck]]-$corner]
+if {$dir eq ""} {
+    set dir [file join $root build ngrun [file rootname [file tail $deck]]-$corner]
+}
 file mkdir $dir
 set out [open $dir/run.sp w]
 puts $out "* [file tail $deck] at $corner ($process, $vdd V, $temp C, res $res, cap $cap)"

@@ -10,7 +10,9 @@
 # anything is missing or garbled.
 #
 #   gain       err_pos_pct err_neg_pct vzero_mv vpos_mv vneg_mv   dcs at 0, +100f, -100f
-#   linearity  inl_pct gain_err_pct                              nine or more dcs steps
+#   linearity  inl_pct gain_err_pct repeat_pct                   nine levels of dcs, then the
+#                                                                first again; fails when the
+#                                                                return misses it by > 0.1 % FS
 #   offset     vout_mv                                           dcs held at 0
 #   cal        periods residual_mv                               rstn release to done
 #   main       periods err_pct vpos_mv vneg_mv                   cal, then dcs at +-100f
@@ -23,6 +25,7 @@ namespace eval post {
     variable skip 3
     variable dc 100e-15     ;# the gain and main benches' step of delta-C
     variable tol 1e-16      ;# a dcs segment matches a level within 0.1 fF
+    variable repeat_max 0.1 ;# linearity: the return level repeats the first within 0.1 % FS
 }
 
 proc post::env {name} {
@@ -60,6 +63,41 @@ proc post::level {segs level what} {
     return [lindex $found 0]
 }
 
+# The ten levels of the linearity bench, as segments {value t_start t_end}: nine distinct levels
+# of dcs, then the first again. The deck may hold dcs at its first level from t = 0 (through the
+# supply ramp and the periods before the first level), or at another value before it: that
+# segment is left out. The first level is then taken as long as the others (the shortest of
+# levels 2 to 9), ending where it ends, so that every level is read at the same place after its
+# start.
+proc post::staircase {segs period} {
+    variable tol
+    set n [llength $segs]
+    if {$n != 10 && $n != 11} {
+        error "$n dcs segments: the linearity bench holds ten levels (nine, then the first again),\
+            after at most one segment before them"
+    }
+    set levels [lrange $segs end-9 end]
+    set length Inf
+    foreach seg [lrange $levels 1 8] {
+        lassign $seg - ts te
+        set length [expr {min($length, $te - $ts)}]
+    }
+    lassign [lindex $levels 0] v1 ts1 te1
+    if {$te1 - $ts1 < $length * (1 - 1e-6)} {
+        error [format "the first level lasts %.6g s, less than the others' %.6g s" [expr {$te1 - $ts1}] $length]
+    }
+    lset levels 0 [list $v1 [expr {max($ts1, $te1 - $length)}] $te1]
+    set values [lmap seg [lrange $levels 0 8] {lindex $seg 0}]
+    if {[llength [lsort -unique -real $values]] != 9} {
+        error "the first nine levels of dcs ([join $values {, }]) are not nine distinct values"
+    }
+    set v10 [lindex $levels 9 0]
+    if {abs($v10 - $v1) > $tol} {
+        error [format "the tenth level of dcs is %g F, not the first level's %g F" $v10 $v1]
+    }
+    return [list $levels]
+}
+
 # Release and done times of a calibration run, and its periods.
 proc post::calibration {data period} {
     set vdd [rocap::number [env SIGNOFF_VDD] SIGNOFF_VDD]
@@ -72,6 +110,7 @@ proc post::calibration {data period} {
 proc post::run {bench} {
     variable skip
     variable dc
+    variable repeat_max
     variable figures {}
     if {$bench ni {gain linearity offset cal main}} {
         error "unknown bench \"$bench\" (gain, linearity, offset, cal, main)"
@@ -118,17 +157,26 @@ proc post::run {bench} {
         }
         linearity {
             params $logfile
-            if {[llength $segs] < 9} {error "[llength $segs] dcs segments, fewer than 9"}
+            lassign [staircase $segs $period] levels
             set xs {}
             set ys {}
-            foreach seg $segs {
+            foreach seg [lrange $levels 0 8] {
                 lappend xs [lindex $seg 0]
                 lappend ys [rocap::settled $data vd $seg $period $skip]
+            }
+            # The return to the first level must repeat it within 0.1 % FS; if it does not, the
+            # levels were read before the output settled and the nonlinearity is not trusted.
+            set vlast [rocap::settled $data vd [lindex $levels 9] $period $skip]
+            set repeat [expr {100.0 * ($vlast - [lindex $ys 0]) / [rocap::full_scale $xs $ys]}]
+            if {abs($repeat) > $repeat_max} {
+                error [format "the return to the first level misses it: repeat_pct = %.4g (|limit| %g %% FS):\
+                    the levels are not settled, so no inl_pct is given" $repeat $repeat_max]
             }
             figure inl_pct [rocap::inl_pct $xs $ys]
             # Slope of the least-squares line against the ideal 2*VP/CF.
             set slope [lindex [rocap::line $xs $ys] 0]
             figure gain_err_pct [expr {($slope / (2.0 * $vp / $cf_eff) - 1.0) * 100.0}]
+            figure repeat_pct $repeat
         }
         offset {
             if {[llength $segs] != 1} {error "[llength $segs] dcs segments; the offset bench holds dcs at 0"}

@@ -11,8 +11,9 @@
 *   Path gain CAZ / (CAZ + C on node A): the switches' junctions are a few fF; the drawn core's
 *   wiring adds about 15 fF from each node A to VSS and 5 fF from AP to AN (extracted,
 *   layout/core.tcl), about 0.5 % of CAZ against the plan's 1 %.
-* Switches: transmission gates, 1 um, minimum length, first cut (R4: boosted NMOS switches come
-* with the corners). Charge injection is common to both sides to first order.
+* Switches: transmission gates, minimum length. The plan's boosted NMOS switches (R4) are not
+* needed at 100 kHz: each switch's settling at ss, -40 C, 1.08 V is printed by tb/switches.sp
+* (design review F6). Charge injection is common to both sides to first order.
 .subckt cds VDD VSS OUTP OUTN HP HN VCMO PHAZ PHAZB PH2S PH2SB
 * CAZ: 4 pF per side, the plan's minimum: kT/C and the path gain. Each side is four 1 pF units
 * (25.77 um square, the Cf unit of spice/feedback.spice; 4.001 pF against the 4.002 pF of one
@@ -28,11 +29,15 @@ XCAZN1 AN OUTN cap_cmim w=25.77u l=25.77u
 XCAZN2 AN OUTN cap_cmim w=25.77u l=25.77u
 XCAZN3 AN OUTN cap_cmim w=25.77u l=25.77u
 XCAZN4 AN OUTN cap_cmim w=25.77u l=25.77u
-* A reset to VCMO on PHAZ
-XRPN AP PHAZ VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRPP AP PHAZB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRNN AN PHAZ VCMO VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRNP AN PHAZB VCMO VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A reset to VCMO on PHAZ: 3 um transmission gates. At ss, -40 C, 1.08 V both devices are near
+* threshold at 0.55 V: a 1 um gate had 184 kohm into the 4.4 pF on A, 6.2 time constants in the
+* 5 us window at 100 kHz (0.1 % settling needs 6.9) and 2.5 at 250 kHz (tb/switches.sp). At
+* 3 um: about 18 and 7.4. Their injection when PHAZ falls is stored on CAZ, equal on both sides
+* to first order (about 1.5 fC, 0.35 mV common mode on 4.4 pF).
+XRPN AP PHAZ VCMO VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRPP AP PHAZB VCMO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRNN AN PHAZ VCMO VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XRNP AN PHAZB VCMO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * sample-and-hold on PH2S: R_on about 5 kohm at typical, R_on*CH = 2.5 ns
 XHPN AP PH2S HP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHPP AP PH2SB HP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

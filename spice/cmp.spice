@@ -6,13 +6,16 @@
 * Inputs 0.35..0.75 V, both near each other (common mode 0.45-0.65 V). OUT drives ~100 fF.
 * No static current: the supply current is CV^2f only (~0.03 uA at 100 kHz, typ).
 *
-* Offset (kit Pelgrom coefficients NMOS 3.9 mV.um, PMOS 2.2 mV.um; input-referred weights
-* from simulation with a 10 mV step on one gate: M1 1.0, M3 0.30, M5 0.025):
+* Offset (kit Pelgrom coefficients NMOS 3.9 mV.um, PMOS 2.2 mV.um; input-referred weights from
+* simulation, the output shift for 10 mV on one gate: latch NMOS M3 0.33 at typ and 0.35 at
+* fast, latch PMOS M5 0.06 and 0.10):
 *   pair M1/M2 32u x 1u: sqrt(2)*3.9/sqrt(32) = 0.98 mV; latch M3/M4 8u x 0.5u:
-*   sqrt(2)*3.9/2*0.30 = 0.83 mV; M5/M6: 0.08 mV; pair beta mismatch: ~0.15 mV. Estimate
-*   sigma(offset) = 1.3 mV at typical. The first cut (pair 16u x 1u, latch 4u x 0.5u) read
+*   sqrt(2)*3.9/2*0.33 = 0.91 mV; M5/M6 2u x 0.5u: sqrt(2)*2.2*0.06 = 0.19 mV. Estimate
+*   sigma(offset) = 1.4 mV at typical. The first cut (pair 16u x 1u, latch 4u x 0.5u) read
 *   sigma 2.35 mV at typ and 2.89 mV at fast over 30 mismatch samples (tb/cmpoff.sp), over the
-*   plan's 2.5 mV (R8): the latch's weight grows at 85 C. Both were doubled in width.
+*   plan's 2.5 mV (R8); doubling both widths gave 1.75 mV typ, 1.41 slow, 2.26 fast
+*   (runs/cmpoff.txt). What makes the spread grow at fast was not isolated: the latch's
+*   measured weights move little.
 *
 * Between the latch and the SR latch, two inverters a side. The first is skewed (NMOS
 * 1u/0.13u against PMOS 0.3u/0.5u, threshold ~0.3 V): OA and OB fall together before they

@@ -184,6 +184,14 @@ test read_data-truncated-number {a last row cut inside a number fails} -body {
     data truncated_num.dat
 } -returnCodes error -match glob -result {*"5.0000e" is not a number}
 
+test read_data-truncated-short {a last line cut to a shorter number that still parses fails} -body {
+    data truncated_short.dat
+} -returnCodes error -match glob -result {*line 5 is not in wrdata's format (3 fields of % .8e):  3.00000000e-06  4.00000000e+00  5.000}
+
+test read_data-no-newline {a file without its final newline fails} -body {
+    data nonewline.dat
+} -returnCodes error -match glob -result {*nonewline.dat does not end with a newline*}
+
 test read_data-garbled {a garbled number fails} -body {
     data garbled.dat
 } -returnCodes error -match glob -result {*not a number (2.0000O000e+00)}
@@ -196,9 +204,14 @@ test read_data-one-row {fewer than 2 rows fail} -body {
     data onerow.dat
 } -returnCodes error -match glob -result {*1 row(s) of data, fewer than 2}
 
-test read_data-backwards {a time that does not increase fails} -body {
+test read_data-backwards {a time that decreases fails} -body {
     data backwards.dat
-} -returnCodes error -match glob -result {*time does not increase at row 3*}
+} -returnCodes error -match glob -result {*time decreases at row 3 (1.90000000e-06 after 2.00000000e-06)}
+
+test read_data-same-time {of two rows that print the same time, the first is kept} -body {
+    set d [data sametime.dat]
+    list [dict get $d time] [dict get $d v]
+} -result {{0.00000000e+00 2.00000000e-06 3.00000000e-06} {1.00000000e+00 2.00000000e+00 4.00000000e+00}}
 
 test read_data-option {an unknown option fails} -body {
     data ramp.dat -till 1
@@ -535,18 +548,40 @@ test post-gain-double {gain: a gain twice too large reads about +100 %} -body {
         [outside3 [dict get $f err_pos_pct]] [outside3 [dict get $f err_neg_pct]]
 } -result {ok ok ok}
 
-# Linearity cases: nine levels in a scrambled order on a line 0.4 % low, the residue of
-# inl_case 50e-6 +-20e-6; Vp 0.6 V, Cf 1.03 pF.
+# Linearity cases: dcs held at -100 fF from t = 0, the first level from 11.7 periods, nine levels
+# of 25 fF up to +100 fF and a tenth back at -100 fF, 10 periods each, skip_periods = 7; a line
+# 0.4 % low with the residue of inl_case 50e-6 +-20e-6; Vp 0.6 V, Cf 1.03 pF.
 set fs1 [expr {2 * 0.6 / 1.03e-12 * 0.996 * 100e-15}]
 
-test post-linearity {linearity: worst point at +100 fF} -body {
+test post-linearity {linearity: settled, worst point at +100 fF, the return 0.05 mV low} -body {
     check_post [post linearity tests/cases/linearity] \
-        [dict create inl_pct [expr {100 * 0.80266667e-3 / $fs1}] gain_err_pct -0.4] 1e-5
+        [dict create inl_pct [expr {100 * 0.80266667e-3 / $fs1}] gain_err_pct -0.4 \
+            repeat_pct [expr {-100 * 0.05e-3 / $fs1}]] 1e-5
 } -result ok
 
-test post-linearity-rev {linearity: worst point at -100 fF} -body {
+test post-linearity-rev {linearity: settled, worst point at -100 fF, the return 0.08 mV high} -body {
     check_post [post linearity tests/cases/linearity_rev] \
-        [dict create inl_pct [expr {100 * 0.80266667e-3 / $fs1}] gain_err_pct -0.4] 1e-5
+        [dict create inl_pct [expr {100 * 0.80266667e-3 / $fs1}] gain_err_pct -0.4 \
+            repeat_pct [expr {100 * 0.08e-3 / $fs1}]] 1e-5
+} -result ok
+
+test post-linearity-unsettled {linearity: a first level read 0.4 mV off (-0.345 % FS) fails, no inl_pct} -body {
+    check_fail [post linearity tests/cases/linearity_drift] \
+        {*repeat_pct = -0.34* (|limit| 0.1 % FS)*not settled, so no inl_pct*}
+} -result ok
+
+test post-linearity-no-return {linearity: nine levels without the return fail} -body {
+    check_fail [post linearity tests/cases/linearity_nine] {*9 dcs segments*ten levels*}
+} -result ok
+
+test post-linearity-wrong-return {linearity: a tenth level at another dcs fails} -body {
+    set text [slurp $cases/linearity/linearity.dat]
+    # the tenth level is the only -1e-13 after the +1e-13 level
+    set at [string last " 1.00000000e-13" $text]
+    set text [string cat [string range $text 0 $at] \
+        [string map {-1.00000000e-13 -1.25000000e-13} [string range $text $at+1 end]]]
+    set dir [folder wrongret [list linearity.dat $text run.log [slurp $cases/linearity/run.log]]]
+    check_fail [post linearity $dir] {*tenth level of dcs is -1.25e-13 F, not the first level's -1e-13 F*}
 } -result ok
 
 test post-offset {offset: -2.35 mV after a 40 mV power-up tail} -body {
@@ -625,6 +660,20 @@ test post-truncated {a data file whose last row is cut mid-way fails} -body {
     set dir [folder trunc [list gain.dat [string range $text 0 end-20] \
         run.log [slurp $cases/gain/run.log]]]
     check_fail [post gain $dir] {*fields, not 3 (truncated?)*}
+} -result ok
+
+test post-cut-number {a data file whose last number is cut to a shorter one that parses fails} -body {
+    set text [slurp $cases/gain/gain.dat]
+    set dir [folder cutnum [list gain.dat [string range $text 0 end-5] \
+        run.log [slurp $cases/gain/run.log]]]
+    check_fail [post gain $dir] {*is not in wrdata's format*}
+} -result ok
+
+test post-no-newline {a data file without its final newline fails} -body {
+    set text [slurp $cases/gain/gain.dat]
+    set dir [folder nonl [list gain.dat [string range $text 0 end-1] \
+        run.log [slurp $cases/gain/run.log]]]
+    check_fail [post gain $dir] {*does not end with a newline*}
 } -result ok
 
 test post-garbled {a garbled number in the data fails} -body {

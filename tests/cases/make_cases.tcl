@@ -129,6 +129,14 @@ text backwards.dat [join {
     { time            v               }
     { 0.00000000e+00  1.00000000e+00 }
     { 2.00000000e-06  2.00000000e+00 }
+    { 1.90000000e-06  3.00000000e+00 }
+    { 3.00000000e-06  4.00000000e+00 }
+} \n]\n
+# Two rows that print the same time (a step shorter than wrdata's digits): the first is kept.
+text sametime.dat [join {
+    { time            v               }
+    { 0.00000000e+00  1.00000000e+00 }
+    { 2.00000000e-06  2.00000000e+00 }
     { 2.00000000e-06  3.00000000e+00 }
     { 3.00000000e-06  4.00000000e+00 }
 } \n]\n
@@ -140,6 +148,10 @@ set good [join {
 } \n]
 text truncated.dat "$good\n 3.00000000e-06  4.000000"
 text truncated_num.dat "$good\n 3.00000000e-06  4.00000000e+00  5.0000e"
+# A last line cut inside its last number, to a shorter number that still parses.
+text truncated_short.dat "$good\n 3.00000000e-06  4.00000000e+00  5.000"
+# A file whose lines are whole but whose last line lacks its newline.
+text nonewline.dat "$good\n 3.00000000e-06  4.00000000e+00  5.00000000e-01"
 text garbled.dat [string map {{ 2.00000000e+00} { 2.0000O000e+00}} $good]\n
 text nan.dat [string map {{ 2.00000000e+00} { nan           }} $good]\n
 
@@ -184,33 +196,51 @@ gain_case gain_order $order2 0.6 4.12e-12 -1.6e-3 -2.1 0.9
 gain_case gain_swap  $order1 0.6 4.12e-12 3.7e-3 1.2 -0.7 -1
 gain_case gain_x2    $order1 0.6 4.12e-12 3.7e-3 1.2 -0.7 1 2
 
-# Linearity bench: nine levels of 25 fF steps in a scrambled order, six periods each, on a
-# line of gain error ERR, plus a residue D2 P2(k) + D3 P3(k) (k = -4..4) orthogonal to any
-# line, so that the least-squares line is the true one.
-proc linearity_case {folder d2 d3} {
+# Linearity bench, as tb/linearity.sp runs it: the supply ramps over the first period, dcs is
+# held at -100 fF from t = 0, and the first level starts 11 periods in (no step: dcs does not
+# move); then nine levels of 25 fF from -100 to +100 fF and a tenth back at -100 fF, 10 periods
+# each, every step 100 ns long starting at 0.7 of a period (in phase 1). vd is a line of gain
+# error ERR plus a residue D2 P2(k) + D3 P3(k) (k = -4..4) orthogonal to any line, so that the
+# least-squares line is the true one; a 0.2 V power-up tail over two periods and 20 mV tails
+# after each step; ripple. FIRST is added to the whole first level (a level read before it has
+# settled) and RET to the tenth. LEVELS is 10, or 9 for a bench without the return.
+proc linearity_case {folder d2 d3 first ret {levels 10}} {
     set vp 0.6
     set cf 1.03e-12
     set err -0.4
     set g [expr {2 * $vp / $cf * (1 + $err / 100.0)}]
-    set sched {}
-    set t 0.0
-    foreach k {0 3 -2 4 -4 1 -1 -3 2} {
-        lappend sched $t [expr {$k * 25e-15}]
-        set t [expr {$t + 6 * $::P}]
+    set sched [list 0.0 -1e-13]
+    set t0 [expr {11.7 * $::P}]
+    foreach k [lrange {-4 -3 -2 -1 0 1 2 3 4 -4} 1 [expr {$levels - 1}]] {
+        set t0 [expr {$t0 + 10 * $::P}]
+        lappend sched $t0 [expr {$k * 25e-15}]
     }
+    set tend [expr {$t0 + 10 * $::P}]
+    set t1 [expr {21.7 * $::P}]
     file mkdir [file join $::dir $folder]
-    set row [list apply {{sched g d2 d3 t} {
+    set row [list apply {{sched g d2 d3 first ret t1 t10 t} {
         set dcs [level $sched $t]
         set k [expr {round($dcs / 25e-15)}]
         set res [expr {$d2 * ($k * $k - 20 / 3.0) + $d3 * ($k ** 3 - 11.8 * $k)}]
-        list [expr {2.1e-3 + $g * $dcs + $res + [tail $sched $t 20e-3 [expr {2 * $::P}]]
+        if {$t <= $t1} {set res [expr {$res + $first}]}
+        if {$t > $t10} {set res [expr {$res + $ret}]}
+        set up [expr {$t < 2 * $::P ? 0.2 * (1 - $t / (2 * $::P)) : 0.0}]
+        list [expr {2.1e-3 + $g * $dcs + $res + $up + [tail $sched $t 20e-3 [expr {2 * $::P}]]
                     + [ripple $t]}] $dcs
-    }} $sched $g $d2 $d3]
-    dat $folder/linearity.dat {time vd dcs} [grid $t [edges $sched]] $row
-    log $folder/run.log [list "cf_eff = $cf" "vp = $vp" "fclk = 1e5"]
+    }} $sched $g $d2 $d3 $first $ret $t1 [expr {$levels == 10 ? $t0 : 2 * $tend}]]
+    set edges [lmap {t v} [lrange $sched 2 end] {expr {$t + 100e-9}}]
+    dat $folder/linearity.dat {time vd dcs} [grid $tend $edges] $row
+    log $folder/run.log [list "cf_eff = $cf" "vp = $vp" "fclk = 1e5" "skip_periods = 7" \
+        "tstop = [format %.6g $tend]"]
 }
-linearity_case linearity     50e-6 20e-6
-linearity_case linearity_rev 50e-6 -20e-6
+# Settled: the return reads 0.05 mV below the first level (-0.043 % FS), worst point at +100 fF.
+linearity_case linearity       50e-6  20e-6 0.0     -0.05e-3
+# Settled: the return reads 0.08 mV above (+0.069 % FS), worst point at -100 fF.
+linearity_case linearity_rev   50e-6 -20e-6 0.0      0.08e-3
+# The first level read 0.4 mV high, before it settled: the return misses it by -0.345 % FS.
+linearity_case linearity_drift 50e-6  20e-6 0.4e-3   0.0
+# The old bench's shape: nine levels and no return.
+linearity_case linearity_nine  50e-6  20e-6 0.0      0.0 9
 
 # Offset bench: dcs held at 0, -2.35 mV, a 40 mV power-up tail over two periods, ten periods.
 file mkdir [file join $dir offset]
