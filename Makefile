@@ -7,6 +7,9 @@
 #                       result, failures included, is recorded in runs/mc.txt
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus
 #                       benches
+#   make layout         the drawn core, build/layout/core.gds (mk/layout.mk)
+#   make crossings      every block bench at the crossing corners, recorded in runs/crossings.txt
+#                       (mk/crossings.mk)
 #   make check          what CI runs: build, test, and `signoff run` on every configuration
 #
 # `signoff` (the project's sign-off command) must be on PATH; only its last line SIGNOFF PASS
@@ -25,13 +28,13 @@ include mk/layout.mk
 
 all: logic-so
 
-typ: logic-so
+typ: logic-so layout
 	$(SIGNOFF) sim signoff/rocap.toml main --corner typ
 
-cal: logic-so
+cal: logic-so layout
 	$(SIGNOFF) sim signoff/rocap.toml cal --corner typ --at mis=$(MIS)
 
-mc:
+mc: layout
 	mkdir -p runs
 	{ echo "# make mc: offset bench, slow corner, 30 fixed-seed mismatch samples, $$(date -u +%F)"; \
 	  $(SIGNOFF) sim signoff/rocap.toml offset --corner slow --samples 30 2>&1; \
