@@ -6,8 +6,11 @@
 # sample-and-hold closes), and after CLK rises (S/H opens, STB fires the StrongARM, PH1 clocks
 # the logic). ngspice cuts its step to a tenth of the gap at each breakpoint and never steps
 # over one, so no Newton solve there spans a whole regeneration (PSP103 through OSDI has no
-# voltage limiting: a latch deciding inside one long step diverges). Bench only: the source
-# drives a 1 Mohm resistor and nothing else.
+# voltage limiting: a latch deciding inside one long step diverges). A second source, which
+# does not repeat, puts breakpoints every 5 ns through the supply ramp (the first 10 us,
+# tb/refs.spice), where every delay is long and the bias and the latches start at times no
+# clock window covers: with the 1 ohm supply, two of 30 slow-corner offset samples stopped at
+# 5.2 us without it. Bench only: each source drives a 1 Mohm resistor and nothing else.
 set windows {
     {0      140e-9  2e-9  fall}
     {0.90e-6 1.30e-6 4e-9 fall}
@@ -45,4 +48,17 @@ if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
 puts $out ""
 puts $out "+ {tp} 0) r=0"
 puts $out "RSTEPS steps_n 0 1meg"
+# the supply ramp: 0 .. 10 us every 5 ns, once
+set ramp {}
+for {set k 0} {$k <= 2000} {incr k} {lappend ramp [format %.4g [expr {$k*5e-9}]] [expr {$k % 2}]}
+puts $out "* the supply ramp, once: 0 .. 10 us by 5 ns"
+puts -nonewline $out "VSTEPR stepr_n 0 pwl("
+set chunk ""
+foreach {t v} $ramp {
+    append chunk "$t $v "
+    if {[string length $chunk] > 80} {puts $out ""; puts -nonewline $out "+ $chunk"; set chunk ""}
+}
+if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
+puts $out ")"
+puts $out "RSTEPR stepr_n 0 1meg"
 close $out

@@ -45,6 +45,13 @@ complete: gain at slow (0.34 ms), cal at slow with -170 fF, offset samples 1-4 a
 stopped before), and gain at typical, which stopped without it once PHAZ was added (`signoff
 sim`, 2026-12-23). The breakpoints cost about a third more simulation time.
 
+**Two of 30 slow-corner offset samples stopped at 5.2 us (full sign-off run, supply through
+1 ohm).** Seen: "timestep too small, trouble with node vdd" during the supply ramp, 240 ns after
+CLK rose, outside the clock windows: at half the supply every delay is long, and the bias and
+the latches start at times no clock window covers. With an ideal supply both samples ran, and
+so did they with the 1 ohm kept and breakpoints every 5 ns through the 10 us ramp (samples 20
+and 30 rerun by hand from their sign-off decks). Fix: tb/steps.tcl adds that ramp window.
+
 **Loop and noise benches found no operating point at the slow corner.** Cause: the bias block's
 zero-current state is also a DC solution, and gmin and source stepping failed between the two.
 Fix: .nodeset initial guesses on the bias nodes (and on the OTA's IB node in the loop bench),
