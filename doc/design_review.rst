@@ -1,12 +1,146 @@
+Design review: findings, fixes and the runs that show them
+==========================================================
+
+The project's review table: each finding of the design review of the plan (R1-R8) and of the
+review of the first landing (F1-F6), its fix in the design, the test or run that shows it fixed,
+and that run's latest result; then the cases of the second review of the plan. Unless a line
+says otherwise, figures come from ``signoff run signoff/rocap.toml`` of 2026-12-23 (the whole-IP
+benches, with the drawn core simulated as extracted from its layout and every other block from
+its schematic) and from ``signoff run signoff/core.toml`` the same day (the drawn core alone);
+"schematic" or "extracted" is said where a figure is quoted. Corners: typ (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C, res and cap wcs), fast (ff, 1.32 V, 85 C, res and cap bcs). What is not
+met stands in ``signoff/pending`` with its reason.
+
+Review of the plan (R1-R8)
+--------------------------
+
+R1. Gain depends on the mismatch between the two input networks
+   Fix: the SC CMFB (``spice/cmfb.spice``) senses the summing nodes and holds them at VCMI, so Cf
+   carries the whole charge. Test: rows ``gain_pos``, ``gain_neg``, ``main``, ``main_typ`` at
+   every corner, with the 1 pF pad on MASS (``tb/sensor.spice``), and the own rows
+   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.24 / -1.17 / -1.56 %,
+   gain_neg -1.29 / -1.10 / -1.50 % (typ / slow / fast), main -1.26 / -1.13 / -1.53 %: met.
+   The own rows at 1.08 V: gain_pos_108 -1.33 / -1.17 / -1.67 %, gain_neg_108 -1.29 /
+   -1.10 / -1.61 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
+   -0.1 % on the schematic, -1.1 to -1.5 % extracted).
+
+R2. The output sign was inverted
+   Fix: E1 = VEXH outside phase 2 (``spice/drive.spice``); trim units with T5 = 1 step like E2;
+   CMPO = 1 for OUTP > OUTN; the logic keeps a bit while CMPO = T5. Test: ``gain_pos`` (a
+   swapped sign reads -200 %), tcltest cases ``gain_error-swapped``, ``span_error-swapped`` and
+   ``post-gain-swapped`` (``tests/measure.test``), ``residual_p230``, ``residual_m170``.
+   Latest: sign correct at every corner (gain_pos -1.2 to -1.6 %, not -200 %); the swapped-sign
+   cases pass (``make test``: 110 passed, 0 failed); residuals below 1.5 mV (R5).
+
+R3. The sample-and-hold was transparent for the whole of phase 2
+   Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
+   bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
+   (stretch), ``model_gain`` (pending: no model yet). Latest: gain rows as in R1; at 250 kHz
+   -1.09 / -1.11 % slow and -1.84 / -1.84 % fast; typ not measured (the run stopped on
+   the 1 ohm supply, and by hand with the ideal supply it had not finished after 20 minutes).
+   model_gain not built (pending).
+
+R4. Mid-rail switches are dead at the slow corner
+   Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
+   finding F6 has it, and the CDS auto-zero switch widened to 3 um. Test: the own row
+   ``switch_settling`` (``tb/switches.sp``: R_on of every mid-rail switch at its node voltage
+   times the capacitance it settles, against its phase's high time; the least number of time
+   constants, 0.1 % needs 6.9) and its 250 kHz stretch row; the gain, nonlinearity and residual
+   rows at the slow corner. Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
+   at 250 kHz: met; slow-corner gain -1.17 / -1.10 %, nonlinearity
+   0.016 % FS, residuals 0.06 and -0.66 mV: met.
+
+R5. The logic judged each code on the first sample
+   Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
+   Test: ``residual_p230``, ``residual_m170``, ``cal_periods``, ``logic_bench``. Latest:
+   residual_p230 0.37 / 0.06 / 0.38 mV, residual_m170 -1.08 / -0.66 / -1.42 mV (typ / slow /
+   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.37 / 0.05 / 0.15 and -1.07 /
+   -0.75 / -0.13 mV, 13 periods; logic_bench 0 failures: met.
+
+R6. The loop benches had no valid operating point
+   Fix: ``tb/frozen.spice``: bench-only 1 GH inductors give the floating nodes their phase-1 DC
+   point; Middlebrook probes; ``tb/loop.sp`` prints the summing nodes and gives no margin
+   outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest: ota_pm 89.0 / 93.5 /
+   88.6 deg, cmfb_pm 95.5 / 97.6 / 95.5 deg (typ / slow / fast), the summing-node check passed
+   at every corner; noise estimate 18.8 / 17.6 / 20.9 uV: met.
+
+R7. The phase-1 reset loop was never checked
+   Fix: 20 um reset transmission gates sized with the OTA for the 11 pF on MASS. Test:
+   ``ota_pm_reset`` at every corner. Latest: 104.7 / 95.0 / 109.7 deg (limit 45): met.
+
+R8. The calibration residual budget was miscounted
+   Fix: comparator sigma(offset) held to the plan's 2.5 mV: the input pair and the latch NMOS
+   of ``spice/cmp.spice`` doubled in width. Test: the own row ``cmp_offset`` (``tb/cmpoff.sp``,
+   mean +- 3 sigma over 30 mismatch samples within +-7.5 mV, at every corner), the residual
+   rows, and the residual over 30 mismatch seeds. Latest: cmp_offset sigma 1.75 mV, mean +- 3 sigma -5.13..+5.40 mV at typ (the row's corner);
+   by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
+   30-seed residual is not run (pending: mc-residual).
+
+Review of the first landing (F1-F6)
+-----------------------------------
+
+F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
+   Fix: ``spice/ota.spice``: weak-inversion top sources and cascodes, and a self-cascode
+   cascode bias (MB8 under the diode MB5) that puts the fold node 108 / 131 / 149 mV below VDD
+   at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
+   ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
+   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.33 / -1.17 / -1.67 %, gain_neg_108 -1.29 / -1.10 / -1.61 %; nonlinearity
+   0.040 / 0.016 % FS (typ / slow at 1.08 V, limit 0.5): met; at fast the sign-off run
+   stopped on the 1 ohm supply (0.071 % FS in the OTA's own check of the whole IP, schematic core,
+   runs/ota.txt); loop gain at
+   1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
+   85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
+
+F2. The linearity bench read its first level before settling
+   Fix: ``tb/linearity.sp``: 10 periods after VDD is valid, 10 periods a level, and a tenth
+   level that returns to the first; ``post.tcl linearity`` gives no nonlinearity and fails the
+   run when the return misses the first level by more than 0.1 % FS. Test: the tcltest cases
+   ``post-linearity``, ``post-linearity-rev`` (settled, known answers),
+   ``post-linearity-unsettled`` (a first level 0.4 mV off fails), ``post-linearity-no-return``,
+   ``post-linearity-wrong-return``; the nonlinearity row. Latest: cases pass; repeat_pct 0.017
+   (typ), 0.061 (slow) % FS; fast as in F1.
+
+F3. CDS sampled before the Cf reset opened
+   Fix: the auto-zero reset on its own phase PHAZ (``spice/phases.spice``, ``spice/cds.spice``),
+   which falls one delay unit after PH1 and before PH2 (PH2 now waits for PHAZ). Test:
+   ``tb/blocks/phases_tb.sp`` (PH1 -> PHAZ and PHAZ -> PH2 gaps), the noise bench, which now
+   takes the reset sample in the auto-zero state (PH1 open, PHAZ closed), and the gain and
+   offset rows. Latest: PH1 -> PHAZ 19.4 / 24.3 / 16.0 ns, PHAZ -> PH2 40.3 / 50.6 / 33.0 ns
+   (typ / slow / fast), every gap at least 13.4 ns at the crossings (runs/crossings.txt); noise
+   18.8 / 17.6 / 20.9 uV (estimate); offset as in the offset row.
+
+F4. Slow-corner stops were Newton divergence at latch decisions
+   Fix: bench-only breakpoints (``tb/steps.spice``, generated by ``tb/steps.tcl``) every 2 ns
+   through 140 ns after CLK falls and 120 ns after it rises, every 4 ns over 0.9-1.3 us after it
+   falls (PH2S), and every 5 ns through the supply ramp. Test: every transient row at the slow
+   corner completes. Latest: in the sign-off run every slow-corner transient ran to its end (gain,
+   gain at 250 kHz, main, main at 2 pF, cal at 100 and 250 kHz, linearity, 28 of 30 offset
+   samples), where about a third stopped in the first cut. Samples 20 and 30 stopped in the
+   supply ramp with the 1 ohm supply that run had; both ran by hand from their sign-off decks
+   with the ideal supply, and with the 1 ohm and breakpoints through the ramp. Two other runs
+   stopped on the 1 ohm (gain at 250 kHz, typ; linearity, fast): the benches' supply is ideal
+   again, and the 1 ohm stays open (signoff/pending: bench-supply-impedance).
+
+F5. A truncated last line that still parsed passed post.tcl
+   Fix: ``scripts/measure.tcl`` requires wrdata's field format (the same digit and field count
+   on every row) and the final newline. Test: tcltest cases ``read_data-truncated-short``,
+   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (110 of 110).
+
+F6. Boosted switches are not needed at 100 kHz
+   Fix: R4 closed by a printed settling figure, and the CDS auto-zero switch widened from 1 to
+   3 um (184 kohm into 4.4 pF gave 6.2 time constants at slow, 2.5 at 250 kHz). Test: rows
+   ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
+   at 250 kHz: met.
+
 Second review of the plan
-=========================
+-------------------------
 
 Cases found by reading the plan and the specification, each checked here by the shortest
 simulation that shows it. Both held for the plan as written; both are fixed in the design, and
 each stays as a row of the project's own configuration (``signoff/rocap.toml``).
 
 1. Calibration could start before the analog path is up
---------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan let the logic decide the trim's sign two periods after reset, with nothing requiring
 the bias, the SC CMFB (which gains charge once a period) and the CDS memory to have settled by
@@ -20,7 +154,7 @@ and release RST_N after exactly that time, at every corner, so the rows ``main``
 ``residual_p230``, ``residual_m170`` and ``cal_periods`` carry the case.
 
 2. The Cf code was undefined, and 2 pF was never measured
-----------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two pins select three values from units of 1 + 1 + 2 pF, but the plan gave no code table: a
 binary reading (10 = 4 pF) and a unit-enable reading (10 = 3 pF) both fit it, and every row used

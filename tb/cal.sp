@@ -16,6 +16,8 @@ VDCS dc_pf 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+* only what the figures need is kept (all nodes took 4.5 GB on the linearity bench)
+save v(outp) v(outn) v(dc_pf) v(done) v(rstn)
 run
 let vd = v(outp) - v(outn)
 let dcs = v(dc_pf) * 1e-12

@@ -22,6 +22,8 @@ VDCS dc_pf 0 pwl(0 0 {t1} 0 {t1+100n} 0.1 {t1+10*tp} 0.1 {t1+10*tp+100n} -0.1)
 .control
 set wr_singlescale
 set wr_vecnames
+* only what the figures need is kept (all nodes took 4.5 GB on the linearity bench)
+save v(outp) v(outn) v(dc_pf) v(done) v(rstn)
 run
 let vd = v(outp) - v(outn)
 let dcs = v(dc_pf) * 1e-12

@@ -7,15 +7,15 @@
 # the logic). ngspice cuts its step to a tenth of the gap at each breakpoint and never steps
 # over one, so no Newton solve there spans a whole regeneration (PSP103 through OSDI has no
 # voltage limiting: a latch deciding inside one long step diverges). The PH2S window spans
-# 0.5-1.5 us after CLK falls: PH2S comes 0.85-1.1 us after it over the corners and earlier at
-# the fast corner at 1.08 V. A second source, which
+# 0.9-1.3 us after CLK falls (PH2S comes 0.85-1.1 us after it over the corners); a window of
+# 0.5-1.5 us made the runs about 1.7 times as long. A second source, which
 # does not repeat, puts breakpoints every 5 ns through the supply ramp (the first 10 us,
 # tb/refs.spice), where every delay is long and the bias and the latches start at times no
 # clock window covers: with the 1 ohm supply, two of 30 slow-corner offset samples stopped at
 # 5.2 us without it. Bench only: each source drives a 1 Mohm resistor and nothing else.
 set windows {
     {0      140e-9  2e-9  fall}
-    {0.50e-6 1.50e-6 4e-9 fall}
+    {0.90e-6 1.30e-6 4e-9 fall}
     {0      120e-9  2e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]

@@ -16,49 +16,55 @@ subtracted from the sense phase's sample.
                                 +-> INN  +-----+ OUTP -> Caz -> A+ -S/H(PH2S)- Ch+ -> buf -> R -+-> OUTP
  dummy 10 pF ---------------------> INP  | ota | OUTN -> Caz -> A- -S/H(PH2S)- Ch- -> buf -> R -+-> OUTN
                                 +--Cf----+ cmfb|  (CMFB holds INN/INP at VCMI)       cmp <- buf outputs
- CLK -> phases -> PH1 PH1E PH2 PH2S PH2E STB      rocap_cal (clocked by PH1) <- CMPO -> TRIM[5:0], CALF
+ CLK -> phases -> PH1 PH1E PHAZ PH2 PH2S PH2E STB rocap_cal (clocked by PH1) <- CMPO -> TRIM[5:0], CALF
  bias (beta multiplier + start-up) -> 5 uA to each block, one spare output for a second axis
 ```
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet: the core's estimated wire loads are
-simulated), from `signoff run signoff/rocap.toml` on 2026-12-23 (the loop and noise rows from
-`signoff sim signoff/rocap.toml loop noise` of the same day, after their operating-point fix).
-Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res/cap wcs), fast (ff, 1.32 V,
-85 C, res/cap bcs). "Not measured" means ngspice stopped before the figure (doc/failures.md).
-The verdict is SIGNOFF OPEN: what is unmet or not built stands in signoff/pending.
+Figures of `signoff run signoff/rocap.toml` on 2026-12-23 (started 16:38, spec check 64
+minutes): the whole IP with the drawn core simulated as extracted from its layout and every
+other block from its schematic; `signoff run signoff/core.toml` the same day for the core alone
+(extracted). Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res/cap wcs), fast (ff,
+1.32 V, 85 C, res/cap bcs). In that run the benches' supply had 1 ohm in series, and 4 runs
+stopped in ngspice on it (marked below); the supply is ideal again since (tb/refs.spice,
+doc/failures.md), and those runs were repeated with it where said. The verdict is SIGNOFF OPEN:
+what is not built stands in signoff/pending.
 
-| row | figure | limit | result (worst, where) | status |
+| row | figure | limit | result: typ / slow / fast | status |
 |---|---|---|---|---|
-| main_typ | main.err_pct | +-3 % | -0.39 % typ | met |
-| main | main.err_pct | +-3 % | -0.51 % fast (typ -0.39, slow -0.40) | met |
-| main_cf2 (own row, Cf = 2 pF) | main.err_pct | +-3 % | -0.78 % fast, -0.62 % typ; slow not measured | unmet (pending) |
-| gain_pos | gain.err_pos_pct | +-3 % | -0.51 % fast, -0.39 % typ; slow not measured | unmet (pending) |
-| gain_neg | gain.err_neg_pct | +-3 % | -0.50 % fast, -0.39 % typ; slow not measured | unmet (pending) |
-| nonlinearity | linearity.inl_pct | <= 0.5 % FS | 5.70 % fast, 4.52 % slow, 2.98 % typ (1.08 V) | missed (pending) |
-| offset | offset.vout_mv, 3 sigma, 30 samples | +-8 mV | 9 of 30 samples not measured; the 21 others -2.06 to +1.34 mV, mean +- 3 sigma -2.85..+2.67 mV (runs/mc.txt, make mc) | unmet (pending) |
-| residual_p230 | cal.residual_mv | +-12 mV | 1.33 mV slow (typ 0.84, fast 0.62) | met |
-| residual_m170 | cal.residual_mv | +-12 mV | -1.20 mV fast, -0.62 mV typ; slow not measured | unmet (pending) |
-| cal_periods | cal.periods | 1..32 | 13 wherever it ran; slow -170 fF not measured | unmet (pending) |
-| ota_pm | loop.pm_dm_deg | >= 60 deg | 88.3 deg fast (88.8 typ, 93.2 slow) | met |
-| ota_pm_reset | loop.pm_reset_deg | >= 45 deg | 93.2 deg slow (103.5 typ, 113.2 fast) | met |
-| cmfb_pm | loop.pm_cm_deg | >= 60 deg | 94.7 deg fast (94.8 typ, 97.4 slow) | met |
-| buffer_pm | loop.pm_buf_deg | >= 60 deg | 65.4 deg fast (68.2 typ, 71.2 slow) | met |
-| startup | startup.ibias_ua | >= 1 uA | 4.49 uA slow (5.04 typ, 5.80 fast) | met |
-| supply | supply.idd_ua | <= 550 uA | 148.3 uA typ | met |
+| main_typ, main | main.err_pct | +-3 % | -1.26 / -1.13 / -1.53 % | met |
+| main_cf2 (own row, Cf = 2 pF) | main.err_pct | +-3 % | -1.39 / -1.21 / -1.74 % | met |
+| gain_pos | gain.err_pos_pct | +-3 % | -1.24 / -1.17 / -1.56 % | met |
+| gain_neg | gain.err_neg_pct | +-3 % | -1.29 / -1.10 / -1.50 % | met |
+| gain_pos_108, gain_neg_108 (own rows, 1.08 V) | gain.err_*_pct | +-3 % | -1.33, -1.29 / -1.17, -1.10 / -1.67, -1.61 % | met |
+| nonlinearity (1.08 V, Cf = 1 pF) | linearity.inl_pct | <= 0.5 % FS | 0.040 / 0.016 % FS, fast not measured (stopped on the 1 ohm supply; in the first cut 5.70 %; with the OTA's new bias 0.071 % on the schematic, runs/ota.txt); repeat 0.017 / 0.061 % FS | met at typ and slow |
+| offset (slow, 30 samples) | offset.vout_mv, mean +- 3 sigma | +-8 mV | 28 samples: mean 0.11 mV, sigma 0.83 mV, -2.39..+2.61 mV; samples 20 and 30 stopped on the 1 ohm supply and ran with the ideal one (by hand) | met on 28; all 30 in the next run |
+| residual_p230 | cal.residual_mv | +-12 mV | 0.37 / 0.06 / 0.38 mV | met |
+| residual_m170 | cal.residual_mv | +-12 mV | -1.08 / -0.66 / -1.42 mV | met |
+| cal_periods | cal.periods | 1..32 | 13 in every run | met |
+| ota_pm | loop.pm_dm_deg | >= 60 deg | 89.0 / 93.5 / 88.6 | met |
+| ota_pm_reset | loop.pm_reset_deg | >= 45 deg | 104.7 / 95.0 / 109.7 | met |
+| cmfb_pm | loop.pm_cm_deg | >= 60 deg | 95.5 / 97.6 / 95.5 | met |
+| buffer_pm | loop.pm_buf_deg | >= 60 deg | 68.0 / 71.0 / 65.3 | met |
+| startup | startup.ibias_ua | >= 1 uA | 5.04 / 4.49 / 5.80 uA | met |
+| supply | supply.idd_ua | <= 550 uA | 132.6 uA typ | met |
+| cmp_offset (own row, 30 samples at typ) | cmpoff.offset_mv, mean +- 3 sigma | +-7.5 mV | sigma 1.75 mV, -5.13..+5.40 mV (slow and fast by hand: runs/cmpoff.txt) | met |
+| switch_settling (own row) | switches.min_tau_100k | >= 6.9 | 859 / 29.0 / 2581 | met |
+| core_gain (signoff/core.toml, extracted) | core.err_pct | +-3 % | -1.27 / -1.13 / -1.49 % | met; DRC 0, LVS match |
+| logic_bench, logic_reset | logic.* | 0 | 0 failures, 0 unknown outputs | met |
 | model_gain | model.gain_diff_pct | +-2 % | no model yet | not built (pending) |
-| logic_bench | logic.failures | 0 | 0 of 1803 cases | met |
-| logic_reset | logic.unknown_outputs | 0 | 0 | met |
 | flow_* (5 rows) | flow.* | slack >= 0, 0 violations | no flow script yet | not built (pending) |
-| noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 19.6 uV fast (18.2 typ, 16.6 slow) | met |
-| gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | slow not measured | printed |
-| residual_p230_250k, residual_m170_250k (stretch) | cal.residual_mv at 250 kHz | +-12 mV | 1.35 mV slow, -1.46 mV fast | met |
-| cal_periods_250k (stretch) | cal.periods at 250 kHz | 1..32 | 13 | met |
+| noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 18.8 / 17.6 / 20.9 uV | met |
+| gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | not measured (stopped on the 1 ohm supply; by hand with the ideal supply it had not finished after 20 minutes) / -1.09, -1.11 / -1.84, -1.84 % | printed |
+| residual_*_250k, cal_periods_250k (stretch) | at 250 kHz | +-12 mV, 1..32 | 0.37, -1.07 / 0.05, -0.75 / 0.15, -0.13 mV; 13 periods | met |
+| switch_settling_250k (stretch) | switches.min_tau_250k | >= 6.9 | 261 / 10.1 / 861 | met |
 
-Supply current 148 uA at typical (budget 300 uA, limit 550 uA). The planted fault
-sh_wrong_phase (tests/faults/sh_wrong_phase.patch: the sample-and-hold on PH1E) is caught by
-main_typ.
+About 1 % of the gain error is the drawn core's wiring on the CDS nodes A (core bench: -0.1 %
+on the schematic, -1.1 to -1.5 % extracted). Supply current 133 uA at typical (limit 550 uA).
+The planted faults: sh_wrong_phase (the sample-and-hold on PH1E where the top joins the core)
+is caught by main_typ; cap_plates_swapped (the layout script swaps every capacitor's plates) is
+caught by LVS in signoff/core.toml.
 
 ## Using it
 

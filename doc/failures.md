@@ -53,10 +53,10 @@ so did they with the 1 ohm kept and breakpoints every 5 ns through the 10 us ram
 and 30 rerun by hand from their sign-off decks). Fix: tb/steps.tcl adds that ramp window. In
 the same sign-off run two more runs stopped with the 1 ohm supply: the gain bench at 250 kHz at
 typ (8.8 us, in the ramp) and the linearity bench at fast, 1.08 V (30.74 us, 740 ns after CLK
-fell, where PH2S rises at that corner, before the PH2S window of 0.9-1.3 us). The PH2S window
-now spans 0.5-1.5 us; but with no time left to show every run complete with the 1 ohm, the
-supply of the benches is ideal again, as in the first cut, and the 1 ohm stays open in
-signoff/pending.
+fell, where PH2S rises at that corner, before the PH2S window of 0.9-1.3 us). A PH2S window of
+0.5-1.5 us made every run about 1.7 times as long (offset at typ: 276 s alone) and was taken
+back; the supply of the benches is ideal again, as in the first cut, and the 1 ohm stays open
+in signoff/pending.
 
 **Loop and noise benches found no operating point at the slow corner.** Cause: the bias block's
 zero-current state is also a DC solution, and gmin and source stepping failed between the two.
