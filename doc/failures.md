@@ -154,6 +154,16 @@ held at zero current until 5 us; without the start-up circuit it stays off.
 **Buffer A0 59 dB on the first cut.** Cause: NMOS Early voltage of 2.5-5 V even at L = 4 um.
 Fix: second stage with L = 1 um driver and L = 4 um sink: 62 dB (0.08 % at unity gain).
 
+**The switch bench found no operating point at slowcold_pbcs (tb/switches.sp).** Cause: with
+both phase generators powered, gmin and source stepping failed and the transient operating point
+stopped on "timestep too small". Fix: the generators run from their own supply, which ramps from
+0 V, so the operating point sees them unpowered.
+
+**Control-language loops of the switch bench read the wrong vectors.** Cause: in a `.control`
+loop, `v($ph_1)` is read as a variable named `ph_1`; `1/v(node)` of a one-point ac run is a
+scalar, so `y[0]` fails; and a `let` of a name that already exists changes it in the const plot,
+which `destroy all` keeps. Fix: the loops are unrolled and the result vectors are made first.
+
 ## Logic and clocks
 
 **vlnggen wrote a library named ".so".** Cause: it names the library after the first argument
