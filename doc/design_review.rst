@@ -36,8 +36,8 @@ R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
    (stretch), ``model_gain`` (pending: no model yet). Latest: gain rows as in R1; at 250 kHz
-   -1.09 / -1.11 % slow and -1.84 / -1.84 % fast; typ not measured (the run stopped on
-   the 1 ohm supply, and by hand with the ideal supply it had not finished after 20 minutes).
+   -1.09 / -1.11 % slow and -1.84 / -1.84 % fast; at typ -1.39 % (gain_pos, clean-clone CI run of e54cdd8; the sign-off run's stopped on
+   the 1 ohm supply).
    model_gain not built (pending).
 
 R4. Mid-rail switches are dead at the slow corner
@@ -85,9 +85,8 @@ F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
    at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
    ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
    the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.33 / -1.17 / -1.67 %, gain_neg_108 -1.29 / -1.10 / -1.61 %; nonlinearity
-   0.040 / 0.016 % FS (typ / slow at 1.08 V, limit 0.5): met; at fast the sign-off run
-   stopped on the 1 ohm supply (0.071 % FS in the OTA's own check of the whole IP, schematic core,
-   runs/ota.txt); loop gain at
+   0.040 / 0.016 % FS (typ / slow at 1.08 V, limit 0.5), and 0.238 % FS at fast in the
+   clean-clone CI run of e54cdd8 (the sign-off run's fast run stopped on the 1 ohm supply): met; loop gain at
    1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
    85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
 
@@ -98,7 +97,7 @@ F2. The linearity bench read its first level before settling
    ``post-linearity``, ``post-linearity-rev`` (settled, known answers),
    ``post-linearity-unsettled`` (a first level 0.4 mV off fails), ``post-linearity-no-return``,
    ``post-linearity-wrong-return``; the nonlinearity row. Latest: cases pass; repeat_pct 0.017
-   (typ), 0.061 (slow) % FS; fast as in F1.
+   (typ), 0.061 (slow) % FS; -0.003 % FS at fast (CI run of e54cdd8).
 
 F3. CDS sampled before the Cf reset opened
    Fix: the auto-zero reset on its own phase PHAZ (``spice/phases.spice``, ``spice/cds.spice``),

@@ -28,7 +28,8 @@ other block from its schematic; `signoff run signoff/core.toml` the same day for
 (extracted). Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, res/cap wcs), fast (ff,
 1.32 V, 85 C, res/cap bcs). In that run the benches' supply had 1 ohm in series, and 4 runs
 stopped in ngspice on it (marked below); the supply is ideal again since (tb/refs.spice,
-doc/failures.md), and those runs were repeated with it where said. The verdict is SIGNOFF OPEN:
+doc/failures.md), and those runs were repeated with it where said: the clean-clone CI run of
+commit e54cdd8 (same day, ideal supply) ran them to their ends. The verdict is SIGNOFF OPEN:
 what is not built stands in signoff/pending.
 
 | row | figure | limit | result: typ / slow / fast | status |
@@ -38,8 +39,8 @@ what is not built stands in signoff/pending.
 | gain_pos | gain.err_pos_pct | +-3 % | -1.24 / -1.17 / -1.56 % | met |
 | gain_neg | gain.err_neg_pct | +-3 % | -1.29 / -1.10 / -1.50 % | met |
 | gain_pos_108, gain_neg_108 (own rows, 1.08 V) | gain.err_*_pct | +-3 % | -1.33, -1.29 / -1.17, -1.10 / -1.67, -1.61 % | met |
-| nonlinearity (1.08 V, Cf = 1 pF) | linearity.inl_pct | <= 0.5 % FS | 0.040 / 0.016 % FS, fast not measured (stopped on the 1 ohm supply; in the first cut 5.70 %; with the OTA's new bias 0.071 % on the schematic, runs/ota.txt); repeat 0.017 / 0.061 % FS | met at typ and slow |
-| offset (slow, 30 samples) | offset.vout_mv, mean +- 3 sigma | +-8 mV | 28 samples: mean 0.11 mV, sigma 0.83 mV, -2.39..+2.61 mV; samples 20 and 30 stopped on the 1 ohm supply and ran with the ideal one (by hand) | met on 28; all 30 in the next run |
+| nonlinearity (1.08 V, Cf = 1 pF) | linearity.inl_pct | <= 0.5 % FS | 0.040 / 0.016 % FS; fast 0.238 % FS in the clean-clone CI run of e54cdd8 (the sign-off run's fast run stopped on the 1 ohm supply); repeat 0.017 / 0.061 / -0.003 % FS | met |
+| offset (slow, 30 samples) | offset.vout_mv, mean +- 3 sigma | +-8 mV | all 30 samples in the clean-clone CI run of e54cdd8 (ideal supply): mean 0.14 mV, sigma 0.87 mV, -2.46..+2.74 mV (the sign-off run: 28 ran, 2 stopped on the 1 ohm supply) | met |
 | residual_p230 | cal.residual_mv | +-12 mV | 0.37 / 0.06 / 0.38 mV | met |
 | residual_m170 | cal.residual_mv | +-12 mV | -1.08 / -0.66 / -1.42 mV | met |
 | cal_periods | cal.periods | 1..32 | 13 in every run | met |
@@ -56,7 +57,7 @@ what is not built stands in signoff/pending.
 | model_gain | model.gain_diff_pct | +-2 % | no model yet | not built (pending) |
 | flow_* (5 rows) | flow.* | slack >= 0, 0 violations | no flow script yet | not built (pending) |
 | noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 18.8 / 17.6 / 20.9 uV | met |
-| gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | not measured (stopped on the 1 ohm supply; by hand with the ideal supply it had not finished after 20 minutes) / -1.09, -1.11 / -1.84, -1.84 % | printed |
+| gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | -1.39 (CI run of e54cdd8; gain_pos) / -1.09, -1.11 / -1.84, -1.84 % | printed |
 | residual_*_250k, cal_periods_250k (stretch) | at 250 kHz | +-12 mV, 1..32 | 0.37, -1.07 / 0.05, -0.75 / 0.15, -0.13 mV; 13 periods | met |
 | switch_settling_250k (stretch) | switches.min_tau_250k | >= 6.9 | 261 / 10.1 / 861 | met |
 
