@@ -32,7 +32,8 @@ XCAZN4 AN OUTN cap_cmim w=25.77u l=25.77u
 * A reset to VCMO on PHAZ: 3 um transmission gates. At ss, -40 C, 1.08 V both devices are near
 * threshold at 0.55 V: a 1 um gate had 184 kohm into the 4.4 pF on A, 6.2 time constants in the
 * 5 us window at 100 kHz (0.1 % settling needs 6.9) and 2.5 at 250 kHz (tb/switches.sp). At
-* 3 um: about 18 and 7.4. Their injection when PHAZ falls is stored on CAZ, equal on both sides
+* 3 um it is no longer the slowest switch: the least over all switches at slow is 29.0 time
+* constants at 100 kHz and 10.1 at 250 kHz (switch_settling, signoff run of 2026-12-23). Their injection when PHAZ falls is stored on CAZ, equal on both sides
 * to first order (about 1.5 fC, 0.35 mV common mode on 4.4 pF).
 XRPN AP PHAZ VCMO VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRPP AP PHAZB VCMO VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
