@@ -35,10 +35,13 @@ R2. The output sign was inverted
 R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
-   (stretch), ``model_gain`` (pending: no model yet). Latest: gain rows as in R1; at 250 kHz
+   (stretch), ``model_gain`` (the real-number model, whose S/H takes the held value at PH2S
+   with the memory that the core bench measures, against the transistor gain bench at the same
+   corner). Latest: gain rows as in R1; at 250 kHz
    -1.09 / -1.11 % slow and -1.84 / -1.84 % fast; at typ -1.39 % (gain_pos, clean-clone CI run of e54cdd8; the sign-off run's stopped on
-   the 1 ohm supply).
-   model_gain not built (pending).
+   the 1 ohm supply). model_gain -0.082 / -0.128 / -0.064 % (typ / slow / fast; ``signoff sim
+   signoff/rocap.toml model`` at each corner on 2026-12-23, the model against the whole IP as
+   transistors with the core extracted; limit +-2 %): met.
 
 R4. Mid-rail switches are dead at the slow corner
    Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
@@ -52,10 +55,21 @@ R4. Mid-rail switches are dead at the slow corner
 
 R5. The logic judged each code on the first sample
    Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
-   Test: ``residual_p230``, ``residual_m170``, ``cal_periods``, ``logic_bench``. Latest:
+   Test: ``residual_p230``, ``residual_m170``, ``cal_periods``, ``logic_bench`` (the path
+   bench, tests/logic/rocap_cal_tb.sv, and rocap_cal around the real-number model with its
+   held-value memory, model/rocap_model_tb.sv, over every C1 - C2 in -310..+310 fF at
+   comparator offsets 0 and +-5.25 mV), and the planted fault ``judge_first_sample`` (the R5
+   slip itself, which logic_bench must catch). Latest:
    residual_p230 0.37 / 0.06 / 0.38 mV, residual_m170 -1.08 / -0.66 / -1.42 mV (typ / slow /
    fast), 13 periods to done in every run (limit 32); at 250 kHz 0.37 / 0.05 / 0.15 and -1.07 /
-   -0.75 / -0.13 mV, 13 periods; logic_bench 0 failures: met.
+   -0.75 / -0.13 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
+   cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
+   30 failures (codes a step or more off the ideal), so logic_bench fails; the bench around the
+   model reports none, since a code a step or two off still leaves the residual inside the
+   specification's +-12 mV (it judges the residual, the path bench the code). The model's own
+   calibration at each corner's parameters (row ``model_cal``): 0 failures of 621 at typ, slow
+   and fast; largest residuals +1.78 / +1.63 / +6.79 mV, the last at C1 - C2 = +310 fF, where
+   the fast corner's 8.9 fF step (cap_cmim) runs out of range (31 steps = 275 fF).
 
 R6. The loop benches had no valid operating point
    Fix: ``tb/frozen.spice``: bench-only 1 GH inductors give the floating nodes their phase-1 DC

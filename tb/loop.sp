@@ -145,6 +145,10 @@ meas ac pm_dm find pdm at=fc_dm
 meas ac pm_reset find prs at=fc_reset
 meas ac pm_buf find pbuf at=fc_buf
 meas ac pm_cm find pcm at=fc_cm
+* the loop gains against frequency for the datasheet: |T| and phase margin (180 + phase, deg)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat mdm pdm mcm pcm mbuf pbuf
 let pm_buf_deg = pm_buf
 print pm_buf_deg
 if $ok2 = 1

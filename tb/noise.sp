@@ -77,5 +77,15 @@ let s2_uv = 1e6*sqrt($s2)
 let sb_uv = 1e6*sqrt(sb)
 let vn_uv = 1e6*sqrt(($s1 + $s2)*2*199.9/(2*$fh) + sb)
 print s1_uv s2_uv sb_uv vn_uv
+* the three output noise spectra (V/sqrt(Hz)) for the datasheet: each noise analysis leaves
+* its spectrum in the first of its two plots (noise1, noise3, noise5)
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_a.dat onoise_spectrum
+setplot noise3
+wrdata noise_h.dat onoise_spectrum
+setplot noise5
+wrdata noise_out.dat onoise_spectrum
 .endc
 .end

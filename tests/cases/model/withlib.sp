@@ -1,0 +1,2 @@
+Title
+.lib /some/where/models.lib tt

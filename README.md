@@ -54,8 +54,12 @@ what is not built stands in signoff/pending.
 | switch_settling (own row) | switches.min_tau_100k | >= 6.9 | 859 / 29.0 / 2581 | met |
 | core_gain (signoff/core.toml, extracted) | core.err_pct | +-3 % | -1.27 / -1.13 / -1.49 % | met; DRC 0, LVS match |
 | logic_bench, logic_reset | logic.* | 0 | 0 failures, 0 unknown outputs | met |
-| model_gain | model.gain_diff_pct | +-2 % | no model yet | not built (pending) |
-| flow_* (5 rows) | flow.* | slack >= 0, 0 violations | no flow script yet | not built (pending) |
+| model_gain | model.gain_diff_pct | +-2 % | -0.082 / -0.128 / -0.064 % (`signoff sim ... model` at each corner, 2026-12-23) | met |
+| model_cal (own row) | model.cal_failures | 0 | 0 of 621 at every corner; largest residual +1.78 / +1.63 / +6.79 mV (the last at +310 fF, beyond the fast corner's 275 fF trim range) | met |
+| trim_cal (own row) | trimcal.cal_failures | 0 | 0 of 621 at typ (`signoff sim`, 2026-12-23) | met |
+| flow_setup_slow, flow_hold_slow | flow.*_slow_ns | >= 0 ns | setup 24.07 ns, hold 0.427 ns | met |
+| flow_setup_fast, flow_hold_fast | flow.*_fast_ns | >= 0 ns | setup 24.51 ns, hold 0.150 ns | met |
+| flow_violations | flow.violations | 0 | 0 (routing DRC 0, antenna 0) | met |
 | noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 18.8 / 17.6 / 20.9 uV | met |
 | gain_pos_250k, gain_neg_250k (stretch) | gain.* at 250 kHz | +-3 % | -1.39 (CI run of e54cdd8; gain_pos) / -1.09, -1.11 / -1.84, -1.84 % | printed |
 | residual_*_250k, cal_periods_250k (stretch) | at 250 kHz | +-12 mV, 1..32 | 0.37, -1.07 / 0.05, -0.75 / 0.15, -0.13 mV; 13 periods | met |
@@ -64,8 +68,28 @@ what is not built stands in signoff/pending.
 About 1 % of the gain error is the drawn core's wiring on the CDS nodes A (core bench: -0.1 %
 on the schematic, -1.1 to -1.5 % extracted). Supply current 133 uA at typical (limit 550 uA).
 The planted faults: sh_wrong_phase (the sample-and-hold on PH1E where the top joins the core)
-is caught by main_typ; cap_plates_swapped (the layout script swaps every capacitor's plates) is
-caught by LVS in signoff/core.toml.
+is caught by main_typ; trim_sign_swapped (the trim array's sign multiplexer with its inputs
+swapped) moves the model's trim weights, and the model's calibration with them fails trim_cal
+(621 of 621 cases at typ in a copy with the patch, by hand); judge_first_sample (rocap_cal
+deciding on the first sample after a code change, R5) is caught by logic_bench (30 failures of
+the path bench, by hand); cap_plates_swapped (the layout script swaps every capacitor's plates)
+is caught by LVS in signoff/core.toml.
+
+The model (model/rocap_model.sv) is a real-number SystemVerilog model of the signal path, one
+period at a time: the charge amplifier's step (C1 - C2 - trim) * Vp / Cf less its finite-gain
+error, the CDS path gain and memory, the held offset, the buffers' gain and offset, the
+comparator and the first-order output filter. Its parameters come from block benches at the
+same corner (tb/model/: the feedback block's Cf by ac, each trim bit's charge, the buffers by
+dc, the filter by ac, and the drawn core as extracted in an 18-period transient), run by the
+command bench `model` (scripts/model.tcl), which also runs the transistor gain bench at that
+corner and compares the two gains (model_gain). `make model` records the model's 200 Hz, 100 fF
+sine over 200 cycles and its calibration over every C1 - C2 in -310..+310 fF at each corner in
+runs/model.txt.
+
+The calibration logic goes through the kit's stock OpenROAD flow (`make flow`: flow/run.tcl with
+flow/config.mk and flow/rocap_cal.sdc, sg13g2_stdcell, 65 cells, 140 x 140 um die; the 250 kHz
+clock, timed one library corner at a time with a 5 % derate); its figures above are from
+`signoff sim signoff/rocap.toml flow` on 2026-12-23 (OR_SEED = 1, the same on three runs).
 
 ## Using it
 
@@ -98,7 +122,9 @@ Two commands do all the set-up:
   and of the layout's placement, and the logic's Icarus benches, runs `signoff run` on every
   configuration in signoff/ and prints signoff/pending. CI prints its wall time at the end.
 
-Other targets: `make layout` (build/layout/core.gds from layout/core.tcl), `make layout-png`
+Other targets: `make model` (the model's records, runs/model.txt), `make flow` (rocap_cal
+through the OpenROAD flow into build/flow/), `make datasheet` (doc/datasheet.md and its plots
+from the last sign-off run's data), `make layout` (build/layout/core.gds from layout/core.tcl), `make layout-png`
 (doc/core_layout.png), `make cal MIS=230f` (or `MIS=-170f`), `make mc` (the offset bench over 30
 mismatch samples at the slow corner, recorded in runs/mc.txt with its failures), `make crossings`
 (every block bench at the crossing corners: ss/-40 C/1.08 V with res and cap wcs and bcs,
@@ -114,13 +140,18 @@ ff/85 C/1.08 V with bcs and wcs; recorded in runs/crossings.txt), `make test`.
 - tb/: the benches (doc/benches.md), tb/blocks/ the block benches used while designing
   (run by hand with `tclsh scripts/ngrun.tcl CORNER DECK`, at the crossing corners by
   `make crossings`); tb/steps.spice the benches' breakpoints (generated by tb/steps.tcl).
-- rtl/: the calibration logic; tb/cosim/ its ngspice wrapper; mk/logic.mk its builds.
+- rtl/: the calibration logic; tb/cosim/ its ngspice wrapper; mk/logic.mk its builds; flow/
+  its OpenROAD flow (mk/flow.mk).
+- model/: the real-number model and its Icarus bench; model/typ/params.svh, the typical
+  corner's parameters (generated by `make model`), which the logic's bench around the model
+  reads; tb/model/ the block benches that give the parameters; scripts/model.tcl runs them.
 - scripts/: measure.tcl and post.tcl, the measurement procedures that read the benches' data;
+  model.tcl, the model's benches; datasheet.tcl, the datasheet's generator;
   ngrun.tcl, a hand runner for block decks.
 - tests/: tcltest cases (tests/cases/, generated by tests/cases/make_cases.tcl), the logic's
   Icarus benches (tests/logic/), planted faults (tests/faults/).
-- runs/: records of the longer runs (make mc, make crossings, the OTA's and the comparator's
-  block figures).
+- runs/: records of the longer runs (make mc, make crossings, make model, the OTA's and the
+  comparator's block figures).
 - doc/: design_review.rst (the review table: R1-R8, F1-F6 and the second review's cases, each
   with its test and latest result), failures.md (each design failure, cause and fix),
   benches.md, core_layout.png.

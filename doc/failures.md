@@ -203,6 +203,43 @@ gain_pos, which already fails without it (its slow-corner run stops in ngspice),
 item could turn into a failing one. Fix: it is aimed at main_typ, which passes; with the fault
 main_typ reads about -100 % (faults check passed on the clean-clone CI run).
 
+**The flow's slacks read 0.000 ns at both corners (flow/run.tcl, first cut).** Cause: OpenSTA's
+internal `sta::worst_slack_cmd` returns seconds (2.4e-8), which three decimals of ns print as
+0, and a 0 meets the rows' min = 0. Fix: the script parses `report_worst_slack`, which prints in
+the Liberty's unit (ns): setup 24.03 ns, the cmp path's 25 ns budget less the input buffer.
+
+**A misnamed port in flow/rocap_cal.sdc still gave a passing flow.** Seen: with `cmpx` for
+`cmp`, openroad only warned (STA-0366) and the cmp paths went untimed: setup slack 1998 ns.
+Fix: the timing session runs check_setup, and flow/run.tcl fails on any warning or error in it.
+
+**Hold slack 31 ps at the fast corner (flow, HOLD_SLACK_MARGIN = 0.05).** Cause: the tightest
+check is rst_n's removal with its earliest release at the clock edge (min input delay 0); the
+flow repairs on estimated parasitics without the 5 % derate, and the clock tree's latency is
+about 0.14 ns. Fix: HOLD_SLACK_MARGIN = 0.15 (7 hold buffers): 0.150 ns at fast, 0.427 ns at
+slow.
+
+## The model and its benches
+
+**Control-section alters with {vdd} did nothing (tb/model/cf.sp, tb/model/trim.sp, first cut).**
+Cause: a .control section does not see .param values; ngspice printed "Unable to determine the
+value", kept the old source level and went on; a figure computed after a later analysis was then
+missing, since each analysis makes a new current plot. Fix: the decks read the supply from its
+source (`let vh = @vdd[dc]`, `alter ... = $&vh`) and print each figure right after its analysis.
+
+**.meas ac on vdb() was refused (tb/model/lpf.sp, first cut).** ngspice: "can't parse 'vd'", then
+"no data saved for A.C. analysis". Fix: the -3 dB point is measured in the control section on
+mag(v(op)) against the DC gain.
+
+**The model bench hung after a block bench failed (scripts/model.tcl, first cut).** Cause:
+closing the pipe of the transistor gain run, which runs beside the block benches, waits for it
+to end (12 minutes at typ). Fix: the run is killed before its pipe is closed.
+
+**vvp crashed at start on a queue of reals in an automatic task (model/rocap_model_tb.sv, first
+cut).** Also refused by Icarus: `table` as a name (a keyword), a string compared in `case`, and
+a function returning `$sformatf`. Fix: the sine fit keeps running sums (over whole cycles the
+sine, cosine and constant are orthogonal, so it needs no stored samples); modes are plusargs
+tested one by one; numbers are written field by field.
+
 ## Measurement procedures
 
 **Samples on a step read the new level (synthetic cases).** Cause: generated times k*dt fell one

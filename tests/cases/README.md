@@ -7,3 +7,7 @@ for `tests/measure.test`. The folders are run folders for `scripts/post.tcl` (BE
 run.log); the flat files are cases of single procedures, broken files among them. Rerun the
 generator after changing it; the test `cases-current` fails while the files here differ from
 what it writes.
+
+Two folders are hand-written instead, and `cases-current` leaves them out: `model/` (small decks
+and logs for `tests/model.test`, the procedures of scripts/model.tcl) and `datasheet/` (inputs of
+`tests/datasheet.test`, the procedures of scripts/datasheet.tcl).
