@@ -5,11 +5,19 @@
 #   make cal MIS=230f   the calibration bench at the typical corner for C1 - C2 = MIS (or -170f)
 #   make mc             the offset bench at the slow corner over 30 mismatch samples; the
 #                       result, failures included, is recorded in runs/mc.txt
+#   make mc-cal         the calibration bench at the slow corner for C1 - C2 = +230 fF over 30
+#                       mismatch samples (and the nominal, and the 250 kHz nominal that the
+#                       stretch row asks for), 4 runs side by side; recorded in runs/mc_cal.txt
+#   make model          the model's bench at every corner, then its 200 Hz sine and its
+#                       calibration over -310..+310 fF: runs/model.txt (mk/model.mk)
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus
 #                       benches
 #   make layout         the drawn core, build/layout/core.gds (mk/layout.mk)
 #   make crossings      every block bench at the crossing corners, recorded in runs/crossings.txt
 #                       (mk/crossings.mk)
+#   make flow           the calibration logic through the stock OpenROAD flow into build/flow/,
+#                       timed at the slow and fast library corners (mk/flow.mk, flow/run.tcl)
+#   make datasheet      doc/datasheet.md and doc/plots/ from the sign-off runs (mk/datasheet.mk)
 #   make check          what CI runs: build, test, and `signoff run` on every configuration
 #
 # `signoff` (the project's sign-off command) must be on PATH; only its last line SIGNOFF PASS
@@ -23,8 +31,11 @@ SIGNOFF ?= signoff
 include mk/logic.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/datasheet.mk
+include mk/flow.mk
+include mk/model.mk
 
-.PHONY: all typ cal mc test check
+.PHONY: all typ cal mc mc-cal test check
 
 all: logic-so
 
@@ -39,6 +50,13 @@ mc: layout
 	{ echo "# make mc: offset bench, slow corner, 30 fixed-seed mismatch samples, $$(date -u +%F)"; \
 	  $(SIGNOFF) sim signoff/rocap.toml offset --corner slow --samples 30 2>&1; \
 	  echo "exit status $$?"; } | tee runs/mc.txt
+
+mc-cal: logic-so layout
+	mkdir -p runs
+	{ echo "# make mc-cal: cal bench, slow corner, C1 - C2 = +230 fF, 30 fixed-seed mismatch samples, $$(date -u +%F)"; \
+	  $(SIGNOFF) sim signoff/rocap.toml cal --corner slow --samples 30 --at mis=230f -j 4 \
+	    --out $(BUILD)/mc_cal 2>&1; \
+	  echo "exit status $$?"; } | tee runs/mc_cal.txt
 
 test: logic-test
 	tclsh tests/all.tcl

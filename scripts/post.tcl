@@ -107,6 +107,26 @@ proc post::calibration {data period} {
     return $done
 }
 
+# The periods to skip after each step and the -until option for read_data, from the deck's log:
+# `skip_periods = N` (else post::skip) and `tstop = T` (the data must reach T).
+proc post::log_settings {logfile} {
+    variable skip
+    set fd [open $logfile]
+    set log [read $fd]
+    close $fd
+    set n $skip
+    if {[regexp -line -nocase {^\s*skip_periods\s*=} $log]} {
+        set n [dict get [rocap::read_log $logfile skip_periods] skip_periods]
+        if {$n != int($n) || $n < 0} {error "skip_periods = $n in $logfile: a whole number is needed"}
+        set n [expr {int($n)}]
+    }
+    set until {}
+    if {[regexp -line -nocase {^\s*tstop\s*=} $log]} {
+        set until [list -until [dict get [rocap::read_log $logfile tstop] tstop]]
+    }
+    return [list $n $until]
+}
+
 proc post::run {bench} {
     variable skip
     variable dc
@@ -127,15 +147,7 @@ proc post::run {bench} {
     if {[regexp -line {^\s*(Error|ERROR|Fatal)\y.*|.*Timestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
         error "$logfile reports a failed run: [string trim $line]"
     }
-    if {[regexp -line -nocase {^\s*skip_periods\s*=} $log]} {
-        set skip [dict get [rocap::read_log $logfile skip_periods] skip_periods]
-        if {$skip != int($skip) || $skip < 0} {error "skip_periods = $skip in $logfile: a whole number is needed"}
-        set skip [expr {int($skip)}]
-    }
-    set until {}
-    if {[regexp -line -nocase {^\s*tstop\s*=} $log]} {
-        set until [list -until [dict get [rocap::read_log $logfile tstop] tstop]]
-    }
+    lassign [post::log_settings $logfile] skip until
     set data [rocap::read_data [file join $dir $bench.dat] {*}$until]
     foreach vec {vd dcs} {
         if {![dict exists $data $vec]} {error "$bench.dat has no vector $vec"}
@@ -217,12 +229,15 @@ proc post::run {bench} {
     puts [join $figures \n]
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: post.tcl gain|linearity|offset|cal|main"
-    exit 2
+# The command line, when run as a script (sourced, only the procedures are defined).
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: post.tcl gain|linearity|offset|cal|main"
+        exit 2
+    }
+    if {[catch {post::run [lindex $argv 0]} message]} {
+        puts stderr "post [lindex $argv 0]: $message"
+        exit 1
+    }
+    exit 0
 }
-if {[catch {post::run [lindex $argv 0]} message]} {
-    puts stderr "post [lindex $argv 0]: $message"
-    exit 1
-}
-exit 0

@@ -1,0 +1,8 @@
+* the cells of a test run (tests/datasheet.test)
+* The cells of bench cal
+* core, extracted by Magic
+.subckt core A B
+.ends
+* bias
+.subckt bias A B
+.ends

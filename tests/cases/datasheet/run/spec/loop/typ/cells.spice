@@ -1,0 +1,4 @@
+* The cells of bench loop
+* bias
+.subckt bias A B
+.ends

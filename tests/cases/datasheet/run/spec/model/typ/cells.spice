@@ -1,0 +1,2 @@
+* The cells of bench model
+* core, extracted by Magic

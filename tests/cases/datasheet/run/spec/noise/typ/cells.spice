@@ -1,0 +1,4 @@
+* The cells of bench noise
+* bias
+.subckt bias A B
+.ends

@@ -54,10 +54,10 @@ what is not built stands in signoff/pending.
 | switch_settling (own row) | switches.min_tau_100k | >= 6.9 | 859 / 29.0 / 2581 | met |
 | core_gain (signoff/core.toml, extracted) | core.err_pct | +-3 % | -1.27 / -1.13 / -1.49 % | met; DRC 0, LVS match |
 | logic_bench, logic_reset | logic.* | 0 | 0 failures, 0 unknown outputs | met |
-| model_gain | model.gain_diff_pct | +-2 % | -0.082 / -0.128 / -0.064 % (`signoff sim ... model` at each corner, 2026-12-23) | met |
-| model_cal (own row) | model.cal_failures | 0 | 0 of 621 at every corner; largest residual +1.78 / +1.63 / +6.79 mV (the last at +310 fF, beyond the fast corner's 275 fF trim range) | met |
-| trim_cal (own row) | trimcal.cal_failures | 0 | 0 of 621 at typ (`signoff sim`, 2026-12-23) | met |
-| flow_setup_slow, flow_hold_slow | flow.*_slow_ns | >= 0 ns | setup 24.07 ns, hold 0.427 ns | met |
+| model_gain | model.gain_diff_pct | +-2 % | -0.082 / -0.128 / -0.064 % (`signoff sim ... model` at each corner, 2026-12-23: the model with its block benches' parameters against the whole IP as transistors, core extracted) | met |
+| model_cal (own row) | model.cal_failures | 0 | model, same runs: 0 of 621 at every corner; largest residual +1.78 / +1.63 / +6.79 mV (the last at +310 fF, beyond the fast corner's 275 fF trim range) | met |
+| trim_cal (own row) | trimcal.cal_failures | 0 | model with the trim and feedback schematics' parameters: 0 of 621 at typ (`signoff sim`, 2026-12-23) | met |
+| flow_setup_slow, flow_hold_slow | flow.*_slow_ns | >= 0 ns | routed layout with the flow's extracted parasitics: setup 24.07 ns, hold 0.427 ns | met |
 | flow_setup_fast, flow_hold_fast | flow.*_fast_ns | >= 0 ns | setup 24.51 ns, hold 0.150 ns | met |
 | flow_violations | flow.violations | 0 | 0 (routing DRC 0, antenna 0) | met |
 | noise (stretch) | noise.vn_uv, an estimate from .noise | <= 50 uV | 18.8 / 17.6 / 20.9 uV | met |
