@@ -88,7 +88,9 @@ R8. The calibration residual budget was miscounted
    mean +- 3 sigma over 30 mismatch samples within +-7.5 mV, at every corner), the residual
    rows, and the residual over 30 mismatch seeds. Latest: cmp_offset sigma 1.75 mV, mean +- 3 sigma -5.13..+5.40 mV at typ (the row's corner);
    by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
-   30-seed residual is not run (pending: mc-residual).
+   residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``'s command,
+   runs/mc_cal.txt; whole IP, core extracted): -0.76..+2.83 mV, mean 0.79 mV, sigma 0.77 mV
+   (mean +- 3 sigma -1.53..+3.11 mV, limit +-12 mV), 13 periods in every sample: met.
 
 Review of the first landing (F1-F6)
 -----------------------------------

@@ -44,6 +44,7 @@ what is not built stands in signoff/pending.
 | residual_p230 | cal.residual_mv | +-12 mV | 0.37 / 0.06 / 0.38 mV | met |
 | residual_m170 | cal.residual_mv | +-12 mV | -1.08 / -0.66 / -1.42 mV | met |
 | cal_periods | cal.periods | 1..32 | 13 in every run | met |
+| residual under mismatch (own record, runs/mc_cal.txt) | cal.residual_mv, 30 samples at slow, +230 fF | +-12 mV | -0.76..+2.83 mV, sigma 0.77 mV, 13 periods in every sample (`make mc-cal`'s command, 2026-12-23, core extracted) | met |
 | ota_pm | loop.pm_dm_deg | >= 60 deg | 89.0 / 93.5 / 88.6 | met |
 | ota_pm_reset | loop.pm_reset_deg | >= 45 deg | 104.7 / 95.0 / 109.7 | met |
 | cmfb_pm | loop.pm_cm_deg | >= 60 deg | 95.5 / 97.6 / 95.5 | met |
@@ -122,7 +123,8 @@ Two commands do all the set-up:
   and of the layout's placement, and the logic's Icarus benches, runs `signoff run` on every
   configuration in signoff/ and prints signoff/pending. CI prints its wall time at the end.
 
-Other targets: `make model` (the model's records, runs/model.txt), `make flow` (rocap_cal
+Other targets: `make model` (the model's records, runs/model.txt), `make mc-cal` (the
+calibration bench over 30 mismatch samples at slow, runs/mc_cal.txt), `make flow` (rocap_cal
 through the OpenROAD flow into build/flow/), `make datasheet` (doc/datasheet.md and its plots
 from the last sign-off run's data), `make layout` (build/layout/core.gds from layout/core.tcl), `make layout-png`
 (doc/core_layout.png), `make cal MIS=230f` (or `MIS=-170f`), `make mc` (the offset bench over 30
