@@ -1169,8 +1169,10 @@ proc datasheet::main {argv} {
             if {[dict get $v unit] ne $unit} {
                 error "$file: row $name is in \"[dict get $v unit]\", its configuration says \"$unit\""
             }
+            # one row at one place from two folders is refused; one folder may give a row
+            # several values there (a statistic's two bounds, mean -+ 3 sigma)
             set key [list $name [dict get $v where]]
-            if {[dict exists $seen $key]} {
+            if {[dict exists $seen $key] && [dict get $seen $key] ne $dir} {
                 error "row $name at [dict get $v where] has a value in both [show [dict get $seen $key]] and [show $dir]"
             }
             dict set seen $key $dir

@@ -32,6 +32,14 @@ doc/failures.md), and those runs were repeated with it where said: the clean-clo
 commit e54cdd8 (same day, ideal supply) ran them to their ends. The verdict is SIGNOFF OPEN:
 what is not built stands in signoff/pending.
 
+A later clean-clone CI run (.ci/run with an empty HOME, commit ae97f84, which added the model,
+the flow and their faults; 2026-12-23 23:22 to 2026-12-24 01:38) ended SIGNOFF PASS for both
+configurations: signoff/rocap.toml's 30 spec items (model_gain, model_cal, trim_cal and the flow
+rows among them) and its 3 planted faults, signoff/core.toml's DRC, LVS, extraction, core_gain
+and its layout fault; CI wall time 135 min, with four runs of the mismatch calibration record
+(runs/mc_cal.txt) sharing the machine for its first 95 minutes. doc/datasheet.md is made from
+that run's folders.
+
 | row | figure | limit | result: typ / slow / fast | status |
 |---|---|---|---|---|
 | main_typ, main | main.err_pct | +-3 % | -1.26 / -1.13 / -1.53 % | met |
