@@ -10,7 +10,8 @@ XBP vdd 0 in bop bop ibp buf
 XBN vdd 0 in bon bon ibn buf
 VDD vdd 0 {vdd}
 VIN in 0 0.55
-* the bias outputs that no block here takes end in diodes, as their blocks' mirrors load them
+* the bias outputs that no block here takes end in diodes, as their blocks' mirrors load them:
+* 4u/4u, the OTA's own bias diode (spice/ota.spice MB1), which holds each output in saturation
 XDO ibota ibota 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDH ibph ibph 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDS ispare ispare 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

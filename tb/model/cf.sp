@@ -3,7 +3,8 @@ Rocap model parameters: feedback capacitance of the feedback block
 * outputs and both summing nodes held at VCMI (0.65 V) by sources. At 10 kHz, far below any
 * switch's R*C corner, the current that a 1 V AC source on OUTP drives into the INN source is
 * j*w*Cf, so Cf = |I(VINN)|/(2*pi*f). A second run with the AC source on INN gives the summing
-* node's whole capacitance in this block (Cf and its parasitics on INN). Codes: CF1 CF0 = 10 (4 pF), 01 (2 pF), and CALF = 1 (1 pF, the calibration's).
+* node's whole capacitance in this block (Cf and its parasitics on INN). Codes: CF1 CF0 = 10
+* (4 pF), 01 (2 pF), and CALF = 1 (1 pF, the calibration's).
 * Figures (farads): cf4, cf2, cf1, and cinn4, INN's whole capacitance in this block at
 * CF1 CF0 = 10 (Cf and its parasitics on INN).
 XFB vdd 0 inp inn outp outn cf1 cf0 calf ph1 ph1b feedback

@@ -38,7 +38,8 @@ xfb vdd 0 inp mass aop aon cf1 cf0 calf ph1 ph1b feedback
 xcore vdd 0 inp mass aop aon ibota vcmi vcmo hp hn ph1e ph1eb phaz phazb ph2 ph2b ph2s ph2sb
 + core
 * the output buffers on the held nodes, as in the IP (their gates load HP and HN), unloaded;
-* the spare bias output ends in a diode, as a block's mirror would load it
+* the spare bias output ends in a diode, as a block's mirror would load it: 4u/4u, the OTA's
+* own bias diode (spice/ota.spice MB1), which holds the output in saturation
 xbufp vdd 0 hp bop bop ibbufp buf
 xbufn vdd 0 hn bon bon ibbufn buf
 XDS ispare ispare 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -23,7 +23,7 @@ held in one phase, for ac and noise).
 | cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, inputs through 3 kohm and 0.1 pF at 0.55 V; binary search over strobes to 2.4 uV | 16 transients of 80 ns | about 20 s a sample |
 | switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load, and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 70-110 s |
 | logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | about 10 s |
-| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core), the gain bench's transient, ac and dc | about 15 min (typ) |
+| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core), the gain bench's transient, ac and dc | about 15 min (slow; `signoff sim ... model`, 2026-12-23, three corners side by side) |
 | trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | under 1 min |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | about 70 s |
 | core (signoff/core.toml) | core_gain | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF | transient, 18 periods | about 2 min |

@@ -240,6 +240,12 @@ a function returning `$sformatf`. Fix: the sine fit keeps running sums (over who
 sine, cosine and constant are orthogonal, so it needs no stored samples); modes are plusargs
 tested one by one; numbers are written field by field.
 
+**The datasheet generator refused the real sign-off run (scripts/datasheet.tcl, first cut).**
+Cause: a row judged as mean +- 3 sigma (offset, cmp_offset) has two values at one place in
+spec/values.csv, which the generator took for one row given by two run folders; its test data,
+written by hand, had no such row. Fix: two values at one place are refused only when they come
+from two folders.
+
 ## Measurement procedures
 
 **Samples on a step read the new level (synthetic cases).** Cause: generated times k*dt fell one
