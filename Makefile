@@ -39,7 +39,20 @@ include mk/model.mk
 
 all: logic-so
 
-typ: logic-so layout
+# make typ's time estimate, in minutes: the wall time of the main bench at typ in the last
+# sign-off run (build/signoff/rocap/spec/main/typ/, its run.log.cmd to its run.log).
+TYP_MINUTES ?= 10-15
+
+# It says first what it runs and for how long, then builds the logic's model and the layout.
+# `signoff sim ... main --corner typ` runs every row of the bench main at typ: main_typ and main
+# share one run; main_cf2 (Cf = 2 pF) is a second, beside it.
+typ:
+	@echo "make typ: builds the logic's co-simulation model and the core's layout, then runs"
+	@echo "  $(SIGNOFF) sim signoff/rocap.toml main --corner typ: tb/main.sp (whole IP: power-up,"
+	@echo "  calibration of +230 fF, then +-100 fF) at typ (tt, 1.2 V, 27 C), two ngspice runs side"
+	@echo "  by side (main_typ and main at Cf = 4 pF, main_cf2 at 2 pF), one thread each: about"
+	@echo "  $(TYP_MINUTES) minutes on one core each, with no output until they end."
+	@$(MAKE) --no-print-directory logic-so layout
 	$(SIGNOFF) sim signoff/rocap.toml main --corner typ
 
 cal: logic-so layout

@@ -5,7 +5,9 @@
 #                      at most 3 runs at once (one ngspice thread each), the OTA and phase
 #                      generator benches last, and writes runs/crossings.txt: for each block and
 #                      corner the figures it printed, its exit status and any ngspice stop, with
-#                      the block's budget from the architecture's Blocks table.
+#                      the block's budget from doc/budgets.md (the architecture's Blocks
+#                      table, copied into the project). It fails before any run when a
+#                      block of its benches has no budget there.
 #
 # The corners (scripts/ngrun.tcl): slowcold_pbcs ss -40 C 1.08 V res/cap bcs; fasthot ff 85 C
 # 1.08 V res/cap bcs; fasthot_pwcs ff 85 C 1.08 V res/cap wcs; slow ss -40 C 1.08 V res/cap wcs.
@@ -15,7 +17,9 @@
 
 CROSS_CORNERS := slowcold_pbcs fasthot fasthot_pwcs slow
 CROSS_DIR     := $(BUILD)/crossings
-CROSS_SHARED  ?= $(ROOT)/../shared
+# Each block's budget: a table row `| `block` | budget |` of doc/budgets.md.
+CROSS_BUDGETS := $(ROOT)/doc/budgets.md
+CROSS_BUDGET   = awk -F'|' -v b="\`$$block\`" 'index($$2, b) {gsub(/^ +| +$$/, "", $$3); print $$3; exit}' $(CROSS_BUDGETS)
 # Benches of blocks being redesigned run after all the others; the record gives, for every run,
 # the git blobs of its deck and its block's file at the start of the run (the version that ran).
 CROSS_LAST    := $(sort $(filter tb/blocks/ota%.sp tb/blocks/phases_tb.sp,$(wildcard tb/blocks/*.sp)))
@@ -28,9 +32,9 @@ CROSS_LAST_RUNS  := $(call cross_runs,$(CROSS_LAST))
 # The block of each bench, as named in the Blocks table (the switch bench has the R4 paragraph).
 cross_block = $(patsubst ota_swing,ota,$(patsubst %_tb,%,$(patsubst cmpoff,cmp,$(1))))
 
-.PHONY: crossings crossings-runs
+.PHONY: crossings crossings-runs crossings-budgets
 
-crossings: logic-so
+crossings: logic-so crossings-budgets
 	rm -rf $(CROSS_DIR)
 	mkdir -p $(CROSS_DIR) runs
 	date -u '+%F %T' > $(CROSS_DIR)/started
@@ -40,6 +44,15 @@ crossings: logic-so
 	@cat runs/crossings.txt
 
 crossings-runs: $(CROSS_FIRST_RUNS) $(CROSS_LAST_RUNS)
+
+# Every block of the benches has its budget line.
+crossings-budgets:
+	@test -f $(CROSS_BUDGETS) || { echo "crossings.mk: no budgets file $(CROSS_BUDGETS)" >&2; exit 1; }
+	@missing=; for deck in $(CROSS_DECKS); do \
+	  block=$$(basename $$deck .sp | sed -e 's/^cmpoff$$/cmp/' -e 's/_tb$$//' -e 's/^ota_swing$$/ota/'); \
+	  [ -n "$$($(CROSS_BUDGET))" ] || missing="$$missing $$block"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "crossings.mk: no budget in doc/budgets.md for:$$missing" >&2; exit 1; fi
 
 $(CROSS_LAST_RUNS): | $(CROSS_FIRST_RUNS)
 
@@ -73,12 +86,8 @@ $(CROSS_DIR)/crossings.txt:
 	  for deck in $(CROSS_DECKS); do \
 	    name=$$(basename $$deck .sp); block=$$(echo $$name | sed -e 's/^cmpoff$$/cmp/' -e 's/_tb$$//' -e 's/^ota_swing$$/ota/'); \
 	    echo; echo "## $$deck (block $$block)"; \
-	    case $$block in \
-	      switches) budget="R4: every mid-rail switch settles to 0.1 % in its phase (6.9 R_on*C time constants), at 100 kHz; 250 kHz is the stretch clock";; \
-	      logic) budget="no row in the Blocks table: rtl/rocap_cal.sv, done within 16 periods of reset (limit 32)";; \
-	      *) budget=$$(awk -F'|' -v b="\`$$block\`" 'index($$2, b) {gsub(/^ +| +$$/, "", $$5); print $$5}' $(CROSS_SHARED)/architecture.md);; \
-	    esac; \
-	    echo "budget (architecture.md, Blocks): $${budget:-not found in $(CROSS_SHARED)/architecture.md}"; \
+	    budget=$$($(CROSS_BUDGET)); \
+	    echo "budget (doc/budgets.md): $${budget:-NOT FOUND in doc/budgets.md}"; \
 	    for corner in $(CROSS_CORNERS); do \
 	      rc=$(CROSS_DIR)/$$name@$$corner.rc; log=$(CROSS_DIR)/$$name@$$corner.log; \
 	      if [ ! -f $$rc ]; then echo "- $$corner: NOT RUN (no record of the run)"; continue; fi; \

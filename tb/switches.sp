@@ -17,7 +17,11 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 *   cm1    CMFB phase 1 (PH1E): CR from OUTN to CMC through two switches in series;
 *                                                 tau = (R_on(RA-OUTN) + R_on(RB-CMC)) * C(RA)
 *   cm2    CMFB phase 2 (PH2): CR from VCMI to VBN; tau = (R_on(RA-VCMI) + R_on(RB-VBN)) * C(RA)
-*   cf     Cf reset (PH1), INN to OUTP at Cf = 4 pF (CF1 CF0 = 10); tau = R_on * C(INN)
+*   cf     Cf reset (PH1), INN to OUTP at Cf = 4 pF (CF1 CF0 = 10); tau = R_on * C(INN), with
+*          INN loaded as MASS is in the IP (spice/rocap.spice): the sensor's C1 and C2 to their
+*          electrodes and its 1 pF pad (tb/sensor.spice), the trim array with every unit off, and
+*          the 50 fF wire estimate. Not in C here: the OTA's input gate and the CMFB's 250 fF
+*          sense capacitor to CMC, which the whole-IP benches carry.
 * Phase windows: the phase generator spice/phases.spice at 100 kHz and at 250 kHz (two copies,
 * each clocked through a kit inverter, an ideal 5 uA into IB through 1 kohm (the bias block's
 * corner spread of it, which moves the PH2S delay, is not in this bench), 1 pF on PH1 and PH2
@@ -34,6 +38,8 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 .include ../spice/feedback.spice
 .include ../spice/phases.spice
 .include ../spice/ota.spice
+.include ../spice/trim.spice
+.include sensor.spice
 .option method=gear reltol=1e-4 rshunt=1e12
 * rshunt as in tb/blocks/phases_tb.sp (gear stopped at the slow corner without it); 1 pS on
 * every node is over a million times below the smallest R_on conductance measured here (5 uS).
@@ -85,6 +91,19 @@ IM2B 0 xm2.rb2 dc 0 ac 1
 * --- feedback at Cf = 4 pF (CF1 = 1, CF0 = 0, CALF = 0), reset on (PH1 = VDD): INN to OUTP ---
 XF VDD 0 VCMI FINN VCMI VCMI HI LO LO HI LO feedback
 ICF 0 FINN dc 0 ac 1
+* what else sits on MASS in the IP (spice/rocap.spice, tb/env.spice), so that C(FINN) is the
+* node's whole capacitance: the sensor (C1 = C2 = 5 pF, dC = 0) with its electrodes at their
+* phase-1 levels from ideal sources, since the drive block holds them through about 300 ohm
+* and the 1 kohm references, an ac ground against 5 pF at 10 kHz; its 1 pF pad on MASS. (That
+* resistance is in series with C1 and C2 while INN settles; tau_cf leaves it out.)
+VEXH VEXH 0 0.9
+VEXL VEXL 0 0.3
+XSENS VEXH VEXL FINN 0 0 sensor c0=5p mis=0
+* the trim array, T5..T0 = 0: its 31 units of 10 fF with their bottom plates on the bit
+* drivers at VEXL (phase 1: PH2 = 0); the code moves no capacitance, only which way a unit steps
+XTRIM VDD 0 FINN LO LO LO LO LO LO LO HI VEXH VEXL trim
+* the IP's wire estimate on MASS (CWMASS in spice/rocap.spice)
+CWF FINN 0 50f
 
 * --- phase generators at 100 kHz (nodes *_1) and 250 kHz (nodes *_2) ---
 * Their own supply VDDP ramps from 0 V in 1 us: unpowered at the operating point, they leave the

@@ -134,7 +134,7 @@ test cases-current {the committed cases are what make_cases.tcl writes} -body {
     foreach file [glob -directory $cases -tails * */*] {
         if {$file in {make_cases.tcl README.md} || [file isdirectory [file join $cases $file]]} continue
         # hand-written inputs of other test files, not make_cases.tcl's
-        if {[lindex [file split $file] 0] in {model datasheet}} continue
+        if {[lindex [file split $file] 0] in {model datasheet simtime}} continue
         if {![file exists [file join $out $file]]} {lappend diff "$file (not written)"}
     }
     lsort $diff

@@ -1,1 +1,1 @@
-cd /work/main && bash -e -o pipefail -c 'tclsh scripts/model.tcl bench'
+cd . && bash -e -o pipefail -c 'tclsh scripts/model.tcl bench'

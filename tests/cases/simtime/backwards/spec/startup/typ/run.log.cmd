@@ -1,0 +1,1 @@
+cd spec/startup/typ && stdbuf -oL ngspice -b run.sp

@@ -1,0 +1,1 @@
+cd spec/core/typ && stdbuf -oL ngspice -b run.sp

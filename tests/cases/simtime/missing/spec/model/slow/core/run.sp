@@ -1,0 +1,1 @@
+* core.sp at slow, composed by scripts/model.tcl

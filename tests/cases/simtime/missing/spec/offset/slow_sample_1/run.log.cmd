@@ -1,0 +1,1 @@
+cd spec/offset/slow_sample_1 && stdbuf -oL ngspice -b run.sp

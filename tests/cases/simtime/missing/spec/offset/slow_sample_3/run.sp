@@ -1,0 +1,1 @@
+* offset at slow, sample 3

@@ -1,0 +1,1 @@
+cd 'spec/gain/typ' && stdbuf -oL ngspice -b run.sp

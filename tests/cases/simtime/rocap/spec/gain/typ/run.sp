@@ -1,0 +1,1 @@
+* gain at typ

@@ -1,0 +1,1 @@
+cd . && bash -e -o pipefail -c 'tclsh scripts/post.tcl linearity'

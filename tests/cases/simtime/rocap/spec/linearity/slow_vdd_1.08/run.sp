@@ -1,0 +1,1 @@
+* linearity at slow, vdd=1.08

@@ -1,0 +1,1 @@
+cd . && bash -e -o pipefail -c 'tclsh scripts/model.tcl bench'

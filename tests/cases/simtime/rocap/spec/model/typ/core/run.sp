@@ -1,0 +1,1 @@
+* core.sp at typ, composed by scripts/model.tcl

@@ -1,0 +1,1 @@
+* gain.sp at typ, composed by scripts/model.tcl

@@ -8,6 +8,7 @@ run.log); the flat files are cases of single procedures, broken files among them
 generator after changing it; the test `cases-current` fails while the files here differ from
 what it writes.
 
-Two folders are hand-written instead, and `cases-current` leaves them out: `model/` (small decks
-and logs for `tests/model.test`, the procedures of scripts/model.tcl) and `datasheet/` (inputs of
-`tests/datasheet.test`, the procedures of scripts/datasheet.tcl).
+Three folders are hand-written instead, and `cases-current` leaves them out: `model/` (small decks
+and logs for `tests/model.test`, the procedures of scripts/model.tcl), `datasheet/` (inputs of
+`tests/datasheet.test`, the procedures of scripts/datasheet.tcl) and `simtime/` (run folders for
+`tests/simtime.test`, whose file times the test sets on a copy).

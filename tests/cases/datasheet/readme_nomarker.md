@@ -1,0 +1,5 @@
+# A project
+
+Results, by hand, with no markers.
+
+<!-- end of results -->
