@@ -1,26 +1,54 @@
 Rocap loop bench: stability of the charge amplifier's loops and of an output buffer
 * Two frozen circuits (tb/frozen.spice), each with its own bias block and every switch a
 * transistor held in one phase's state (R6):
-*   A  the charge amplifier at Cf = 4 pF with the sensor, pads, trim array and dummy. In phase 2:
-*      differential loop, broken at the OTA's input gates (pm_dm_deg), and common-mode loop,
-*      broken between the CMFB's CMC node and the OTA's CMC gates (pm_cm_deg). Then the phase
-*      levels are turned over to phase 1: the OTA in unity feedback through the Cf reset switches
-*      with MASS loaded (pm_reset_deg, R7), broken at the input gates.
+*   A  the charge amplifier at Cf = 4 pF with the sensor, pads, trim array and dummy, around the
+*      drawn core (spice/core.spice: ota, cmfb, cds), which signoff simulates as extracted from
+*      its layout (with --schematic, its schematic). Every loop of A is broken at the core's
+*      summing-node ports INP, INN, between the core and the network outside it (Cf and its
+*      reset switches, sensor, trim, dummy), by one probe on each port:
+*      - phase 2, differential loop (pm_dm_deg): the probes inject in antiphase. The
+*        loop runs OTA inputs -> outputs -> Cf -> summing nodes, so the break at the ports cuts
+*        it as the former break at the OTA's gates did; the CMFB's sense capacitors (CS, core
+*        side) pass no differential signal to CMC.
+*      - phase 2, common-mode loop (pm_cm_deg): the probes inject in phase. The SC CMFB senses
+*        only the summing nodes (CS from INP, INN to CMC), so its loop runs summing-node common
+*        mode -> CS -> CMC -> bottom sources -> output common mode -> Cf -> summing nodes and
+*        passes the ports: the break there cuts the loop that the former break at CMC (inside
+*        the core now) cut. It also cuts the common-mode path through the input pair and its
+*        tail, which the break at CMC left closed and which held that break's |T| flat at about
+*        10 below 10 kHz (with an ideal tail the break at CMC reads as this one: |T| 118 at
+*        1 kHz, 90.5 deg; typ, schematic, by hand on a copy of the former deck, 2026-12-24).
+*      - phase 1, the phase levels turned over: the OTA in unity feedback through the Cf reset
+*        switches with MASS loaded (pm_reset_deg, R7), differential, antiphase as in phase 2.
+*      In the extracted core the held nodes couple inside the cell to CMC (HN, 30 fF) and to
+*      INN (HP 7 fF, HN 2 fF): paths from the outputs back to the OTA through CAZ and the
+*      closed S/H that no port cuts, so they stay closed in the phase-2 measurements. They set
+*      |T| at 1 kHz (common mode 4.9-6.1 against 108-145 on the schematic, differential 510-650
+*      against 840-1030 over the corners; signoff sim, 2026-12-24); the crossovers move little,
+*      and the common-mode margin reads about 10 deg more (typ, extracted: 90.7 deg with the
+*      30 fF taken out, by hand on a copy of the run's netlist).
 *   C  an output buffer at unity gain driving its filter, the comparator and the 2 pF load
 *      (pm_buf_deg), broken at its inverting input.
 * Each loop is measured by Middlebrook's double injection (a series voltage run and a shunt
 * current run; T = (Tv*Ti - 1)/(Tv + Ti + 2)), which holds whatever the impedances on the two
-* sides of the break. Differential probes inject in antiphase on the two halves.
-* Operating point (R6): tb/frozen.spice gives the floating nodes their phase-1 DC point through
-* bench-only 1 GH inductors. The deck prints the summing nodes' levels and prints no margin for
-* a phase whose summing nodes sit outside VCMI +- 20 mV, so that its rows fail.
+* sides of the break: differential T from the probes' differences, common-mode T from their
+* sums.
+* Operating point (R6): tb/frozen.spice gives the floating nodes, CMC inside the core among
+* them, their phase-1 DC point through bench-only 1 GH inductors. The deck prints the summing
+* nodes, CMC and the CDS nodes A, and prints no margin for a phase whose summing nodes sit
+* outside VCMI +- 20 mV or whose nodes A sit outside VCMO +- 5 mV, so that its rows fail: an
+* inductor whose inner node name matched nothing (a new floating node) would leave CMC
+* floating and the summing nodes off VCMI. Phase 1 also needs its phase levels at VDD and 0:
+* the first cut set them from v(hi) after an ac analysis, which read 0, and measured the reset
+* loop with every phase level at 0 V (doc/failures.md).
 .include frozen.spice
 .include refs.spice
 * the supply is up from the start here: this bench needs an operating point
 .param vdd0 = {vdd}
 .option method=gear reltol=1e-4
 * The CDS auto-zero (PHAZ) has PH1E's level in both frozen phases: its ports take ph1e, ph1eb.
-XA vdd 0 vcmi vcmo vexh vexl gap gan inp inn cmcg cmcs outpa outna ph1 ph1b ph1e ph1eb ph1e
+* gap, gan: the core's ports INP, INN; inp, inn: the network's summing nodes.
+XA vdd 0 vcmi vcmo vexh vexl gap gan inp inn outpa outna apa ana ph1 ph1b ph1e ph1eb ph1e
 + ph1eb ph2 ph2b ph2s ph2sb frozen
 XC vdd 0 vcmo gc boc outpc outnc outbuf
 * phase levels (phase 2 here; the control section turns them over for phase 1)
@@ -34,17 +62,14 @@ VPH2B ph2b 0 0
 VPH2S ph2s 0 {vdd}
 VPH2SB ph2sb 0 0
 
-* A, differential probe at the gates: x = gate (load side), y = summing node (driver side)
+* A, a probe on each summing-node port: x = core port (load side), y = network summing node
+* (driver side); driven in antiphase for the differential loops, in phase for the common-mode one
 VXAP gap jap 0 ac 0
 VYAP jap inp 0
 IIAP 0 jap 0 ac 0
 VXAN gan jan 0 ac 0
 VYAN jan inn 0
 IIAN 0 jan 0 ac 0
-* A, common-mode probe at CMC: x = OTA gates, y = CMFB node
-VXAC cmcg jac 0 ac 0
-VYAC jac cmcs 0
-IIAC 0 jac 0 ac 0
 * C, at the P buffer's inverting input: x = gate, y = buffer output
 VXC gc jc 0 ac 0
 VYC jc boc 0
@@ -56,12 +81,16 @@ IIC 0 jc 0 ac 0
 .control
 * ---- phase 2 ----
 op
-print v(inp) v(inn) v(outpa) v(outna) v(cmcs) v(boc)
+print v(inp) v(inn) v(outpa) v(outna) v(xa.xcore.cmc) v(xa.ib) v(apa) v(ana) v(vcmo) v(boc)
+* the supply level for phase 1's levels, kept as a control variable: after an ac analysis v(hi)
+* is the node's ac voltage, 0 (doc/failures.md)
+let vv = v(hi)
+set vv = "$&vv"
 set ok2 = 0
-if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02
+if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02 & abs(v(apa) - v(vcmo)) < 0.005 & abs(v(ana) - v(vcmo)) < 0.005
   set ok2 = 1
 end
-* run 1: voltage injection on A's differential probe and on C
+* run 1: voltage injection on A's probes in antiphase (differential), and on C
 alter @VXAP[acmag] = 1
 alter @VXAN[acmag] = 1
 alter @VXAN[acphase] = 180
@@ -76,34 +105,42 @@ alter @IIAN[acmag] = 1
 alter @IIAN[acphase] = 180
 alter @IIC[acmag] = 1
 ac dec 40 100 1g
-* run 3: voltage injection on A's common-mode probe
+* run 3: voltage injection on A's probes in phase (common mode)
 alter @IIAP[acmag] = 0
 alter @IIAN[acmag] = 0
 alter @IIC[acmag] = 0
-alter @VXAC[acmag] = 1
+alter @VXAP[acmag] = 1
+alter @VXAN[acmag] = 1
+alter @VXAN[acphase] = 0
 ac dec 40 100 1g
-* run 4: current injection on it
-alter @VXAC[acmag] = 0
-alter @IIAC[acmag] = 1
+* run 4: current injection on them in phase
+alter @VXAP[acmag] = 0
+alter @VXAN[acmag] = 0
+alter @IIAP[acmag] = 1
+alter @IIAN[acmag] = 1
+alter @IIAN[acphase] = 0
 ac dec 40 100 1g
-alter @IIAC[acmag] = 0
+alter @IIAP[acmag] = 0
+alter @IIAN[acmag] = 0
 * ---- phase 1: the phase levels turned over ----
-let vv = v(hi)
-alter @VPH1[dc] = vv
+alter @VPH1[dc] = $vv
 alter @VPH1B[dc] = 0
-alter @VPH1E[dc] = vv
+alter @VPH1E[dc] = $vv
 alter @VPH1EB[dc] = 0
 alter @VPH2[dc] = 0
-alter @VPH2B[dc] = vv
+alter @VPH2B[dc] = $vv
 alter @VPH2S[dc] = 0
-alter @VPH2SB[dc] = vv
+alter @VPH2SB[dc] = $vv
 op
-print v(inp) v(inn) v(outpa) v(outna)
+print v(inp) v(inn) v(outpa) v(outna) v(xa.xcore.cmc) v(xa.ib) v(apa) v(ana) v(vcmo)
+print v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2s) v(ph2sb)
 set ok1 = 0
-if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02
-  set ok1 = 1
+if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02 & abs(v(apa) - v(vcmo)) < 0.005 & abs(v(ana) - v(vcmo)) < 0.005
+  if abs(v(ph1) - v(hi)) < 0.001 & abs(v(ph1e) - v(hi)) < 0.001 & abs(v(ph2b) - v(hi)) < 0.001 & abs(v(ph2sb) - v(hi)) < 0.001
+    set ok1 = 1
+  end
 end
-* run 6: voltage injection on A's differential probe; run 7: current injection
+* run 6: voltage injection on A's probes in antiphase; run 7: current injection
 alter @VXAP[acmag] = 1
 alter @VXAN[acmag] = 1
 alter @VXAN[acphase] = 180
@@ -121,8 +158,8 @@ let tdm = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac1.v(jc)/ac1.v(gc)
 let ti = ac2.i(vyc)/(-ac2.i(vxc))
 let tbuf = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(jac)/ac3.v(cmcg)
-let ti = ac4.i(vyac)/(-ac4.i(vxac))
+let tv = -(ac3.v(jap) + ac3.v(jan))/(ac3.v(gap) + ac3.v(gan))
+let ti = (ac4.i(vyap) + ac4.i(vyan))/(-(ac4.i(vxap) + ac4.i(vxan)))
 let tcm = (tv*ti - 1)/(tv + ti + 2)
 let tv = -(ac5.v(jap) - ac5.v(jan))/(ac5.v(gap) - ac5.v(gan))
 let ti = (ac6.i(vyap) - ac6.i(vyan))/(-(ac6.i(vxap) - ac6.i(vxan)))
@@ -156,13 +193,13 @@ if $ok2 = 1
   let pm_cm_deg = pm_cm
   print pm_dm_deg pm_cm_deg
 else
-  echo "phase 2: summing nodes outside VCMI +- 20 mV: no phase-2 margins printed"
+  echo "phase 2: summing nodes outside VCMI +- 20 mV or nodes A outside VCMO +- 5 mV: no phase-2 margins printed"
 end
 if $ok1 = 1
   let pm_reset_deg = pm_reset
   print pm_reset_deg
 else
-  echo "phase 1: summing nodes outside VCMI +- 20 mV: no phase-1 margin printed"
+  echo "phase 1: summing nodes outside VCMI +- 20 mV, nodes A outside VCMO +- 5 mV or phase levels not turned over: no phase-1 margin printed"
 end
 .endc
 .end

@@ -1,7 +1,9 @@
 Rocap noise bench: output noise in 0.1-200 Hz at Cf = 4 pF, an estimate from .noise
 * ngspice has no periodic noise analysis, and its devices are silent in transient, so this
 * figure is an ESTIMATE from .noise on the frozen circuits of tb/frozen.spice, with the
-* sampling written out here:
+* sampling written out here. The charge amplifier there is the drawn core (spice/core.spice),
+* which signoff simulates as extracted from its layout (with --schematic, its schematic); the
+* CDS nodes A inside it are read through tb/frozen.spice's noiseless probes AP, AN.
 *   s1 = noise power on the CDS nodes A (A+ minus A-) in the auto-zero state, integrated over
 *        fclk/2..1 GHz: the reset sample that CAZ stores when PHAZ falls. The Cf reset (PH1) has
 *        opened by then, so its kT/C and charge injection sit on Cf in both samples and cancel;
@@ -17,11 +19,15 @@ Rocap noise bench: output noise in 0.1-200 Hz at Cf = 4 pF, an estimate from .no
 *   sb = the output buffers' and filters' own noise at OUTP - OUTN in 0.1-200 Hz, continuous
 *        (circuit C of the loop bench, held inputs at VCMO).
 *   vn_uv = sqrt((s1 + s2) * 2 * 199.9 / fclk + sb) in uV rms.
+* Operating point: the deck prints the summing nodes, CMC and the nodes A in both states, and
+* prints no figure unless the summing nodes sit at VCMI +- 20 mV and the nodes A at VCMO +- 5 mV
+* in both (a bench-only element on a misnamed inner node would leave CMC or A floating).
 .include frozen.spice
 .include refs.spice
 * the supply is up from the start here: this bench needs an operating point
 .param vdd0 = {vdd}
-XA vdd 0 vcmi vcmo vexh vexl inp inn inp inn cmc cmc outpa outna ph1 ph1b ph1e ph1eb phaz
+* no loop is broken here: the core's ports INP, INN are the network's summing nodes
+XA vdd 0 vcmi vcmo vexh vexl inp inn inp inn outpa outna apa ana ph1 ph1b ph1e ph1eb phaz
 + phazb ph2 ph2b ph2s ph2sb frozen
 XC vdd 0 vcmo boc boc outpc outnc outbuf
 VHI hi 0 {vdd}
@@ -50,12 +56,17 @@ RNIN nin 0 1k
 * Values are carried between plots as control variables (set), since each analysis makes a
 * new current plot.
 op
+print v(inp) v(inn) v(outpa) v(outna) v(xa.xcore.cmc) v(xa.ib) v(apa) v(ana) v(vcmo)
+set okaz = 0
+if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02 & abs(v(apa) - v(vcmo)) < 0.005 & abs(v(ana) - v(vcmo)) < 0.005
+  set okaz = 1
+end
 let fh = v(fs)/2
 let vv = v(hi)
 set fh = "$&fh"
 set vv = "$&vv"
 * auto-zero state: the reset sample on A, over fclk/2 .. 1 GHz
-noise v(xa.xd.ap, xa.xd.an) vnin dec 20 $fh 1g
+noise v(apa, ana) vnin dec 20 $fh 1g
 let s1 = onoise_total^2
 set s1 = "$&s1"
 alter @VPHAZ[dc] = 0
@@ -66,6 +77,11 @@ alter @VPH2S[dc] = $vv
 alter @VPH2SB[dc] = 0
 * phase 2: the signal sample on H
 op
+print v(inp) v(inn) v(outpa) v(outna) v(xa.xcore.cmc) v(xa.ib) v(apa) v(ana) v(vcmo)
+set ok2 = 0
+if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02 & abs(v(apa) - v(vcmo)) < 0.005 & abs(v(ana) - v(vcmo)) < 0.005
+  set ok2 = 1
+end
 noise v(xa.hp, xa.hn) vnin dec 20 $fh 1g
 let s2 = onoise_total^2
 set s2 = "$&s2"
@@ -76,7 +92,14 @@ let s1_uv = 1e6*sqrt($s1)
 let s2_uv = 1e6*sqrt($s2)
 let sb_uv = 1e6*sqrt(sb)
 let vn_uv = 1e6*sqrt(($s1 + $s2)*2*199.9/(2*$fh) + sb)
-print s1_uv s2_uv sb_uv vn_uv
+if $okaz = 0
+  set ok2 = 0
+end
+if $ok2 = 1
+  print s1_uv s2_uv sb_uv vn_uv
+else
+  echo "summing nodes outside VCMI +- 20 mV or nodes A outside VCMO +- 5 mV: no noise figures printed"
+end
 * the three output noise spectra (V/sqrt(Hz)) for the datasheet: each noise analysis leaves
 * its spectrum in the first of its two plots (noise1, noise3, noise5)
 set wr_singlescale

@@ -133,6 +133,18 @@ the power-up transient had not settled when the last 3 periods were averaged: th
 means still moved by 0.3-2 mV a period. Fix: the levels last a time, not a count: npl = 10
 periods at 100 kHz and 25 at 250 kHz, with 70 % of each level skipped.
 
+**The reset loop was measured with every phase level at 0 V (loop bench, since its one-copy
+cut).** Cause: tb/loop.sp took VDD for phase 1's levels as `let vv = v(hi)` after the phase-2 ac
+runs, where v(hi) is the node's ac voltage, 0; every phase source went to 0 V, which turns on the
+PMOS half of every transmission gate (Cf reset, both CMFB switch sets with CMC tied to VBN, S/H,
+auto-zero), and the summing nodes still sat at VCMI. ota_pm_reset's 104.7 / 95.0 / 109.7 deg
+(sign-off run of 2026-12-23) were of that state. Seen when the bench took the extracted core: at
+fast the same state had a second DC point (IB 1.55 V and CMC 1.84 V, above VDD, fed through
+those PMOS switches by the bench's ideal CMC source). Fix: VDD is read after the first op and
+kept as a control variable; phase 1 prints its levels and gives no margin unless they are turned
+over. `signoff sim ... loop`, 2026-12-24: 88.4 / 92.6 / 88.2 deg extracted, 89.4 / 94.3 /
+89.1 deg schematic (typ / slow / fast; limit 45).
+
 ## Output path and bias
 
 **Comparator favoured its previous decision (cmp bench, all 8 decisions at +-0.5 and +-2 mV
