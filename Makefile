@@ -18,7 +18,8 @@
 #   make flow           the calibration logic through the stock OpenROAD flow into build/flow/,
 #                       timed at the slow and fast library corners (mk/flow.mk, flow/run.tcl)
 #   make datasheet      doc/datasheet.md and doc/plots/ from the sign-off runs (mk/datasheet.mk)
-#   make check          what CI runs: build, test, and `signoff run` on every configuration
+#   make check          what CI runs: build, test, and `signoff run` on every configuration,
+#                       side by side
 #
 # `signoff` (the project's sign-off command) must be on PATH; only its last line SIGNOFF PASS
 # means signed off.
@@ -44,14 +45,14 @@ all: logic-so
 TYP_MINUTES ?= 10-15
 
 # It says first what it runs and for how long, then builds the logic's model and the layout.
-# `signoff sim ... main --corner typ` runs every row of the bench main at typ: main_typ and main
-# share one run; main_cf2 (Cf = 2 pF) is a second, beside it.
+# `signoff sim ... main --corner typ` runs every row of the bench main at typ (main_typ, main and
+# main_cf2) in one ngspice run.
 typ:
 	@echo "make typ: builds the logic's co-simulation model and the core's layout, then runs"
 	@echo "  $(SIGNOFF) sim signoff/rocap.toml main --corner typ: tb/main.sp (whole IP: power-up,"
-	@echo "  calibration of +230 fF, then +-100 fF) at typ (tt, 1.2 V, 27 C), two ngspice runs side"
-	@echo "  by side (main_typ and main at Cf = 4 pF, main_cf2 at 2 pF), one thread each: about"
-	@echo "  $(TYP_MINUTES) minutes on one core each, with no output until they end."
+	@echo "  calibration of +230 fF, then +-100 fF at Cf = 4 pF and at Cf = 2 pF) at typ (tt, 1.2 V,"
+	@echo "  27 C), one ngspice run on one core: about $(TYP_MINUTES) minutes, with no output until"
+	@echo "  it ends."
 	@$(MAKE) --no-print-directory logic-so layout
 	$(SIGNOFF) sim signoff/rocap.toml main --corner typ
 
@@ -74,10 +75,25 @@ mc-cal: logic-so layout
 test: logic-test
 	tclsh tests/all.tcl
 
+# The configurations run side by side: signoff/rocap.toml, whose spec check is most of CI, in the
+# foreground with all cores but one, and every other configuration (signoff/core.toml: DRC, LVS,
+# extraction, the core bench at three corners and a layout fault, about 10 core-minutes) on the
+# one core left, its output printed once it ends. On a machine of 2 cores each gets one.
+CHECK_CORES ?= $(shell nproc)
+
 check: logic-so test layout
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@status=0; cores=$(CHECK_CORES); main=$$(( cores > 2 ? cores - 1 : 1 )); pids=""; \
+	mkdir -p $(BUILD)/check; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/rocap.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config -j 1, beside signoff/rocap.toml (output below once it ends)"; \
+	  $(SIGNOFF) run $$config -j 1 > $(BUILD)/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "== signoff run signoff/rocap.toml -j $$main"; \
+	$(SIGNOFF) run signoff/rocap.toml -j $$main || status=1; \
+	for p in $$pids; do \
+	  wait $${p%%:*} || status=1; \
+	  echo "== signoff run signoff/$${p#*:}.toml"; cat $(BUILD)/check/$${p#*:}.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

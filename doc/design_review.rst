@@ -147,6 +147,78 @@ F6. Boosted switches are not needed at 100 kHz
    ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
    at 250 kHz: met.
 
+Review of the second landing (F7-F13)
+-------------------------------------
+
+F7. The loop and noise benches never saw the drawn core
+   Fix: ``tb/frozen.spice`` instantiates ``core`` as ``spice/rocap.spice`` does, so signoff
+   simulates its extraction (the bench entries name ``cell = ["core"]``, so a deck without it is
+   refused); only the wire loads between blocks stay estimated; the 1 GH path to CMC and the
+   noiseless probes of nodes A reach inner nodes by name. Every charge-amplifier loop is broken at
+   the core's ports INP, INN: differential and reset in antiphase, common mode in phase (which
+   also cuts the input pair's common-mode path that the former break at CMC left closed).
+   Test: ``loop`` and ``noise`` at every corner, extracted and with ``--schematic``. Latest
+   (``signoff sim signoff/rocap.toml loop`` and ``noise``, 2026-12-24; typ / slow / fast):
+   extracted, ota_pm 88.2 / 91.9 / 88.0 deg, cmfb_pm 100.4 / 100.9 / 101.6 deg, ota_pm_reset
+   88.4 / 92.6 / 88.2 deg, noise 18.2 / 16.9 / 20.2 uV; schematic, 89.0 / 93.5 / 88.6, 90.3 /
+   92.4 / 90.4, 89.4 / 94.3 / 89.1 deg, 18.9 / 17.7 / 20.9 uV: met. The former ota_pm_reset
+   (104.7 / 95.0 / 109.7 deg) had every phase level at 0 V (doc/failures.md). The extraction
+   couples HN to CMC (30 fF) and HP, HN to INN (7 and 2 fF): |T| at 1 kHz falls from 955 to 588
+   (differential) and from 132 to 5.5 (common mode) at typ, while the crossovers and margins
+   barely move.
+
+F8. The auto-zero opens before the amplifier has settled
+   Open: it belongs to the work that moves the auto-zero (PHAZ falling at the end of phase 1 on
+   a bias-tracking delay) and adds az_settle_pct to the core bench; the comments of
+   ``spice/phases.spice`` and ``spice/cds.spice`` that claim the reset's kT/C cancels, and the
+   noise estimate that counts it as cancelled, stand until then. Listed in signoff/pending
+   (``auto-zero-settling``).
+
+F9. The switch bench loaded the Cf reset without the sensor
+   Fix: ``tb/switches.sp`` puts on INN what MASS carries in the IP: the sensor's C1 and C2
+   (5 pF each to electrodes at their phase-1 levels, ac ground) and its 1 pF pad
+   (``tb/sensor.spice``), the trim array with every unit off, and the 50 fF wire estimate;
+   C(INN) at Cf = 4 pF is 15.40 / 15.82 / 14.97 pF (was 4.04 / 4.43 / 3.64). Test: rows
+   ``switch_settling`` and ``switch_settling_250k``. Latest (``signoff sim signoff/rocap.toml
+   switches`` at each corner, 2026-12-24, schematic): n_cf_100k 997 / 245 / 3392, n_cf_250k
+   394 / 96.6 / 1344 time constants (typ / slow / fast); min_tau unchanged at 859 / 29.0 / 2581
+   and 261 / 10.1 / 861 (the CDS auto-zero switch is the least): met.
+
+F10. CI took 99-135 minutes and about 800 core-minutes
+   Fix (doc/benches.md, "Shortened benches"): the transient benches read the filter's input,
+   BOP - BON, whose mean over whole periods equals that of OUTP - OUTN once settled (the
+   filter's DC gain, gdc of the model bench's lpf block bench, is 1), so a level needs the CDS
+   memory's 4 periods and one read, not the filter's 10-25; main prints main_cf2's figure from
+   the same run (CF1 CF0 moved to 01 after the 4 pF levels); xtrtol = 7 in the benches with the
+   logic; reltol 1e-3; breakpoints every 2 ns only where the StrongARM decides; the planted
+   fault sh_wrong_phase aimed at gain_pos; signoff/core.toml beside signoff/rocap.toml. Test:
+   the wall time and core-minutes that .ci/run prints, and each shortened bench against the
+   first cut's figures at every corner (doc/benches.md). Latest: @F10_LATEST@
+
+F11. The project did not stand alone
+   Fix: block budgets in ``doc/budgets.md`` (the architecture's Blocks table), which ``make
+   crossings`` checks before any run; no committed file names a machine path or the folder
+   beside the project; ``scripts/datasheet.tcl`` names each run by its folder in the project
+   that ran it and by the commit in ``build/signoff/commit.txt`` (written by ``make check``
+   before its sign-off runs; missing, it fails), and writes the README's results section from
+   the same runs; ``.ci/run`` installs every Debian package that the project calls. Test:
+   ``tests/datasheet.test`` (commit-*, run-name*, readme-*), a search of the tree for machine
+   paths (``grep -rnE '/tmp/|/work/|/root|[.][.]/shared'`` finds none outside .ci/run's and
+   mk/layout.mk's tool locations, each a default that the environment overrides), ``make
+   datasheet`` on the CI run. Latest: @F11_LATEST@
+
+F12. The benches' supply is ideal
+   Open: the plan's 1 ohm stopped 4 of about 70 whole-IP runs of the sign-off run of 2026-12-23
+   (two offset samples in the supply ramp, the gain bench at 250 kHz at typ in the ramp, the
+   linearity bench at fast at 1.08 V as PH2S rose at 0.74 us, before the PH2S window of then);
+   breakpoints through the ramp carried the two offset samples, and the supply went back to an
+   ideal source. The present breakpoints have no ramp window (tb/steps.tcl) and cover PH2S from
+   0.7 us; every run with the 1 ohm has not been shown to complete. Listed in signoff/pending
+   (``bench-supply-impedance``).
+
+F13. The trim array covers about +-303 fF at typ and +-275 fF at fast
+   Open: it belongs to the work that draws the trim array; signoff/pending (``trim-range``).
+
 Second review of the plan
 -------------------------
 

@@ -4,8 +4,9 @@
 // holds the typical corner's), which defines the macro ROCAP_PARAMS.
 //
 //   +mode=gain   the gain bench's schedule (tb/gain.sp): Cf = 4 pF, trim 0, dC = 0, +100 fF,
-//                -100 fF; writes +out=FILE in the benches' data format (time vd dcs) and prints
-//                cf_eff, vp, tstop and skip_periods as the deck does, for scripts/post.tcl gain
+//                -100 fF; writes +out=FILE in the benches' data format (time vd dcs), vd the
+//                buffer outputs as the deck reads them, and prints cf_eff, vp, tstop,
+//                skip_periods and settle_periods as the deck does, for scripts/post.tcl gain
 //   +mode=sine   Cf = 1 pF, dC = 100 fF * sin(2*pi*200 Hz*t) for +cycles=N cycles after one to
 //                settle; the output sampled at each clock rise, fitted with a sine at 200 Hz:
 //                sine_amp_mv, sine_gain_err_pct (against 2*dC*Vp/Cf at this corner's Cf),
@@ -76,14 +77,13 @@ module rocap_model_tb;
         return dut.read_out();
     endfunction
 
-    // ---- gain: tb/gain.sp's levels and times ----
+    // ---- gain: tb/gain.sp's levels and times, read at the buffer outputs as the deck reads ----
     task automatic run_gain(input string file);
-        int fd, npl;
+        int fd;
         real t1, t2, tstop, t;
-        npl = $rtoi($floor(fclk * 1.0e-4 + 0.5));
-        t1 = (npl + 4.7) * tp_ns;
-        t2 = t1 + npl * tp_ns;
-        tstop = t2 + (npl - 0.7) * tp_ns;
+        t1 = 11.7 * tp_ns;
+        t2 = t1 + 5.0 * tp_ns;
+        tstop = t2 + 5.0 * tp_ns;
         cf1 = 1'b1;
         cf0 = 1'b0;
         fd = $fopen(file, "w");
@@ -94,7 +94,7 @@ module rocap_model_tb;
             // the level steps 50 ns into the deck's 100 ns ramp
             dc = (t < t1 + 50.0) ? 0.0 : (t < t2 + 50.0) ? DC_STEP : -DC_STEP;
             field(fd, t * 1.0e-9);
-            field(fd, out_now());
+            field(fd, dut.vb);
             field(fd, dc);
             $fwrite(fd, "\n");
             #100;
@@ -104,7 +104,8 @@ module rocap_model_tb;
         $display("cf_eff = %.9e", dut.CF4);
         $display("vp = %.9e", dut.VP);
         $display("tstop = %.9e", tstop * 1.0e-9);
-        $display("skip_periods = %0d", $rtoi($floor(0.7 * npl + 0.5)));
+        $display("skip_periods = 4");
+        $display("settle_periods = 10");
     endtask
 
     // ---- sine: 200 Hz, 100 fF, Cf = 1 pF ----

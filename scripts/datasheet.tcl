@@ -544,7 +544,7 @@ proc datasheet::origin {dir bench netlist} {
 proc datasheet::linearity {dir} {
     set logfile [file join $dir run.log]
     post::params $logfile
-    lassign [post::log_settings $logfile] skip until
+    lassign [post::log_settings $logfile] skip - until
     set fclk [param [file join $dir run.sp] fclk]
     set vdd [param [file join $dir run.sp] vdd]
     if {$fclk <= 0} {error "[file join $dir run.sp]: fclk = $fclk"}

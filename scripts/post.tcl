@@ -6,8 +6,9 @@
 # calibration benches). Reads $SIGNOFF_DIR/BENCH.dat (wrdata: time, vd, dcs, and done, rstn
 # for calibration) and $SIGNOFF_DIR/run.log (cf_eff, vp as `name = number`; if the log prints
 # `tstop = T`, the data must reach T). Every mean is over whole clock periods, after the
-# first periods of each dcs step (post::skips). Exits non-zero, with the reason on stderr, when
-# anything is missing or garbled.
+# first periods of each dcs step (post::log_settings: `skip_periods = N` after a step, and
+# `settle_periods = N` at the start of a segment that begins with the data, the power-up). Exits
+# non-zero, with the reason on stderr, when anything is missing or garbled.
 #
 #   gain       err_pos_pct err_neg_pct vzero_mv vpos_mv vneg_mv   dcs at 0, +100f, -100f
 #   linearity  inl_pct gain_err_pct repeat_pct                   nine levels of dcs, then the
@@ -15,7 +16,8 @@
 #                                                                return misses it by > 0.1 % FS
 #   offset     vout_mv                                           dcs held at 0
 #   cal        periods residual_mv                               rstn release to done
-#   main       periods err_pct vpos_mv vneg_mv                   cal, then dcs at +-100f
+#   main       periods err_pct vpos_mv vneg_mv                   cal, then dcs at +-100f; and
+#              err_cf2_pct vpos_cf2_mv vneg_cf2_mv               the same after tcf (Cf = 2 pF)
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -98,6 +100,18 @@ proc post::staircase {segs period} {
     return [list $levels]
 }
 
+# The main bench's span error of the +DC and -DC levels among SEGS: {err_pct v(+DC) v(-DC)}.
+proc post::span {data segs period skip vp cf what} {
+    variable dc
+    set sp [level $segs $dc $what]
+    set sn [level $segs [expr {-$dc}] $what]
+    set vpos [rocap::settled $data vd $sp $period $skip]
+    set vneg [rocap::settled $data vd $sn $period $skip]
+    # Half the step between the two levels: the span is against 4 * DC * VP / CF.
+    set step [expr {([lindex $sp 0] - [lindex $sn 0]) / 2}]
+    return [list [rocap::span_error $vpos $vneg $step $vp $cf] $vpos $vneg]
+}
+
 # Release and done times of a calibration run, and its periods.
 proc post::calibration {data period} {
     set vdd [rocap::number [env SIGNOFF_VDD] SIGNOFF_VDD]
@@ -107,24 +121,36 @@ proc post::calibration {data period} {
     return $done
 }
 
-# The periods to skip after each step and the -until option for read_data, from the deck's log:
-# `skip_periods = N` (else post::skip) and `tstop = T` (the data must reach T).
+# The periods to skip after each step, the periods to skip at the start of a segment that
+# begins with the data (the power-up), and the -until option for read_data, from the deck's log:
+# `skip_periods = N` (else post::skip), `settle_periods = N` (else the same as skip) and
+# `tstop = T` (the data must reach T).
 proc post::log_settings {logfile} {
     variable skip
     set fd [open $logfile]
     set log [read $fd]
     close $fd
-    set n $skip
-    if {[regexp -line -nocase {^\s*skip_periods\s*=} $log]} {
-        set n [dict get [rocap::read_log $logfile skip_periods] skip_periods]
-        if {$n != int($n) || $n < 0} {error "skip_periods = $n in $logfile: a whole number is needed"}
-        set n [expr {int($n)}]
+    set counts [dict create skip_periods $skip]
+    foreach name {skip_periods settle_periods} {
+        if {[regexp -line -nocase "^\\s*${name}\\s*=" $log]} {
+            set n [dict get [rocap::read_log $logfile $name] $name]
+            if {$n != int($n) || $n < 0} {error "$name = $n in $logfile: a whole number is needed"}
+            dict set counts $name [expr {int($n)}]
+        }
     }
+    if {![dict exists $counts settle_periods]} {dict set counts settle_periods [dict get $counts skip_periods]}
     set until {}
     if {[regexp -line -nocase {^\s*tstop\s*=} $log]} {
         set until [list -until [dict get [rocap::read_log $logfile tstop] tstop]]
     }
-    return [list $n $until]
+    return [list [dict get $counts skip_periods] [dict get $counts settle_periods] $until]
+}
+
+# The periods to skip in SEG: SETTLE for a segment that begins with the data (the power-up,
+# where the bias, the CMFB and the CDS memory settle), else SKIP.
+proc post::skip_in {data seg skip settle} {
+    set t0 [lindex [dict get $data time] 0]
+    return [expr {[lindex $seg 1] <= $t0 ? max($skip, $settle) : $skip}]
 }
 
 proc post::run {bench} {
@@ -147,7 +173,7 @@ proc post::run {bench} {
     if {[regexp -line {^\s*(Error|ERROR|Fatal)\y.*|.*Timestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
         error "$logfile reports a failed run: [string trim $line]"
     }
-    lassign [post::log_settings $logfile] skip until
+    lassign [post::log_settings $logfile] skip settle until
     set data [rocap::read_data [file join $dir $bench.dat] {*}$until]
     foreach vec {vd dcs} {
         if {![dict exists $data $vec]} {error "$bench.dat has no vector $vec"}
@@ -156,11 +182,12 @@ proc post::run {bench} {
     switch -- $bench {
         gain {
             params $logfile
-            set vzero [rocap::settled $data vd [level $segs 0.0 ""] $period $skip]
+            set s0 [level $segs 0.0 ""]
             set sp [level $segs $dc ""]
             set sn [level $segs [expr {-$dc}] ""]
-            set vpos [rocap::settled $data vd $sp $period $skip]
-            set vneg [rocap::settled $data vd $sn $period $skip]
+            set vzero [rocap::settled $data vd $s0 $period [skip_in $data $s0 $skip $settle]]
+            set vpos [rocap::settled $data vd $sp $period [skip_in $data $sp $skip $settle]]
+            set vneg [rocap::settled $data vd $sn $period [skip_in $data $sn $skip $settle]]
             figure err_pos_pct [rocap::gain_error $vpos $vzero [lindex $sp 0] $vp $cf_eff]
             figure err_neg_pct [rocap::gain_error $vneg $vzero [lindex $sn 0] $vp $cf_eff]
             figure vzero_mv [expr {1e3 * $vzero}]
@@ -194,7 +221,7 @@ proc post::run {bench} {
             if {[llength $segs] != 1} {error "[llength $segs] dcs segments; the offset bench holds dcs at 0"}
             set seg [lindex $segs end]
             if {abs([lindex $seg 0]) > 1e-18} {error "dcs is [lindex $seg 0] F; the offset bench holds it at 0"}
-            figure vout_mv [expr {1e3 * [rocap::settled $data vd $seg $period $skip]}]
+            figure vout_mv [expr {1e3 * [rocap::settled $data vd $seg $period [skip_in $data $seg $skip $settle]]}]
         }
         cal {
             set done [calibration $data $period]
@@ -211,19 +238,36 @@ proc post::run {bench} {
         main {
             params $logfile
             set done [calibration $data $period]
-            set after {}
-            foreach seg $segs {
-                if {[lindex $seg 1] >= $done} {lappend after $seg}
+            # A deck that moves Cf to 2 pF at tcf prints tcf and cf2_eff: the levels that start
+            # after tcf are read against cf2_eff, the ones before it against cf_eff.
+            set tcf Inf
+            if {[regexp -line -nocase {^\s*tcf\s*=} $log]} {
+                set p [rocap::read_log $logfile {tcf cf2_eff}]
+                set tcf [dict get $p tcf]
+                set cf2_eff [dict get $p cf2_eff]
+                if {$tcf <= $done || $cf2_eff <= 0} {
+                    error "tcf = $tcf s, cf2_eff = $cf2_eff F in $logfile: tcf must follow done ($done s), cf2_eff be positive"
+                }
             }
-            set sp [level $after $dc " after done"]
-            set sn [level $after [expr {-$dc}] " after done"]
-            set vpos [rocap::settled $data vd $sp $period $skip]
-            set vneg [rocap::settled $data vd $sn $period $skip]
-            # Half the step between the two levels: the span is against 4 * DC * VP / CF.
-            set step [expr {([lindex $sp 0] - [lindex $sn 0]) / 2}]
-            figure err_pct [rocap::span_error $vpos $vneg $step $vp $cf_eff]
+            set after {}
+            set later {}
+            foreach seg $segs {
+                if {[lindex $seg 1] >= $tcf} {
+                    lappend later $seg
+                } elseif {[lindex $seg 1] >= $done} {
+                    lappend after $seg
+                }
+            }
+            lassign [span $data $after $period $skip $vp $cf_eff " after done"] err vpos vneg
+            figure err_pct $err
             figure vpos_mv [expr {1e3 * $vpos}]
             figure vneg_mv [expr {1e3 * $vneg}]
+            if {$tcf < Inf} {
+                lassign [span $data $later $period $skip $vp $cf2_eff " after tcf"] err vpos vneg
+                figure err_cf2_pct $err
+                figure vpos_cf2_mv [expr {1e3 * $vpos}]
+                figure vneg_cf2_mv [expr {1e3 * $vneg}]
+            }
         }
     }
     puts [join $figures \n]

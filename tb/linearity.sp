@@ -1,43 +1,49 @@
 Rocap linearity bench: nine levels of dC over -100..+100 fF at Cf = 1 pF, and a repeat level
 * The whole IP as transistors, trim code 0, Cf = 1 pF (cf1 = cf0 = 0); the row runs it at
 * VDD = 1.08 V. The supply ramps from 0 V in tramp = 10 us (tb/refs.spice) and the IP then runs
-* 10 periods before the first level is read, so the bias, the CMFB and the CDS memory have
-* settled: dC = -100 fF from the start, and the first level's 10 periods begin after them. Then
-* a staircase of nine equal steps of 25 fF (-100..+100 fF), 10 periods a level, and a tenth level
-* that returns to -100 fF for 10 periods and must repeat the first (post.tcl fails the run when
+* with dC = -100 fF: the first level's window is its last 5 periods, read after 4 of them, so
+* from 9.7 periods after VDD is valid (the bias, the CMFB and the CDS memory have settled). Then a
+* staircase of nine equal steps of 25 fF (-100..+100 fF), 5 periods a level, and a tenth level
+* that returns to -100 fF for 5 periods and must repeat the first (post.tcl fails the run when
 * it does not: the staircase was read before it settled). Steps come in the middle of phase 1
-* (t = k*tp + 0.7*tp with tramp = one period at 100 kHz): the filter's lag is the same at every
-* level of an even staircase, so it moves the line, not the deviation.
+* (t = k*tp + 0.7*tp with tramp = one period at 100 kHz).
+* The output read is the filter's input, BOP - BON, whose mean over whole periods is that of
+* OUTP - OUTN once settled (the filter's DC gain is 1: tb/gain.sp); there a level settles with
+* the CDS memory alone, about 1/9 a period: after skip_periods = 4, 0.015 % of a 25 fF step and
+* 0.03 % FS of the 200 fF return. The first cut read OUTP - OUTN, 10 periods a level.
 * Figures (scripts/post.tcl linearity): inl_pct, gain_err_pct, repeat_pct.
 .include env.spice
 .include pins.spice
 .param mis = 0
 .param cf1 = 0
 .param cf0 = 0
-.option method=gear reltol=1e-4
+* reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
+* not the tolerance, carry the latches' decisions; doc/benches.md gives this bench's figures at
+* both against the first cut's.
+.option method=gear reltol=1e-3
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
-* level k (k = 0..9) starts at tl0 + 10*k*tp; level 0 spans the 10 settling periods too
-.param tl0 = {tramp + 10.7*tp}
+* level k (k = 0..9) starts at tl0 + 5*k*tp; level 0 spans the settling periods too
+.param tl0 = {tramp + 5.7*tp}
 VDCS dc_pf 0 pwl(0 -0.1
-+ {tl0+10*tp} -0.1 {tl0+10*tp+100n} -0.075 {tl0+20*tp} -0.075 {tl0+20*tp+100n} -0.05
-+ {tl0+30*tp} -0.05 {tl0+30*tp+100n} -0.025 {tl0+40*tp} -0.025 {tl0+40*tp+100n} 0
-+ {tl0+50*tp} 0 {tl0+50*tp+100n} 0.025 {tl0+60*tp} 0.025 {tl0+60*tp+100n} 0.05
-+ {tl0+70*tp} 0.05 {tl0+70*tp+100n} 0.075 {tl0+80*tp} 0.075 {tl0+80*tp+100n} 0.1
-+ {tl0+90*tp} 0.1 {tl0+90*tp+100n} -0.1)
-.param tstop = {tl0 + 100*tp}
++ {tl0+5*tp} -0.1 {tl0+5*tp+100n} -0.075 {tl0+10*tp} -0.075 {tl0+10*tp+100n} -0.05
++ {tl0+15*tp} -0.05 {tl0+15*tp+100n} -0.025 {tl0+20*tp} -0.025 {tl0+20*tp+100n} 0
++ {tl0+25*tp} 0 {tl0+25*tp+100n} 0.025 {tl0+30*tp} 0.025 {tl0+30*tp+100n} 0.05
++ {tl0+35*tp} 0.05 {tl0+35*tp+100n} 0.075 {tl0+40*tp} 0.075 {tl0+40*tp+100n} 0.1
++ {tl0+45*tp} 0.1 {tl0+45*tp+100n} -0.1)
+.param tstop = {tl0 + 50*tp}
 .tran 100n {tstop} uic
 .meas tran cf_eff param='cfu'
 .meas tran vp param='0.9-0.3'
 .meas tran tstop param='tstop'
 .meas tran tfirst param='tl0'
-.meas tran skip_periods param='7'
+.meas tran skip_periods param='4'
 .control
 set wr_singlescale
 set wr_vecnames
 * only what the figures need is kept (all nodes took 4.5 GB on the linearity bench)
-save v(outp) v(outn) v(dc_pf)
+save v(xdut.bop) v(xdut.bon) v(dc_pf)
 run
-let vd = v(outp) - v(outn)
+let vd = v(xdut.bop) - v(xdut.bon)
 let dcs = v(dc_pf) * 1e-12
 wrdata linearity.dat vd dcs
 .endc

@@ -3,22 +3,29 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * not in this bench: tb/pins.spice ties T5..T0 and CALF low through 10 kohm, the levels that
 * the logic drives while RST_N is held low. One mismatch sample per run (the row's samples draw them).
 * The supply ramps from 0 V (tb/refs.spice). Figure (scripts/post.tcl offset): vout_mv, the mean
-* of V(OUTP) - V(OUTN) over the 6 whole periods after 10 periods of power-up and settling.
+* of the output over the whole period after 7 periods of power-up and settling. The output
+* read is the filter's input, BOP - BON, whose mean over whole periods is that of OUTP - OUTN
+* once settled (the filter's DC gain is 1: tb/gain.sp). At slow, nominal sample, the period
+* means were 0.1475, 0.1402 and 0.1365 mV in periods 7, 8 and 9 and 0.1326 mV in period 15
+* (doc/benches.md): the 16 periods of the first cut read about 0.01 mV less than these 8.
+* reltol 1e-3 here: a static output, with no latch deciding on it (the comparator strobes, but
+* its decision is read by nothing); it moved vout_mv by 0.005 mV at slow and made the run 1.4
+* times as short (doc/benches.md).
 .include env.spice
 .include pins.spice
 .param mis = 0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 VDCS dc_pf 0 0
-.tran 100n {16*tp} uic
-.meas tran tstop param='16*tp'
-.meas tran skip_periods param='10'
+.tran 100n {8*tp} uic
+.meas tran tstop param='8*tp'
+.meas tran skip_periods param='7'
 .control
 set wr_singlescale
 set wr_vecnames
 * only what the figures need is kept (all nodes took 4.5 GB on the linearity bench)
-save v(outp) v(outn) v(dc_pf)
+save v(xdut.bop) v(xdut.bon) v(dc_pf)
 run
-let vd = v(outp) - v(outn)
+let vd = v(xdut.bop) - v(xdut.bon)
 let dcs = v(dc_pf) * 1e-12
 wrdata offset.dat vd dcs
 .endc

@@ -1,22 +1,26 @@
 #!/usr/bin/env tclsh
 # steps.tcl: writes tb/steps.spice, the benches' breakpoint source (run: tclsh tb/steps.tcl).
 #
-# Breakpoints every few ns through the events of each clock period where a latch or a switch
-# decides: after CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes' steps), around PH2S (the
-# sample-and-hold closes), and after CLK rises (S/H opens, STB fires the StrongARM, PH1 clocks
-# the logic). ngspice cuts its step to a tenth of the gap at each breakpoint and never steps
-# over one, so no Newton solve there spans a whole regeneration (PSP103 through OSDI has no
-# voltage limiting: a latch deciding inside one long step diverges). The PH2S window spans
-# 0.9-1.3 us after CLK falls (PH2S comes 0.85-1.1 us after it over the corners); a window of
-# 0.5-1.5 us made the runs about 1.7 times as long. A second source, which
-# does not repeat, puts breakpoints every 5 ns through the supply ramp (the first 10 us,
-# tb/refs.spice), where every delay is long and the bias and the latches start at times no
-# clock window covers: with the 1 ohm supply, two of 30 slow-corner offset samples stopped at
-# 5.2 us without it. Bench only: each source drives a 1 Mohm resistor and nothing else.
+# Breakpoints through the events of each clock period where a latch or a switch decides: every
+# 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, PH1 clocks the
+# logic), every 8 ns over the 140 ns after CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes'
+# steps), and every 16 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold:
+# 0.74-1.1 us after CLK falls over the corners and supplies). ngspice cuts its step to a tenth
+# of the gap at each breakpoint and never steps over one, so the steps there are at most
+# 0.4 g: 0.8 ns through the StrongARM's decision, 3.2 and 6.4 ns through the others. No Newton
+# solve then spans a whole regeneration (PSP103 through OSDI has no voltage limiting: a latch
+# deciding inside one long step diverges, doc/failures.md).
+# What was tried (offset and gain benches at slow, 2026-12-24, doc/benches.md): every 6 ns after
+# CLK rose stopped the offset bench 20 ns after CLK rose (the StrongARM); the rise window alone
+# stopped the gain bench 1.1 us after CLK fell (PH2S). The first cut's windows (2, 2 and 4 ns,
+# and every 5 ns through the 10 us supply ramp) made about 2,500 time points a period.
+# The supply ramp has no window: with the benches' ideal supply, runs passed through it without
+# one (the window of the first cut served the 1 ohm supply, which stays open in signoff/pending).
+# Bench only: the source drives a 1 Mohm resistor and nothing else.
 set windows {
-    {0      140e-9  2e-9  fall}
-    {0.90e-6 1.30e-6 4e-9 fall}
-    {0      120e-9  2e-9  rise}
+    {0       140e-9  8e-9  fall}
+    {0.70e-6 1.30e-6 16e-9 fall}
+    {0       120e-9  2e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]
 puts $out "* steps: bench-only breakpoints through each clock period's decisions."
@@ -35,9 +39,8 @@ foreach w $windows {
 }
 puts -nonewline $out "VSTEPS steps_n 0 pwl("
 set v 0
-set line 0
 set first 1
-set lastedge ""
+set chunk ""
 foreach p $pts {
     lassign $p edge t expr
     if {$first && $t == 0} {set expr 0}
@@ -50,17 +53,4 @@ if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
 puts $out ""
 puts $out "+ {tp} 0) r=0"
 puts $out "RSTEPS steps_n 0 1meg"
-# the supply ramp: 0 .. 10 us every 5 ns, once
-set ramp {}
-for {set k 0} {$k <= 2000} {incr k} {lappend ramp [format %.4g [expr {$k*5e-9}]] [expr {$k % 2}]}
-puts $out "* the supply ramp, once: 0 .. 10 us by 5 ns"
-puts -nonewline $out "VSTEPR stepr_n 0 pwl("
-set chunk ""
-foreach {t v} $ramp {
-    append chunk "$t $v "
-    if {[string length $chunk] > 80} {puts $out ""; puts -nonewline $out "+ $chunk"; set chunk ""}
-}
-if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
-puts $out ")"
-puts $out "RSTEPR stepr_n 0 1meg"
 close $out

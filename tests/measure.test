@@ -550,6 +550,19 @@ test post-gain-double {gain: a gain twice too large reads about +100 %} -body {
         [outside3 [dict get $f err_pos_pct]] [outside3 [dict get $f err_neg_pct]]
 } -result {ok ok ok}
 
+test post-gain-settle {gain: a zero level from power-up read after settle_periods, the steps after skip_periods} -body {
+    check_post [post gain tests/cases/gain_settle] [dict create err_pos_pct 1.2 err_neg_pct -0.7 \
+        vzero_mv 3.7 vpos_mv [expr {3.7 + 1.012 * $mv4}] vneg_mv [expr {3.7 - 0.993 * $mv4}]] 1e-5
+} -result ok
+
+test post-gain-unsettled {gain: with settle_periods = 3 the power-up tail enters the zero level (+3.47 mV)} -body {
+    set r [post gain tests/cases/gain_unsettled]
+    set f [figures [lindex $r 1]]
+    # the mean of a 20 mV tail falling to 0 over 8 periods, over periods 3..12: 20 * 1.5625 / 9 mV
+    list [lindex $r 0] [expr {abs([dict get $f vzero_mv] - 3.7 - 20.0 * 1.5625 / 9) < 1e-4}] \
+        [expr {abs([dict get $f err_pos_pct] - 1.2) > 1.0}]
+} -result {0 1 1}
+
 # Linearity cases: dcs held at -100 fF from t = 0, the first level from 11.7 periods, nine levels
 # of 25 fF up to +100 fF and a tenth back at -100 fF, 10 periods each, skip_periods = 7; a line
 # 0.4 % low with the residue of inl_case 50e-6 +-20e-6; Vp 0.6 V, Cf 1.03 pF.
@@ -619,6 +632,18 @@ test post-main {main: 14 periods; +0.25 % over the span; a +100 fF step before t
     set mv1 [expr {1e3 * $g1}]
     check_post [post main tests/cases/main] [dict create periods 14 err_pct 0.25 \
         vpos_mv [expr {2.2 + 1.012 * $mv1}] vneg_mv [expr {2.2 - 0.993 * $mv1}]] 1e-5
+} -result ok
+
+test post-main-cf2 {main: the levels after tcf against cf2_eff: +0.5 % at 2.06 pF, the first pair as before} -body {
+    set mv1 [expr {1e3 * $g1}]
+    set mv2 [expr {1e3 * 2 * 1e-13 * 0.6 / 2.06e-12}]
+    check_post [post main tests/cases/main_cf2] [dict create periods 14 err_pct 0.25 \
+        vpos_mv [expr {2.2 + 1.012 * $mv1}] vneg_mv [expr {2.2 - 0.993 * $mv1}] \
+        err_cf2_pct 0.5 vpos_cf2_mv [expr {2.2 + 1.02 * $mv2}] vneg_cf2_mv [expr {2.2 - 0.99 * $mv2}]] 1e-5
+} -result ok
+
+test post-main-cf2-early {main: a tcf before done fails} -body {
+    check_fail [post main tests/cases/main_cf2_early] {*tcf must follow done*}
 } -result ok
 
 test post-missing-data {a run folder without its data file fails} -body {

@@ -14,7 +14,8 @@ Rocap model parameters: the charge amplifier and CDS path of the drawn core, Cf 
 .include ../sensor.spice
 .param tp = {1/fclk}
 .include ../steps.spice
-.option method=gear reltol=1e-4 itl4=100
+* reltol 1e-3 as in the whole-IP benches (tb/gain.sp)
+.option method=gear reltol=1e-3 itl4=100
 .include ../refs.spice
 VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1

@@ -196,6 +196,28 @@ gain_case gain_order $order2 0.6 4.12e-12 -1.6e-3 -2.1 0.9
 gain_case gain_swap  $order1 0.6 4.12e-12 3.7e-3 1.2 -0.7 -1
 gain_case gain_x2    $order1 0.6 4.12e-12 3.7e-3 1.2 -0.7 1 2
 
+# Gain bench with a power-up: the zero level from t = 0 carries a 20 mV tail over its first 8
+# periods (the bias, the CMFB and the CDS memory settling), the steps a 20 mV tail over 2; the
+# log asks for 3 periods after a step and 9 after the start (settle_periods). Zero level for 12
+# periods, then +100f and -100f for 6 each; +1.2 % and -0.7 %.
+proc gain_settle_case {folder settle} {
+    set sched [list 0.0 0.0 120e-6 1e-13 180e-6 -1e-13]
+    set g [expr {2 * 0.6 / 4.12e-12}]
+    file mkdir [file join $::dir $folder]
+    set row [list apply {{sched g t} {
+        set dcs [level $sched $t]
+        set gain [expr {$g * ($dcs > 0 ? 1.012 : 0.993)}]
+        set tl [expr {$t < 120e-6 ? [tail {0.0 0} $t 20e-3 [expr {8 * $::P}]]
+                      : [tail $sched $t 20e-3 [expr {2 * $::P}]]}]
+        list [expr {3.7e-3 + $gain * $dcs + $tl + [ripple $t]}] $dcs
+    }} $sched $g]
+    dat $folder/gain.dat {time vd dcs} [grid 240e-6 [edges $sched]] $row
+    log $folder/run.log [list "cf_eff = 4.12e-12" "vp = 0.6" "fclk = 1e5" "tstop = 240e-6" \
+        "skip_periods = 3" "settle_periods = $settle"]
+}
+gain_settle_case gain_settle 9
+gain_settle_case gain_unsettled 3
+
 # Linearity bench, as tb/linearity.sp runs it: the supply ramps over the first period, dcs is
 # held at -100 fF from t = 0, and the first level starts 11 periods in (no step: dcs does not
 # move); then nine levels of 25 fF from -100 to +100 fF and a tenth back at -100 fF, 10 periods
@@ -300,6 +322,29 @@ proc main_row {t} {
 dat main/main.dat {time vd dcs done rstn} \
     [grid 360e-6 [concat {5.01e-6 20.01e-6 160.01e-6} [edges $msched]]] main_row
 log main/run.log {{cf_eff = 1.03e-12} {vp = 0.6} {fclk = 1e5} {tstop = 3.6e-4}}
+
+# Main bench with the Cf = 2 pF levels: as main to 360 us, then at tcf = 360 us Cf goes to
+# 2.06 pF: +100f to 440 us, -100f to 520 us, at +2.0 % and -1.0 % of 2 VP / 2.06 pF.
+file mkdir [file join $dir main_cf2]
+set msched2 [concat $msched [list 360e-6 1e-13 440e-6 -1e-13]]
+proc main2_row {t} {
+    if {$t <= 360e-6} {return [main_row $t]}
+    set g [expr {2 * 0.6 / 2.06e-12}]
+    set dcs [level $::msched2 $t]
+    set gain [expr {$g * ($dcs > 0 ? 1.02 : 0.99)}]
+    set vd [expr {2.2e-3 + $gain * $dcs + [tail $::msched2 $t 20e-3 [expr {2 * $::P}]] + [ripple $t]}]
+    list $vd $dcs [done_at $t 160e-6] [rstn_at $t]
+}
+dat main_cf2/main.dat {time vd dcs done rstn} \
+    [grid 520e-6 [concat {5.01e-6 20.01e-6 160.01e-6} [edges $msched2]]] main2_row
+log main_cf2/run.log {{cf_eff = 1.03e-12} {cf2_eff = 2.06e-12} {tcf = 3.6e-4} {vp = 0.6}
+    {fclk = 1e5} {tstop = 5.2e-4}}
+# The same with tcf before done: the log is wrong, and the run must fail.
+file mkdir [file join $dir main_cf2_early]
+dat main_cf2_early/main.dat {time vd dcs done rstn} \
+    [grid 520e-6 [concat {5.01e-6 20.01e-6 160.01e-6} [edges $msched2]]] main2_row
+log main_cf2_early/run.log {{cf_eff = 1.03e-12} {cf2_eff = 2.06e-12} {tcf = 1.0e-4} {vp = 0.6}
+    {fclk = 1e5} {tstop = 5.2e-4}}
 
 # A run folder with a log and no data.
 file mkdir [file join $dir nodata]

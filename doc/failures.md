@@ -176,6 +176,12 @@ loop, `v($ph_1)` is read as a variable named `ph_1`; `1/v(node)` of a one-point 
 scalar, so `y[0]` fails; and a `let` of a name that already exists changes it in the const plot,
 which `destroy all` keeps. Fix: the loops are unrolled and the result vectors are made first.
 
+**The switch bench read the Cf reset's time constants 3.6-4.1 times too short (tb/switches.sp,
+design review F9).** Cause: INN carried the feedback block alone (4.0 pF at typ), without the
+10 pF of C1 + C2, the 1 pF pad and the trim array that MASS has in the IP. Fix: the sensor model,
+the trim array and the 50 fF wire on INN: 15.4 pF; n_cf_100k 997 / 245 / 3392 (typ / slow /
+fast, `signoff sim ... switches`, 2026-12-24, schematic), far above 6.9.
+
 ## Logic and clocks
 
 **vlnggen wrote a library named ".so".** Cause: it names the library after the first argument
@@ -272,3 +278,39 @@ exactly 0 after rounding. Fix: test for a single distinct x value.
 **A 3-period skip left filter lag in the gain (gain bench, design).** Cause: the output filter's
 time constant is 5-11 us, so a step settles to 0.1 % only after about 7 periods. Fix: decks
 print `skip_periods = 7`, which post.tcl takes in place of its default of 3.
+
+## Build, benches and CI
+
+**CI failed on a clean machine in make test.** Cause: .ci/run installed only tcl8.6 tcllib make
+g++ patch; the datasheet's cases need gnuplot, Verilator needs perl and python3, the OpenROAD
+flow python3-yaml and time, make check git. Fix: .ci/run installs every package that a script,
+test or target calls, each named with what uses it.
+
+**The datasheet named its runs by the CI clone's absolute path and by the commit at
+generation.** Fix: by the folder relative to the project that ran it, and by the commit that
+`make check` writes before its runs (build/signoff/commit.txt); a missing commit file fails.
+
+**make typ was silent for 33 minutes.** Fix: it says first what it runs and about how long.
+
+**CI took 99-135 minutes, about 800 core-minutes of simulation (design review F10).** Cause: whole-IP
+transients of 34-112 periods read the filtered output, whose 5-11 us time constant asked for
+10-25 periods a level; breakpoints every 2-5 ns made about 2,500 time points a period; main_cf2
+ran the main bench a second time; the benches with the logic ran with trtol forced to 1; the
+two configurations ran one after the other, and the planted fault reran the 19-minute main
+bench alone at the end. Fix (doc/benches.md): the benches read the filter's input (BOP - BON),
+whose mean over whole periods equals the output's once settled, so a level needs 4 periods of
+the CDS memory and one read; main prints the Cf = 2 pF figure from the same run; xtrtol = 7;
+reltol 1e-3; fewer breakpoints where no StrongARM decides; both configurations side by side;
+the fault aimed at gain_pos.
+
+**Breakpoints every 6 ns after CLK rose stopped the offset bench at slow (time 35.02 us, 20 ns
+after CLK rose: the StrongARM deciding); the rise window alone stopped the gain bench at slow
+1.1 us after CLK fell (PH2S), and so did no periodic breakpoints at reltol 1e-3.** (Trials on
+copies, 2026-12-24.) Cause: F4's Newton divergence, which needs steps under about 2 ns where a
+latch regenerates. Fix: every 2 ns stays through the 120 ns after CLK rises; 8 ns after CLK
+falls and 16 ns around PH2S (tb/steps.tcl).
+
+**KLU did not speed up the whole-IP transient.** The offset bench at slow took the same time
+with `.option klu` as with ngspice's sparse solver (174 s each, side by side, 2026-12-24): the
+PSP103 evaluations, not the matrix, set the cost of a time point (about 13 ms).
+
