@@ -1,7 +1,8 @@
 Rocap gain bench: incremental gain at Cf = 4 pF, dC = 0, +100 fF, -100 fF
 * The whole IP as transistors (tb/env.spice), trim code 0, Cf = 4 pF (tb/pins.spice).
 * The supply ramps from 0 V (tb/refs.spice); dC = 0 for 11.7 periods, then +100 fF and -100 fF
-* for 5 periods each, stepping in the middle of phase 1 (the reset).
+* for 6 periods each, stepping in the middle of phase 1 (the reset). A level's data begins 100 ns
+* after its step (the source's edge), so 4 periods skipped and one whole period read need 6.
 * The output read is the output filter's input, the buffers' outputs BOP - BON: the filter
 * (spice/lpf.spice: rppd and cap_cmim, loaded by the 2 pF pads and a comparator's gates) has no
 * DC path but its own, so its DC gain is 1 (the model bench's lpf block bench prints it, gdc, at
@@ -25,8 +26,8 @@ Rocap gain bench: incremental gain at Cf = 4 pF, dC = 0, +100 fF, -100 fF
 * Cf unit: 25.77 um square (spice/feedback.spice) at this corner's cap_cmim area value
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 .param t1 = {11.7*tp}
-.param t2 = {t1 + 5*tp}
-.param tstop = {t2 + 5*tp}
+.param t2 = {t1 + 6*tp}
+.param tstop = {t2 + 6*tp}
 VDCS dc_pf 0 pwl(0 0 {t1} 0 {t1+100n} 0.1 {t2} 0.1 {t2+100n} -0.1)
 .tran 100n {tstop} uic
 .meas tran cf_eff param='4*cfu'

@@ -10,13 +10,16 @@
 # 0.4 g: 0.8 ns through the StrongARM's decision, 3.2 and 6.4 ns through the others. No Newton
 # solve then spans a whole regeneration (PSP103 through OSDI has no voltage limiting: a latch
 # deciding inside one long step diverges, doc/failures.md).
-# What was tried (offset and gain benches at slow, 2026-12-24, doc/benches.md): every 6 ns after
+# What was tried (offset and gain benches at slow, 2026-12-24; doc/failures.md): every 6 ns after
 # CLK rose stopped the offset bench 20 ns after CLK rose (the StrongARM); the rise window alone
 # stopped the gain bench 1.1 us after CLK fell (PH2S). The first cut's windows (2, 2 and 4 ns,
 # and every 5 ns through the 10 us supply ramp) made about 2,500 time points a period.
-# The supply ramp has no window: with the benches' ideal supply, runs passed through it without
-# one (the window of the first cut served the 1 ohm supply, which stays open in signoff/pending).
+# The supply ramp, once, every 10 ns over 0-10 us (tramp of tb/refs.spice; 1,000 time points):
+# without it every offset sample and the linearity bench at slow stopped in the ramp at
+# reltol 1e-3 (node vcmi, about 5.2 us; doc/failures.md).
 # Bench only: the source drives a 1 Mohm resistor and nothing else.
+set ramp_end 10e-6
+set ramp_step 10e-9
 set windows {
     {0       140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 16e-9 fall}
@@ -53,4 +56,18 @@ if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
 puts $out ""
 puts $out "+ {tp} 0) r=0"
 puts $out "RSTEPS steps_n 0 1meg"
+# The supply ramp, once: every $ramp_step s over 0..$ramp_end s (tramp of tb/refs.spice).
+set ramp {}
+set n [expr {round($ramp_end / $ramp_step)}]
+for {set k 0} {$k <= $n} {incr k} {lappend ramp [format %.4g [expr {$k * $ramp_step}]] [expr {$k % 2}]}
+puts $out "* the supply ramp, once: 0 .. [format %g $ramp_end] s by [format %g $ramp_step] s"
+puts -nonewline $out "VSTEPR stepr_n 0 pwl("
+set chunk ""
+foreach {t v} $ramp {
+    append chunk "$t $v "
+    if {[string length $chunk] > 80} {puts $out ""; puts -nonewline $out "+ $chunk"; set chunk ""}
+}
+if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
+puts $out ")"
+puts $out "RSTEPR stepr_n 0 1meg"
 close $out

@@ -314,3 +314,36 @@ falls and 16 ns around PH2S (tb/steps.tcl).
 with `.option klu` as with ngspice's sparse solver (174 s each, side by side, 2026-12-24): the
 PSP103 evaluations, not the matrix, set the cost of a time point (about 13 ms).
 
+
+**The first CI run of the shortened benches gave no gain, main or nonlinearity figure (clean-clone
+CI of fbe822b, 2026-12-24).** post.tcl: "the segment holds no whole period after 4 skipped".
+Cause: levels of 5 periods, but a level's data begins 100 ns after its step (the source's
+edge), so 4 periods skipped left 0.99 of a period to read. The tcltest cases had levels of 6
+periods and did not see it. Fix: levels of 6 periods in tb/gain.sp, tb/main.sp,
+tb/linearity.sp and the model's gain schedule.
+
+**The same run: every offset sample and the linearity bench at slow stopped in the supply ramp
+("timestep too small", node vcmi, 5.2 us), and two cal runs stopped later (slow, -170 fF, at
+175.02 us, 23 ns after CLK rose; fast, 250 kHz, +230 fF, at 128.06 us), "cause unrecorded".**
+Cause: the breakpoint window through the supply ramp had been dropped (tb/steps.tcl): with the
+ideal supply some runs passed through the ramp without it, not these; the two cal runs at
+xtrtol = 7 took other steps from the ramp on. Repeated from the run's own decks with the ramp
+window (every 10 ns over 0-10 us): offset sample 1 (58 s), linearity at slow (323 s) and both
+cal runs (202 and 219 s) ran to their ends; the two cal decks without the window ran to their
+ends with trtol at 1 (284 and 299 s). Fix: the ramp window is back, every 10 ns (1,000 time
+points a run, a few seconds).
+
+**With the plan's 1 ohm supply, 4 of 6 whole-IP runs of the shortened benches stopped with
+"timestep too small" (2026-12-24, the CI run's decks of fbe822b with the ramp window, VDD
+through 1 ohm; one ngspice run each).** Stopped: offset sample 20 at slow (61.21 us, PH2S, node
+vdd), the gain bench at 250 kHz at typ (60.07 us, 74 ns after CLK fell, node vdd), the linearity
+bench at fast, 1.08 V (370.03 us, 31 ns after CLK fell, node vdd), the main bench at slow
+(215.03 us, 25 ns after CLK rose, the StrongARM, cause unrecorded). Ran: offset sample 30 and
+the cal bench at slow, -170 fF. Each stop comes back at the same time with `.option itl4=40`
+and with 20 pF from VDD to ground (offset sample 20 at 61.21 us), so neither the iteration
+limit nor a VDD node without capacitance is the cause; offset sample 20 runs to its end at
+reltol 1e-4 (87 s, against 58 s to its stop). The first cut, at reltol 1e-4 throughout, still
+stopped 4 of about 70 runs with the 1 ohm. Not fixed: the transient's step control, not the
+circuit, fails at node vdd once the supply is not ideal; the benches keep the ideal supply and
+signoff/pending keeps bench-supply-impedance with this cause. ngspice itself has not been
+shown at fault (no smaller case reproduces it), so the reason is not a 'tool:' one.
