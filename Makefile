@@ -42,7 +42,7 @@ all: logic-so
 
 # make typ's time estimate, in minutes: the wall time of the main bench at typ in the last
 # sign-off run (build/signoff/rocap/spec/main/typ/, its run.log.cmd to its run.log).
-TYP_MINUTES ?= 7
+TYP_MINUTES ?= 10
 
 # It says first what it runs and for how long, then builds the logic's model and the layout.
 # `signoff sim ... main --corner typ` runs every row of the bench main at typ (main_typ, main and

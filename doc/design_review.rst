@@ -190,7 +190,8 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    memory's 4 periods and one read (6 periods a level, its data beginning 100 ns after the
    step), not the filter's 10-25; main prints main_cf2's figure from
    the same run (CF1 CF0 moved to 01 after the 4 pF levels); xtrtol = 7 in the benches with the
-   logic; reltol 1e-3; breakpoints every 2 ns only where the StrongARM decides; the planted
+   logic; reltol 1e-3 in the linearity, cal and offset benches (gain and main keep 1e-4: at 1e-3
+   the gain at fast read 0.24 % off); breakpoints every 2 ns only where the StrongARM decides; the planted
    fault sh_wrong_phase aimed at gain_pos; signoff/core.toml beside signoff/rocap.toml. Test:
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
    first cut's figures at every corner (doc/benches.md). Latest: @F10_LATEST@

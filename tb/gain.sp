@@ -19,10 +19,10 @@ Rocap gain bench: incremental gain at Cf = 4 pF, dC = 0, +100 fF, -100 fF
 .include env.spice
 .include pins.spice
 .param mis = 0
-* reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md gives this bench's figures at
-* both against the first cut's.
-.option method=gear reltol=1e-3
+* reltol 1e-4, as in the first cut: at 1e-3 this bench read gain_pos -1.81 % at fast against
+* -1.55 % at 1e-4 and the first cut's -1.56 % (the run 1.56 times as short); the gain rows need
+* their figure to about 0.05 % (doc/benches.md, doc/failures.md).
+.option method=gear reltol=1e-4
 * Cf unit: 25.77 um square (spice/feedback.spice) at this corner's cap_cmim area value
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 .param t1 = {11.7*tp}

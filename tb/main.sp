@@ -19,10 +19,10 @@ Rocap main bench: the whole IP from power-up, calibrated at Cf = 1 pF, then dC =
 .include env.spice
 .include powerup.spice
 .param mis = 230e-15
-* reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md gives this bench's figures at
-* both against the first cut's.
-.option method=gear reltol=1e-3
+* reltol 1e-4, as in the first cut: at 1e-3 this bench read err_pct -1.61 % at fast against
+* -1.56 % at 1e-4 and the first cut's -1.53 % (the run 1.55 times as short); the gain rows need
+* their figure to about 0.05 % (doc/benches.md, doc/failures.md).
+.option method=gear reltol=1e-4
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 .param t1 = {trst + 16.7*tp}
 .param tcf = {t1 + 12*tp}

@@ -3,7 +3,9 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * not in this bench: tb/pins.spice ties T5..T0 and CALF low through 10 kohm, the levels that
 * the logic drives while RST_N is held low. One mismatch sample per run (the row's samples draw them).
 * The supply ramps from 0 V (tb/refs.spice). Figure (scripts/post.tcl offset): vout_mv, the mean
-* of the output over the whole period after 7 periods of power-up and settling. The output
+* of the output over the whole period after 7 periods of power-up and settling. The run ends
+* half a period after that one: the data begin at ngspice's first step (80 ps), not at 0, so a
+* run of exactly 8 periods holds no whole eighth period. The output
 * read is the filter's input, BOP - BON, whose mean over whole periods is that of OUTP - OUTN
 * once settled (the filter's DC gain is 1: tb/gain.sp). At slow, nominal sample, the period
 * means were 0.1475, 0.1402 and 0.1365 mV in periods 7, 8 and 9 and 0.1326 mV in period 15
@@ -16,8 +18,8 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 .param mis = 0
 .option method=gear reltol=1e-3
 VDCS dc_pf 0 0
-.tran 100n {8*tp} uic
-.meas tran tstop param='8*tp'
+.tran 100n {8.5*tp} uic
+.meas tran tstop param='8.5*tp'
 .meas tran skip_periods param='7'
 .control
 set wr_singlescale

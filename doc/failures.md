@@ -300,7 +300,7 @@ two configurations ran one after the other, and the planted fault reran the 19-m
 bench alone at the end. Fix (doc/benches.md): the benches read the filter's input (BOP - BON),
 whose mean over whole periods equals the output's once settled, so a level needs 4 periods of
 the CDS memory and one read; main prints the Cf = 2 pF figure from the same run; xtrtol = 7;
-reltol 1e-3; fewer breakpoints where no StrongARM decides; both configurations side by side;
+reltol 1e-3 in the linearity, cal and offset benches; fewer breakpoints where no StrongARM decides; both configurations side by side;
 the fault aimed at gain_pos.
 
 **Breakpoints every 6 ns after CLK rose stopped the offset bench at slow (time 35.02 us, 20 ns
@@ -347,3 +347,15 @@ stopped 4 of about 70 runs with the 1 ohm. Not fixed: the transient's step contr
 circuit, fails at node vdd once the supply is not ideal; the benches keep the ideal supply and
 signoff/pending keeps bench-supply-impedance with this cause. ngspice itself has not been
 shown at fault (no smaller case reproduces it), so the reason is not a 'tool:' one.
+
+**The second CI run of the shortened benches (clean clone of 55790bb, 2026-12-24) gave no offset
+figure, and gain_pos at fast read 0.24 % off.** Offset: "the segment [8e-11, 8e-5] holds no
+whole period after 7 skipped": the data begin at ngspice's first step, 80 ps, not at 0, so a run
+of exactly 8 periods held 0.99999 of an eighth. Fix: the run ends at 8.5 periods (sample 1 at
+slow from that run's deck: 1.1256 mV, against 1.1069 mV from the first cut's bench). Gain: at
+reltol 1e-3, gain_pos at fast read -1.808 % and gain_neg -1.425 %, against -1.554 and -1.574 %
+from the same deck at reltol 1e-4 and -1.564 and -1.503 % in the first cut; main at fast
+-1.609 % against -1.564 % at 1e-4. The other corners, the linearity, cal and residual figures
+stayed within their tolerances at 1e-3 (doc/benches.md). Fix: tb/gain.sp and tb/main.sp back
+to reltol 1e-4 (each run about 1.55 times as long); the linearity, cal and offset benches stay
+at 1e-3.
