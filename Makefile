@@ -75,23 +75,27 @@ mc-cal: logic-so layout
 test: logic-test
 	tclsh tests/all.tcl
 
-# The configurations run side by side: signoff/rocap.toml, whose spec check is most of CI, in the
-# foreground with all cores but one, and every other configuration (signoff/core.toml: DRC, LVS,
-# extraction, the core bench at three corners and a layout fault, about 10 core-minutes) on the
-# one core left, its output printed once it ends. On a machine of 2 cores each gets one.
+# The configurations share the machine: signoff/rocap.toml, whose spec check is most of CI, on
+# every core; when it reaches its planted faults (build/signoff/rocap/faults appears; each fault
+# then gets a third of its jobs, and the longest, sh_wrong_phase, runs on two cores for about ten
+# minutes), every other configuration starts on half the cores (signoff/core.toml: DRC, LVS,
+# extraction, the core bench at three corners and a layout fault, about 7 core-minutes), its
+# output printed once it ends. So no run shares a core, and the fault's tail carries the rest.
 CHECK_CORES ?= $(shell nproc)
 
 check: logic-so test layout
-	@status=0; cores=$(CHECK_CORES); main=$$(( cores > 2 ? cores - 1 : 1 )); pids=""; \
-	mkdir -p $(BUILD)/check; \
+	@status=0; cores=$(CHECK_CORES); rest=$$(( cores > 3 ? cores / 2 : 1 )); pids=""; \
+	mkdir -p $(BUILD)/check; rm -rf $(BUILD)/signoff/rocap; \
+	echo "== signoff run signoff/rocap.toml -j $$cores"; \
+	$(SIGNOFF) run signoff/rocap.toml -j $$cores & rocap=$$!; \
+	while kill -0 $$rocap 2>/dev/null && [ ! -d $(BUILD)/signoff/rocap/faults ]; do sleep 5; done; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/rocap.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config -j 1, beside signoff/rocap.toml (output below once it ends)"; \
-	  $(SIGNOFF) run $$config -j 1 > $(BUILD)/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  echo "== signoff run $$config -j $$rest, beside signoff/rocap.toml's faults (output below once it ends)"; \
+	  $(SIGNOFF) run $$config -j $$rest > $(BUILD)/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
-	echo "== signoff run signoff/rocap.toml -j $$main"; \
-	$(SIGNOFF) run signoff/rocap.toml -j $$main || status=1; \
+	wait $$rocap || status=1; \
 	for p in $$pids; do \
 	  wait $${p%%:*} || status=1; \
 	  echo "== signoff run signoff/$${p#*:}.toml"; cat $(BUILD)/check/$${p#*:}.log; \

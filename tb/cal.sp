@@ -1,10 +1,10 @@
 Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis}
 * The whole IP as transistors with the calibration logic (tb/powerup.spice): VDD from 0 V, RST_N
 * released after the reset time, a successive-approximation search at Cf = 1 pF, then Cf = 4 pF
-* with the code held. dC = 0 throughout. The run ends 22 periods after the release: the search
+* with the code held. dC = 0 throughout. The run ends 21 periods after the release: the search
 * takes 13 at every corner simulated (16 by design: rtl/rocap_cal.sv), and post.tcl reads the
-* whole periods from DONE + skip_periods = 4 to the end, at least 2; a search slower than 16
-* periods leaves fewer, and the run fails, short of the row's 32 (the bench errs on the side of
+* whole periods from DONE + skip_periods = 4 to the end, at least 1; a search slower than 16
+* periods leaves none, and the run fails, short of the row's 32 (the bench errs on the side of
 * failing).
 * The output read is the filter's input, BOP - BON, whose mean over whole periods is that of
 * OUTP - OUTN once settled (the filter's DC gain is 1: tb/gain.sp): settled with the CDS memory
@@ -22,7 +22,7 @@ Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis
 * both against the first cut's.
 .option method=gear reltol=1e-3
 VDCS dc_pf 0 0
-.param tstop = {trst + 22*tp}
+.param tstop = {trst + 21*tp}
 * Cf stays at the code that CF1 CF0 give (tb/powerup.spice): no move within the run
 .param tcf = {2*tstop}
 .param cf1b = {cf1}

@@ -10,13 +10,14 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * once settled (the filter's DC gain is 1: tb/gain.sp). At slow, nominal sample, the period
 * means were 0.1475, 0.1402 and 0.1365 mV in periods 7, 8 and 9 and 0.1326 mV in period 15
 * (doc/benches.md): the 16 periods of the first cut read about 0.01 mV less than these 8.
-* reltol 1e-3 here: a static output, with no latch deciding on it (the comparator strobes, but
-* its decision is read by nothing); it moved vout_mv by 0.005 mV at slow and made the run 1.4
-* times as short (doc/benches.md).
+* reltol 1e-4, as in the first cut: the comparator strobes every period on inputs a few mV
+* apart, so the StrongARM regenerates slowly from near balance, and at 1e-3 two of 30 samples at
+* slow stopped there with "timestep too small" (22.6 and 23.4 ns after CLK rose; both ran at
+* 1e-4: doc/failures.md).
 .include env.spice
 .include pins.spice
 .param mis = 0
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 VDCS dc_pf 0 0
 .tran 100n {8.5*tp} uic
 .meas tran tstop param='8.5*tp'

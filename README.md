@@ -104,9 +104,10 @@ Two commands do all the set-up:
 - `make check`: the test command, which CI (.ci/run) calls: it builds everything from source
   (the logic's model, the core's layout), runs the tcltest cases of the measurement procedures
   and of the layout's placement, and the logic's Icarus benches, writes the commit it runs into
-  build/signoff/commit.txt, then runs `signoff run` on both configurations side by side
-  (signoff/rocap.toml on all cores but one, signoff/core.toml on the last; each log in
-  build/check/ is printed once it ends) and prints signoff/pending. CI prints at its end, pass
+  build/signoff/commit.txt, then runs `signoff run` on both configurations (signoff/rocap.toml
+  on every core; signoff/core.toml on half of them once rocap.toml reaches its planted faults,
+  which leave most cores idle; its log, build/check/core.log, is printed once it ends) and
+  prints signoff/pending. CI prints at its end, pass
   or fail, its wall time and the simulation's core-minutes in both sign-off folders with the
   five longest runs (scripts/simtime.tcl); doc/benches.md gives the last figures and what sets
   them.

@@ -359,3 +359,14 @@ from the same deck at reltol 1e-4 and -1.564 and -1.503 % in the first cut; main
 stayed within their tolerances at 1e-3 (doc/benches.md). Fix: tb/gain.sp and tb/main.sp back
 to reltol 1e-4 (each run about 1.55 times as long); the linearity, cal and offset benches stay
 at 1e-3.
+
+**The third CI run (clean clone of 5508e67, 2026-12-24) stopped 2 of 30 offset samples at slow
+at reltol 1e-3, and took 44 minutes.** Samples 28 and 29: "timestep too small" 22.6 and 23.4 ns
+after CLK rose (nodes clk and vcmi), where the StrongARM regenerates from inputs a few mV apart;
+both ran to their ends at 1e-4 (0.781 and -0.691 mV, 120 and 124 s), sample 28 also at 3e-4.
+Fix: the offset bench back to 1e-4. Time: the spec check took 34 minutes on 7 cores and the
+planted fault sh_wrong_phase 9.5 more (signoff gives each of the three faults a third of the
+jobs, so its three gain runs went two, then one), while signoff/core.toml had held the eighth
+core for its first 10 minutes only. Fix: make check gives signoff/rocap.toml every core and
+starts the other configurations when its faults begin; the cal bench ends 21 periods after the
+release (a 16-period search and 4 + 1 periods read), not 22.
