@@ -2,14 +2,15 @@ Design review: findings, fixes and the runs that show them
 ==========================================================
 
 The project's review table: each finding of the design review of the plan (R1-R8) and of the
-review of the first landing (F1-F6), its fix in the design, the test or run that shows it fixed,
-and that run's latest result; then the cases of the second review of the plan. Unless a line
-says otherwise, figures come from ``signoff run signoff/rocap.toml`` of 2026-12-23 (the whole-IP
-benches, with the drawn core simulated as extracted from its layout and every other block from
-its schematic) and from ``signoff run signoff/core.toml`` the same day (the drawn core alone);
-"schematic" or "extracted" is said where a figure is quoted. Corners: typ (tt, 1.2 V, 27 C),
-slow (ss, 1.08 V, -40 C, res and cap wcs), fast (ff, 1.32 V, 85 C, res and cap bcs). What is not
-met stands in ``signoff/pending`` with its reason.
+reviews of the first and second landings (F1-F13), its fix in the design, the test or run that
+shows it fixed, and that run's latest result; then the cases of the second review of the plan.
+Unless a line says otherwise, figures come from the clean-clone CI run of 1a62658 (2026-12-24:
+``signoff run signoff/rocap.toml``, the whole-IP benches with the drawn core simulated as
+extracted from its layout and every other block from its schematic, and ``signoff run
+signoff/core.toml``, the drawn core alone), as doc/datasheet.md gives them; "schematic" or
+"extracted" is said where a figure is quoted. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, res and cap wcs), fast (ff, 1.32 V, 85 C, res and cap bcs). What is not met stands in
+``signoff/pending`` with its reason.
 
 Review of the plan (R1-R8)
 --------------------------
@@ -18,10 +19,10 @@ R1. Gain depends on the mismatch between the two input networks
    Fix: the SC CMFB (``spice/cmfb.spice``) senses the summing nodes and holds them at VCMI, so Cf
    carries the whole charge. Test: rows ``gain_pos``, ``gain_neg``, ``main``, ``main_typ`` at
    every corner, with the 1 pF pad on MASS (``tb/sensor.spice``), and the own rows
-   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.24 / -1.17 / -1.56 %,
-   gain_neg -1.29 / -1.10 / -1.50 % (typ / slow / fast), main -1.26 / -1.13 / -1.53 %: met.
-   The own rows at 1.08 V: gain_pos_108 -1.33 / -1.17 / -1.67 %, gain_neg_108 -1.29 /
-   -1.10 / -1.61 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
+   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.28 / -1.12 / -1.55 %,
+   gain_neg -1.29 / -1.12 / -1.57 % (typ / slow / fast), main -1.28 / -1.12 / -1.56 %, main_cf2
+   -1.42 / -1.21 / -1.79 %: met. The own rows at 1.08 V: gain_pos_108 -1.33 / -1.12 / -1.67 %,
+   gain_neg_108 -1.34 / -1.12 / -1.67 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
    -0.1 % on the schematic, -1.1 to -1.5 % extracted).
 
 R2. The output sign was inverted
@@ -29,19 +30,16 @@ R2. The output sign was inverted
    CMPO = 1 for OUTP > OUTN; the logic keeps a bit while CMPO = T5. Test: ``gain_pos`` (a
    swapped sign reads -200 %), tcltest cases ``gain_error-swapped``, ``span_error-swapped`` and
    ``post-gain-swapped`` (``tests/measure.test``), ``residual_p230``, ``residual_m170``.
-   Latest: sign correct at every corner (gain_pos -1.2 to -1.6 %, not -200 %); the swapped-sign
-   cases pass (``make test``: 110 passed, 0 failed); residuals below 1.5 mV (R5).
+   Latest: sign correct at every corner (gain_pos -1.1 to -1.6 %, not -200 %); the swapped-sign
+   cases pass (``make test``: 199 passed, 0 failed); residuals below 1.5 mV (R5).
 
 R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
    (stretch), ``model_gain`` (the real-number model, whose S/H takes the held value at PH2S
    with the memory that the core bench measures, against the transistor gain bench at the same
-   corner). Latest: gain rows as in R1; at 250 kHz
-   -1.09 / -1.11 % slow and -1.84 / -1.84 % fast; at typ -1.39 % (gain_pos, clean-clone CI run of e54cdd8; the sign-off run's stopped on
-   the 1 ohm supply). model_gain -0.082 / -0.128 / -0.064 % (typ / slow / fast; ``signoff sim
-   signoff/rocap.toml model`` at each corner on 2026-12-23, the model against the whole IP as
-   transistors with the core extracted; limit +-2 %): met.
+   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.46 / -1.10 / -1.87 %,
+   gain_neg -1.45 / -1.14 / -1.92 %; model_gain -0.059 / -0.086 / -0.033 % (limit +-2 %): met.
 
 R4. Mid-rail switches are dead at the slow corner
    Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
@@ -50,8 +48,8 @@ R4. Mid-rail switches are dead at the slow corner
    times the capacitance it settles, against its phase's high time; the least number of time
    constants, 0.1 % needs 6.9) and its 250 kHz stretch row; the gain, nonlinearity and residual
    rows at the slow corner. Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
-   at 250 kHz: met; slow-corner gain -1.17 / -1.10 %, nonlinearity
-   0.016 % FS, residuals 0.06 and -0.66 mV: met.
+   at 250 kHz (schematic): met; slow-corner gain -1.12 / -1.12 %, nonlinearity
+   0.013 % FS, residuals 0.06 and -0.66 mV: met.
 
 R5. The logic judged each code on the first sample
    Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
@@ -60,9 +58,9 @@ R5. The logic judged each code on the first sample
    held-value memory, model/rocap_model_tb.sv, over every C1 - C2 in -310..+310 fF at
    comparator offsets 0 and +-5.25 mV), and the planted fault ``judge_first_sample`` (the R5
    slip itself, which logic_bench must catch). Latest:
-   residual_p230 0.37 / 0.06 / 0.38 mV, residual_m170 -1.08 / -0.66 / -1.42 mV (typ / slow /
-   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.37 / 0.05 / 0.15 and -1.07 /
-   -0.75 / -0.13 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
+   residual_p230 0.44 / 0.06 / 0.38 mV, residual_m170 -1.01 / -0.66 / -1.41 mV (typ / slow /
+   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.41 / 0.05 / 0.17 and -1.04 /
+   -0.66 / -0.14 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
    cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
    30 failures (codes a step or more off the ideal), so logic_bench fails; the bench around the
    model reports none, since a code a step or two off still leaves the residual inside the
@@ -74,13 +72,14 @@ R5. The logic judged each code on the first sample
 R6. The loop benches had no valid operating point
    Fix: ``tb/frozen.spice``: bench-only 1 GH inductors give the floating nodes their phase-1 DC
    point; Middlebrook probes; ``tb/loop.sp`` prints the summing nodes and gives no margin
-   outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest: ota_pm 89.0 / 93.5 /
-   88.6 deg, cmfb_pm 95.5 / 97.6 / 95.5 deg (typ / slow / fast), the summing-node check passed
-   at every corner; noise estimate 18.8 / 17.6 / 20.9 uV: met.
+   outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest (core extracted,
+   F7): ota_pm 88.2 / 91.9 / 88.0 deg, cmfb_pm 100.4 / 100.9 / 101.6 deg (typ / slow / fast),
+   the summing-node check passed at every corner; noise estimate 18.2 / 16.9 / 20.2 uV: met.
 
 R7. The phase-1 reset loop was never checked
    Fix: 20 um reset transmission gates sized with the OTA for the 11 pF on MASS. Test:
-   ``ota_pm_reset`` at every corner. Latest: 104.7 / 95.0 / 109.7 deg (limit 45): met.
+   ``ota_pm_reset`` at every corner. Latest: 88.4 / 92.6 / 88.2 deg, core extracted (limit 45):
+   met. The first cut's 104.7 / 95.0 / 109.7 deg had every phase-1 level at 0 V (F7).
 
 R8. The calibration residual budget was miscounted
    Fix: comparator sigma(offset) held to the plan's 2.5 mV: the input pair and the latch NMOS
@@ -100,9 +99,9 @@ F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
    cascode bias (MB8 under the diode MB5) that puts the fold node 108 / 131 / 149 mV below VDD
    at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
    ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
-   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.33 / -1.17 / -1.67 %, gain_neg_108 -1.29 / -1.10 / -1.61 %; nonlinearity
-   0.040 / 0.016 % FS (typ / slow at 1.08 V, limit 0.5), and 0.238 % FS at fast in the
-   clean-clone CI run of e54cdd8 (the sign-off run's fast run stopped on the 1 ohm supply): met; loop gain at
+   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.33 / -1.12 /
+   -1.67 %, gain_neg_108 -1.34 / -1.12 / -1.67 %; nonlinearity 0.040 / 0.013 / 0.228 % FS (typ /
+   slow / fast at 1.08 V, limit 0.5): met; loop gain at
    1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
    85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
 
@@ -112,8 +111,8 @@ F2. The linearity bench read its first level before settling
    run when the return misses the first level by more than 0.1 % FS. Test: the tcltest cases
    ``post-linearity``, ``post-linearity-rev`` (settled, known answers),
    ``post-linearity-unsettled`` (a first level 0.4 mV off fails), ``post-linearity-no-return``,
-   ``post-linearity-wrong-return``; the nonlinearity row. Latest: cases pass; repeat_pct 0.017
-   (typ), 0.061 (slow) % FS; -0.003 % FS at fast (CI run of e54cdd8).
+   ``post-linearity-wrong-return``; the nonlinearity row. Latest: cases pass; the return repeats
+   the first level in every run (repeat_pct within 0.1 % FS, else no figure).
 
 F3. CDS sampled before the Cf reset opened
    Fix: the auto-zero reset on its own phase PHAZ (``spice/phases.spice``, ``spice/cds.spice``),
@@ -122,7 +121,7 @@ F3. CDS sampled before the Cf reset opened
    takes the reset sample in the auto-zero state (PH1 open, PHAZ closed), and the gain and
    offset rows. Latest: PH1 -> PHAZ 19.4 / 24.3 / 16.0 ns, PHAZ -> PH2 40.3 / 50.6 / 33.0 ns
    (typ / slow / fast), every gap at least 13.4 ns at the crossings (runs/crossings.txt); noise
-   18.8 / 17.6 / 20.9 uV (estimate); offset as in the offset row.
+   18.2 / 16.9 / 20.2 uV (estimate); offset mean +- 3 sigma -2.45..+2.75 mV at slow.
 
 F4. Slow-corner stops were Newton divergence at latch decisions
    Fix: bench-only breakpoints (``tb/steps.spice``, generated by ``tb/steps.tcl``); in the first
@@ -130,7 +129,7 @@ F4. Slow-corner stops were Newton divergence at latch decisions
    0.9-1.3 us after it falls (PH2S), every 5 ns through the supply ramp; since F10 every 2 ns
    only through the 120 ns after CLK rises (the StrongARM), every 8 ns through 140 ns after it
    falls, every 16 ns over 0.7-1.3 us (PH2S at every corner and supply), every 10 ns through the
-   ramp. Test: every transient row at every corner completes. Latest: @F4_LATEST@ Trials that
+   ramp. Test: every transient row at every corner completes. Latest: in the clean-clone CI run of 1a62658 (2026-12-24) every transient run at every corner ran to its end (148 runs, 30 of 30 offset samples at reltol 1e-4). Trials that
    stopped, each kept in doc/failures.md: every 6 ns after CLK rose (offset, slow); no ramp
    window (every offset sample and linearity at slow, in the ramp; two cal runs later); the
    plan's 1 ohm supply (F12).
@@ -138,7 +137,7 @@ F4. Slow-corner stops were Newton divergence at latch decisions
 F5. A truncated last line that still parsed passed post.tcl
    Fix: ``scripts/measure.tcl`` requires wrdata's field format (the same digit and field count
    on every row) and the final newline. Test: tcltest cases ``read_data-truncated-short``,
-   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (110 of 110).
+   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (199 of 199).
 
 F6. Boosted switches are not needed at 100 kHz
    Fix: R4 closed by a printed settling figure, and the CDS auto-zero switch widened from 1 to
@@ -194,7 +193,7 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    the gain at fast read 0.24 % off); breakpoints every 2 ns only where the StrongARM decides; the planted
    fault sh_wrong_phase aimed at gain_pos; signoff/core.toml beside signoff/rocap.toml. Test:
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
-   first cut's figures at every corner (doc/benches.md). Latest: @F10_LATEST@
+   first cut's figures at every corner (doc/benches.md). Latest: the clean-clone CI run of 1a62658 (2026-12-24, 8 cores): 42 min 0 s, 285.3 core-minutes, both configurations SIGNOFF PASS: within 45 minutes and 300 core-minutes, not the aim of 30 and 200 (doc/benches.md says what separates them; 2 cores would need about 145 minutes). Every shortened figure within its tolerance of the first cut's at every corner (largest: gain_neg_250k at fast 0.079 %, residual_m170_250k at slow 0.08 mV, nonlinearity at fast 0.011 % FS).
 
 F11. The project did not stand alone
    Fix: block budgets in ``doc/budgets.md`` (the architecture's Blocks table), which ``make
@@ -206,7 +205,7 @@ F11. The project did not stand alone
    ``tests/datasheet.test`` (commit-*, run-name*, readme-*), a search of the tree for machine
    paths (``grep -rnE '/tmp/|/work/|/root|[.][.]/shared'`` finds none outside .ci/run's and
    mk/layout.mk's tool locations, each a default that the environment overrides), ``make
-   datasheet`` on the CI run. Latest: @F11_LATEST@
+   datasheet`` on the CI run. Latest: the tcltest cases pass (199 of 199); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of 1a62658, named by that commit.
 
 F12. The benches' supply is ideal
    Open, with its cause: the plan's 1 ohm stopped 4 of about 70 whole-IP runs of the sign-off run
@@ -252,5 +251,6 @@ only 1 pF or 4 pF, so a fault in the 2 pF setting would ship unseen.
 
 Fix: the code table is fixed in ``spice/feedback.spice``: CF1 CF0 = 00 gives 1 pF, 01 gives
 2 pF, 10 and 11 give 4 pF (the spare code maps to a valid value); CALF = 1 forces 1 pF. The own
-row ``main_cf2`` runs the ``main`` bench, after power-up and calibration, with CF1 CF0 = 01 and
-holds its error within +-3 % against 2 pF at the corner's cap_cmim value.
+row ``main_cf2`` reads the ``main`` bench's own run: after power-up, calibration and the 4 pF
+levels, CF1 CF0 go to 01 with the code held, and its error is held within +-3 % against 2 pF at
+the corner's cap_cmim value. Latest: -1.42 / -1.21 / -1.79 %: met.
