@@ -79,7 +79,7 @@ test: logic-test
 # every core; when it reaches its planted faults (build/signoff/rocap/faults appears; each fault
 # then gets a third of its jobs, and the longest, sh_wrong_phase, runs on two cores for about ten
 # minutes), every other configuration starts on half the cores (signoff/core.toml: DRC, LVS,
-# extraction, the core bench at three corners and a layout fault, about 7 core-minutes), its
+# extraction, the core bench at three corners and a layout fault, about 8 core-minutes), its
 # output printed once it ends. So no run shares a core, and the fault's tail carries the rest.
 CHECK_CORES ?= $(shell nproc)
 

@@ -129,7 +129,7 @@ F4. Slow-corner stops were Newton divergence at latch decisions
    0.9-1.3 us after it falls (PH2S), every 5 ns through the supply ramp; since F10 every 2 ns
    only through the 120 ns after CLK rises (the StrongARM), every 8 ns through 140 ns after it
    falls, every 16 ns over 0.7-1.3 us (PH2S at every corner and supply), every 10 ns through the
-   ramp. Test: every transient row at every corner completes. Latest: in the clean-clone CI run of 1a62658 (2026-12-24) every transient run at every corner ran to its end (148 runs, 30 of 30 offset samples at reltol 1e-4). Trials that
+   ramp. Test: every transient row at every corner completes. Latest: in the clean-clone CI run of 1a62658 (2026-12-24) every transient run at every corner ran to its end (136 ngspice runs, 30 of 30 offset samples at reltol 1e-4). Trials that
    stopped, each kept in doc/failures.md: every 6 ns after CLK rose (offset, slow); no ramp
    window (every offset sample and linearity at slow, in the ramp; two cal runs later); the
    plan's 1 ohm supply (F12).
@@ -191,7 +191,8 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    the same run (CF1 CF0 moved to 01 after the 4 pF levels); xtrtol = 7 in the benches with the
    logic; reltol 1e-3 in the linearity, cal and offset benches (gain and main keep 1e-4: at 1e-3
    the gain at fast read 0.24 % off); breakpoints every 2 ns only where the StrongARM decides; the planted
-   fault sh_wrong_phase aimed at gain_pos; signoff/core.toml beside signoff/rocap.toml. Test:
+   fault sh_wrong_phase aimed at gain_pos; signoff/core.toml run in signoff/rocap.toml's fault tail,
+   which leaves most cores idle. Test:
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
    first cut's figures at every corner (doc/benches.md). Latest: the clean-clone CI run of 1a62658 (2026-12-24, 8 cores): 42 min 0 s, 285.3 core-minutes, both configurations SIGNOFF PASS: within 45 minutes and 300 core-minutes, not the aim of 30 and 200 (doc/benches.md says what separates them; 2 cores would need about 145 minutes). Every shortened figure within its tolerance of the first cut's at every corner (largest: gain_neg_250k at fast 0.079 %, residual_m170_250k at slow 0.08 mV, nonlinearity at fast 0.011 % FS).
 

@@ -18,8 +18,8 @@ Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis
 .include powerup.spice
 .param mis = 230e-15
 * reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md gives this bench's figures at
-* both against the first cut's.
+* not the tolerance, carry the latches' decisions; doc/benches.md compares this bench's figures
+* at every corner with the first cut's, which ran at 1e-4.
 .option method=gear reltol=1e-3
 VDCS dc_pf 0 0
 .param tstop = {trst + 21*tp}

@@ -21,7 +21,7 @@ Rocap gain bench: incremental gain at Cf = 4 pF, dC = 0, +100 fF, -100 fF
 .param mis = 0
 * reltol 1e-4, as in the first cut: at 1e-3 this bench read gain_pos -1.81 % at fast against
 * -1.55 % at 1e-4 and the first cut's -1.56 % (the run 1.56 times as short); the gain rows need
-* their figure to about 0.05 % (doc/benches.md, doc/failures.md).
+* their figure to 0.1 % (doc/benches.md, doc/failures.md).
 .option method=gear reltol=1e-4
 * Cf unit: 25.77 um square (spice/feedback.spice) at this corner's cap_cmim area value
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}

@@ -19,8 +19,8 @@ Rocap linearity bench: nine levels of dC over -100..+100 fF at Cf = 1 pF, and a 
 .param cf1 = 0
 .param cf0 = 0
 * reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md gives this bench's figures at
-* both against the first cut's.
+* not the tolerance, carry the latches' decisions; doc/benches.md compares this bench's figures
+* at every corner with the first cut's, which ran at 1e-4.
 .option method=gear reltol=1e-3
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 * level k (k = 1..9) starts at tl0 + 6*k*tp; level 0 spans the settling periods too

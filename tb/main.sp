@@ -21,7 +21,7 @@ Rocap main bench: the whole IP from power-up, calibrated at Cf = 1 pF, then dC =
 .param mis = 230e-15
 * reltol 1e-4, as in the first cut: at 1e-3 this bench read err_pct -1.61 % at fast against
 * -1.56 % at 1e-4 and the first cut's -1.53 % (the run 1.55 times as short); the gain rows need
-* their figure to about 0.05 % (doc/benches.md, doc/failures.md).
+* their figure to 0.1 % (doc/benches.md, doc/failures.md).
 .option method=gear reltol=1e-4
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 .param t1 = {trst + 16.7*tp}

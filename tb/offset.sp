@@ -9,7 +9,8 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * read is the filter's input, BOP - BON, whose mean over whole periods is that of OUTP - OUTN
 * once settled (the filter's DC gain is 1: tb/gain.sp). At slow, nominal sample, the period
 * means were 0.1475, 0.1402 and 0.1365 mV in periods 7, 8 and 9 and 0.1326 mV in period 15
-* (doc/benches.md): the 16 periods of the first cut read about 0.01 mV less than these 8.
+* (doc/benches.md, settings tried by hand): the first cut's 16 periods read 0.013 and 0.014 mV
+* less than this bench on samples 1 and 2.
 * reltol 1e-4, as in the first cut: the comparator strobes every period on inputs a few mV
 * apart, so the StrongARM regenerates slowly from near balance, and at 1e-3 two of 30 samples at
 * slow stopped there with "timestep too small" (22.6 and 23.4 ns after CLK rose; both ran at

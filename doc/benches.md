@@ -55,7 +55,7 @@ and fast (8.6, 8.3 min). signoff/rocap.toml's spec check took 32.8 minutes, its 
 (sh_wrong_phase's three gain runs, two at a time: signoff gives each of the three faults a third
 of the jobs), with signoff/core.toml inside that tail. Core-minutes by bench: cal 58.0 (12
 runs), offset 56.1 (30), gain 44.0 (9), main 35.4 (3), linearity 25.0 (3), the planted faults
-about 24, model 16.5 (3), cmpoff 10.4 (30), core.toml about 10, the rest under 5 each.
+about 15, model 16.5 (3), cmpoff 10.4 (30), core.toml about 8, the rest under 5 each.
 
 Against the limits of 45 minutes and 300 core-minutes this is met; against the aim of 30
 minutes and 200 core-minutes it is not, and a machine of 2 cores would need about 145 minutes,
@@ -67,6 +67,18 @@ offset samples stopped); and the planted fault's 9 minutes run after the spec ch
 levers, not taken yet: a cheaper whole-IP period (fewer breakpoints where no latch decides,
 measured bench by bench), the model bench reusing the gain row's transistor run instead of its
 own (16.5 core-minutes), and an offset bench that reads its period earlier than 7 periods after power-up.
+
+Settings tried by hand (single runs of copies of the decks, 2026-12-24, whole IP with the core
+extracted; failed trials are in doc/failures.md):
+
+- xtrtol = 7 in the benches with the logic (main, cal): the cal bench at typ, +230 fF, read a
+  residual 0.001 mV from the one at trtol 1, and ran 1.31 times as fast.
+- The offset bench's settling: at slow, nominal sample, the mean of BOP - BON was 0.1475,
+  0.1402 and 0.1365 mV over periods 7, 8 and 9 after the start and 0.1326 mV over period 15;
+  the bench reads period 8.
+- The gain bench at fast from the CI run's deck of 55790bb: reltol 1e-3 with trtol = 1, reltol
+  3e-4, and reltol 1e-3 with chgtol = 1e-16 read gain_pos -1.556, -1.549 and -1.550 % (1e-4:
+  -1.554 %), each taking as long as 1e-4 (253-300 s against 266 s), so 1e-4 stays.
 
 ## Shortened benches
 
