@@ -57,6 +57,10 @@ of the jobs), with signoff/core.toml inside that tail. Core-minutes by bench: ca
 runs), offset 56.1 (30), gain 44.0 (9), main 35.4 (3), linearity 25.0 (3), the planted faults
 about 15, model 16.5 (3), cmpoff 10.4 (30), core.toml about 8, the rest under 5 each.
 
+The clean-clone CI run of 5060972 (same benches, comments and docs changed only) gave the same
+figures, in 42 min 17 s and 291.0 core-minutes: the measure moves by a few core-minutes from run
+to run, so the margin to 300 is under 10.
+
 Against the limits of 45 minutes and 300 core-minutes this is met; against the aim of 30
 minutes and 200 core-minutes it is not, and a machine of 2 cores would need about 145 minutes,
 past CI's hard limit of 120. What separates it from the aim: a whole-IP period costs 10-14 s
