@@ -1,1 +1,0 @@
-cd spec/startup/typ && stdbuf -oL ngspice -b run.sp

@@ -1,1 +1,0 @@
-* startup at typ

@@ -1,1 +1,0 @@
-cd spec/core/typ && stdbuf -oL ngspice -b run.sp

@@ -1,1 +1,0 @@
-* core.sp at slow, composed by scripts/model.tcl

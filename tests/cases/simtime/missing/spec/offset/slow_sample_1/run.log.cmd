@@ -1,1 +1,0 @@
-cd spec/offset/slow_sample_1 && stdbuf -oL ngspice -b run.sp

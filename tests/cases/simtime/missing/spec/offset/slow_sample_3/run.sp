@@ -1,1 +1,0 @@
-* offset at slow, sample 3

@@ -1,1 +1,0 @@
-* main at typ

@@ -1,1 +1,0 @@
-cd 'spec/gain/typ' && stdbuf -oL ngspice -b run.sp

@@ -1,1 +1,0 @@
-* gain at typ

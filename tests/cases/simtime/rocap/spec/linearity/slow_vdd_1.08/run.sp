@@ -1,1 +1,0 @@
-* linearity at slow, vdd=1.08

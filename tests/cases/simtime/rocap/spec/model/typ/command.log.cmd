@@ -1,1 +1,0 @@
-cd . && bash -e -o pipefail -c 'tclsh scripts/model.tcl bench'

@@ -1,1 +1,0 @@
-* core.sp at typ, composed by scripts/model.tcl

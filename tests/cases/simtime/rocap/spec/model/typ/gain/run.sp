@@ -1,1 +1,0 @@
-* gain.sp at typ, composed by scripts/model.tcl
