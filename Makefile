@@ -2,12 +2,17 @@
 #
 #   make typ            the main bench at the typical corner (whole IP, power-up, calibration,
 #                       +-100 fF), printing its figures
-#   make cal MIS=230f   the calibration bench at the typical corner for C1 - C2 = MIS (or -170f)
+#   make cal MIS=230f   the calibration bench at the typical corner for C1 - C2 = MIS (or -170f,
+#                       any value in -310..+310 fF), at 100 kHz; FCLK=250k for the stretch clock
 #   make mc             the offset bench at the slow corner over 30 mismatch samples; the
 #                       result, failures included, is recorded in runs/mc.txt
-#   make mc-cal         the calibration bench at the slow corner for C1 - C2 = +230 fF over 30
-#                       mismatch samples (and the nominal, and the 250 kHz nominal that the
-#                       stretch row asks for), 4 runs side by side; recorded in runs/mc_cal.txt
+#   make mc-cal         the calibration bench at the slow corner, 100 kHz, for C1 - C2 = +230 fF:
+#                       the nominal and 30 fixed-seed mismatch samples, each at reltol 1e-3 (the
+#                       bench's own) and at 1e-4, 4 runs side by side; recorded in runs/mc_cal.txt
+#                       (mk/calsweep.mk's recipe)
+#   make cal-sweep      the calibration bench at slow and fast, 100 kHz, C1 - C2 over
+#                       -310..+310 fF (9 values), at reltol 1e-3 and 1e-4; recorded in
+#                       runs/cal_sweep.txt (mk/calsweep.mk)
 #   make model          the model's bench at every corner, then its 200 Hz sine and its
 #                       calibration over -310..+310 fF: runs/model.txt (mk/model.mk)
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus
@@ -27,6 +32,7 @@
 ROOT  := $(abspath .)
 BUILD := $(ROOT)/build
 MIS   ?= 230f
+FCLK  ?= 100k
 SIGNOFF ?= signoff
 
 include mk/logic.mk
@@ -35,6 +41,7 @@ include mk/layout.mk
 include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/calsweep.mk
 
 .PHONY: all typ cal mc mc-cal test check
 
@@ -56,8 +63,23 @@ typ:
 	@$(MAKE) --no-print-directory logic-so layout
 	$(SIGNOFF) sim signoff/rocap.toml main --corner typ
 
-cal: logic-so layout
-	$(SIGNOFF) sim signoff/rocap.toml cal --corner typ --at mis=$(MIS)
+# make cal's time estimate, in minutes: the wall time of the cal bench at typ, 100 kHz, in the
+# last sign-off run (build/signoff/rocap/spec/cal/typ_mis_2.3e-13/, its run.log.cmd to its
+# run.log); at 250 kHz it simulates the same number of periods.
+CAL_MINUTES ?= 5
+
+# It checks MIS and FCLK first (scripts/calargs.tcl), says what it runs and for how long, then
+# builds the logic's model and the layout and runs the one calibration that was asked for.
+cal:
+	@args=$$(tclsh scripts/calargs.tcl '$(MIS)' '$(FCLK)') || exit 2; \
+	mis=$${args%% *}; \
+	echo "make cal: builds the logic's co-simulation model and the core's layout, then runs"; \
+	echo "  $(SIGNOFF) sim signoff/rocap.toml cal --corner typ$$(printf ' --at %s' $$args): tb/cal.sp"; \
+	echo "  (whole IP: power-up, reset, calibration of C1 - C2 = $${mis#mis=}F at Cf = 1 pF,"; \
+	echo "  residual at Cf = 4 pF) at typ (tt, 1.2 V, 27 C) with a $(FCLK)Hz clock, one ngspice run on"; \
+	echo "  one core: about $(CAL_MINUTES) minutes, with no output until it ends."; \
+	$(MAKE) --no-print-directory logic-so layout && \
+	$(SIGNOFF) sim signoff/rocap.toml cal --corner typ $$(printf ' --at %s' $$args)
 
 mc: layout
 	mkdir -p runs
@@ -65,12 +87,12 @@ mc: layout
 	  $(SIGNOFF) sim signoff/rocap.toml offset --corner slow --samples 30 2>&1; \
 	  echo "exit status $$?"; } | tee runs/mc.txt
 
+# The nominal and samples 1..30 at both tolerances (62 runs, the same seeds at each), in
+# build/mc_cal/; --at fclk=100e3 leaves out the 250 kHz nominal that the stretch rows would add.
+# runs/mc_cal.txt: each sample's periods and residual at both, the samples that move by more than
+# 0.1 mV, every stop, and the statistics at each tolerance (scripts/calrecord.tcl).
 mc-cal: logic-so layout
-	mkdir -p runs
-	{ echo "# make mc-cal: cal bench, slow corner, C1 - C2 = +230 fF, 30 fixed-seed mismatch samples, $$(date -u +%F)"; \
-	  $(SIGNOFF) sim signoff/rocap.toml cal --corner slow --samples 30 --at mis=230f -j 4 \
-	    --out $(BUILD)/mc_cal 2>&1; \
-	  echo "exit status $$?"; } | tee runs/mc_cal.txt
+	$(call cal_record,build/mc_cal,runs/mc_cal.txt,make mc-cal,--corner slow --samples 30 --at mis=230f,-corners slow -mis 230f -samples 30)
 
 test: logic-test
 	tclsh tests/all.tcl

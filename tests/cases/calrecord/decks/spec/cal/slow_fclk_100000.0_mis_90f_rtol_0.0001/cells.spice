@@ -1,0 +1,3 @@
+.subckt cmp inp inn outp outn vdd vss
+* changed
+.ends cmp

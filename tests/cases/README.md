@@ -10,5 +10,10 @@ what it writes.
 
 Three folders are hand-written instead, and `cases-current` leaves them out: `model/` (small decks
 and logs for `tests/model.test`, the procedures of scripts/model.tcl), `datasheet/` (inputs of
-`tests/datasheet.test`, the procedures of scripts/datasheet.tcl) and `simtime/` (run folders for
-`tests/simtime.test`, whose file times the test sets on a copy).
+`tests/datasheet.test`, the procedures of scripts/datasheet.tcl) and `calrecord/` (run folders of
+the calibration bench as `signoff sim --out DIR` leaves them, DIR/spec/cal/RUN/ with run.sp,
+cells.spice, run.log and post.log cut down to the lines that scripts/calrecord.tcl reads, one
+folder DIR a case: a completed pair, a stopped run, a pair that moves, post.tcl's reason, a missing
+and a garbled post.log, a log at another tolerance, decks that differ, mismatch samples; for
+`tests/calrecord.test`). `cases-current` compares files one level down at most, and every file of
+`calrecord/` lies four levels below it.
