@@ -25,7 +25,8 @@ LAYOUT_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png
 
 layout:
-	tclsh $(ROOT)/layout/place.test
+	mkdir -p $(BUILD)/tcl/tmp
+	tclsh $(ROOT)/layout/place.test -tmpdir $(BUILD)/tcl/tmp
 	rm -f $(LAYOUT_DIR)/core.gds
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && LAYOUT_OUT=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) \

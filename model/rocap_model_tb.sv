@@ -81,9 +81,9 @@ module rocap_model_tb;
     task automatic run_gain(input string file);
         int fd;
         real t1, t2, tstop, t;
-        t1 = 11.7 * tp_ns;
-        t2 = t1 + 6.0 * tp_ns;
-        tstop = t2 + 6.0 * tp_ns;
+        t1 = 9.7 * tp_ns;
+        t2 = t1 + 5.0 * tp_ns;
+        tstop = t2 + 5.0 * tp_ns;
         cf1 = 1'b1;
         cf0 = 1'b0;
         fd = $fopen(file, "w");
@@ -105,7 +105,7 @@ module rocap_model_tb;
         $display("vp = %.9e", dut.VP);
         $display("tstop = %.9e", tstop * 1.0e-9);
         $display("skip_periods = 4");
-        $display("settle_periods = 10");
+        $display("settle_periods = 8");
     endtask
 
     // ---- sine: 200 Hz, 100 fF, Cf = 1 pF ----

@@ -261,8 +261,12 @@ proc rocap::segments {data vec} {
     return $out
 }
 
-# settled DATA VEC SEGMENT PERIOD SKIP -- mean of VEC over the whole periods of SEGMENT
-# that remain after SKIP periods from its start.
+# settled DATA VEC SEGMENT PERIOD SKIP -- mean of VEC over the last whole periods of SEGMENT,
+# all those that end at the segment's end and begin SKIP periods or more after its start. A
+# segment of a stepped level starts once the step's edge has passed (the decks' edges last
+# 100 ns), so the periods are counted with up to 5 % of a period short (2.5 % is 100 ns at
+# 250 kHz): a level of 5 periods from the step's start, SKIP = 4, gives its last whole period,
+# which begins 4 periods after the step began.
 proc rocap::settled {data vec segment period skip} {
     if {[llength $segment] != 3} {error "settled: a segment is {value t_start t_end}, not \"$segment\""}
     lassign $segment - ts te
@@ -273,13 +277,12 @@ proc rocap::settled {data vec segment period skip} {
     if {![string is integer -strict $skip] || $skip < 0} {
         error "settled: SKIP must be a count of periods, not \"$skip\""
     }
-    set start [expr {$ts + $skip * $period}]
-    set whole [expr {int(floor(($te - $start) / $period + 1e-6))}]
+    set whole [expr {int(floor(($te - $ts) / $period - $skip + 0.05))}]
     if {$whole < 1} {
         error "settled: the segment \[$ts, $te\] holds no whole period of $period s after $skip skipped"
     }
-    set end [expr {min($start + $whole * $period, $te)}]
-    return [mean $data $vec $start $end]
+    set start [expr {max($ts, $te - $whole * $period)}]
+    return [mean $data $vec $start $te]
 }
 
 # gain_error VPLUS VZERO DC VP CF -- percent error of the incremental gain against 2*DC*VP/CF.

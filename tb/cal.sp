@@ -1,11 +1,14 @@
 Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis}
 * The whole IP as transistors with the calibration logic (tb/powerup.spice): VDD from 0 V, RST_N
 * released after the reset time, a successive-approximation search at Cf = 1 pF, then Cf = 4 pF
-* with the code held. dC = 0 throughout. The run ends 21 periods after the release: the search
-* takes 13 at every corner simulated (16 by design: rtl/rocap_cal.sv), and post.tcl reads the
-* whole periods from DONE + skip_periods = 4 to the end, at least 1; a search slower than 16
-* periods leaves none, and the run fails, short of the row's 32 (the bench errs on the side of
-* failing).
+* with the code held. dC = 0 throughout.
+* The run ends 21 periods after the release, and post.tcl reads the mean over the whole periods
+* from DONE + skip_periods = 4 to the end, at least 2 of them. So the bench reads a residual only
+* for a search that ends within 15 periods of the release: the search takes 13 at every corner
+* and imbalance simulated (rtl/rocap_cal.sv: 16 at most by design), but a search of 16 to 32
+* periods, which the row cal_periods allows, fails the run with no residual read (post.tcl:
+* "0 whole period(s) after done + 4 periods"), and so fails the residual rows; signoff/pending
+* says so (cal-span).
 * The output read is the filter's input, BOP - BON, whose mean over whole periods is that of
 * OUTP - OUTN once settled (the filter's DC gain is 1: tb/gain.sp): settled with the CDS memory
 * alone (about 1/9 a period), not with the filter as well.
@@ -17,10 +20,16 @@ Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis
 .include env.spice
 .include powerup.spice
 .param mis = 230e-15
-* reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md compares this bench's figures
-* at every corner with the first cut's, which ran at 1e-4.
-.option method=gear reltol=1e-3
+* The transient's reltol is the deck parameter rtol, set in the .control section below: 1e-4.
+* At 1e-3 (this bench's setting until 2026-12-24) the sweep of `make cal-sweep` (runs/cal_sweep.txt:
+* slow and fast, C1 - C2 from -310 to +310 fF, each case at both tolerances) stopped 2 of 18
+* runs ("timestep too small": slow +310 fF in the bias's start-up, fast +230 fF 30 ns after CLK
+* fell) and read every residual at fast 0.24-0.35 mV higher than at 1e-4, against the 0.1 mV
+* that doc/benches.md allows; every run at 1e-4 completed. `make cal-sweep` runs the same deck
+* at rtol = 1e-3 beside it (--at rtol=1e-3) to show the difference.
+.param rtol = 1e-4
+.csparam cal_rtol = {rtol}
+.option method=gear
 VDCS dc_pf 0 0
 .param tstop = {trst + 21*tp}
 * Cf stays at the code that CF1 CF0 give (tb/powerup.spice): no move within the run
@@ -30,10 +39,12 @@ VDCS dc_pf 0 0
 .tran 100n {tstop} uic
 .meas tran tstop param='tstop'
 .meas tran skip_periods param='4'
+.meas tran run_reltol param='rtol'
 .control
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
+option reltol = $&cal_rtol
 * only what the figures need is kept (all nodes took 4.5 GB on the linearity bench)
 save v(xdut.bop) v(xdut.bon) v(dc_pf) v(done) v(rstn)
 run

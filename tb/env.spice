@@ -15,8 +15,9 @@
 * itl4: up to 100 Newton iterations a time point (default 10) at the clock edges.
 .option itl4=100
 .include refs.spice
-* clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low
-VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})
+* clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low; held high
+* until tclk0 (tb/refs.spice), then falling at k*tp and rising at (k + 1/2)*tp
+VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 * the sensor, moved by the node dc_pf
 XSENS e1 e2 mass dc_pf 0 sensor c0=5p mis={mis}

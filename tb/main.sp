@@ -1,11 +1,13 @@
 Rocap main bench: the whole IP from power-up, calibrated at Cf = 1 pF, then dC = +-100 fF at Cf = 4 and 2 pF
 * The whole IP as transistors with the calibration logic (tb/powerup.spice): VDD from 0 V, RST_N
 * released after the reset time, calibration of C1 - C2 = +230 fF at Cf = 1 pF, then Cf = 4 pF
-* with the code held and the proof mass moved to dC = +100 fF and -100 fF, 6 periods each,
-* stepping in the middle of phase 1 once DONE has risen (at most 16 periods after the release);
+* with the code held and the proof mass moved to dC = +100 fF and -100 fF, 5 periods each,
+* stepping in the middle of phase 1 once DONE has risen (14.7 periods after the release; the
+* search takes 13, and one that ends after the first step fails the run: post.tcl reads only
+* levels that begin after DONE);
 * then CF1 CF0 go from 10 to 01 (Cf = 2 pF, at tcf, in phase 1, with the code still held) and
-* dC = +100 fF and -100 fF again, 6 periods each. A level's data begins 100 ns after its step
-* (the source's edge), so 4 periods skipped and one whole period read need 6.
+* dC = +100 fF and -100 fF again, 5 periods each. post.tcl reads each level's last whole period,
+* which begins 4 periods (skip_periods) after the step began.
 * The output read is the filter's input, BOP - BON, whose mean over whole periods is that of
 * OUTP - OUTN once settled (the filter's DC gain is 1: tb/gain.sp); post.tcl averages the whole
 * period after skip_periods = 4 of each level (the CDS memory, about 1/9 a period, leaves
@@ -24,13 +26,13 @@ Rocap main bench: the whole IP from power-up, calibrated at Cf = 1 pF, then dC =
 * their figure to 0.1 % (doc/benches.md, doc/failures.md).
 .option method=gear reltol=1e-4
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
-.param t1 = {trst + 16.7*tp}
-.param tcf = {t1 + 12*tp}
+.param t1 = {trst + 14.7*tp}
+.param tcf = {t1 + 10*tp}
 .param cf1b = 0
 .param cf0b = 1
-VDCS dc_pf 0 pwl(0 0 {t1} 0 {t1+100n} 0.1 {t1+6*tp} 0.1 {t1+6*tp+100n} -0.1
-+ {tcf} -0.1 {tcf+100n} 0.1 {tcf+6*tp} 0.1 {tcf+6*tp+100n} -0.1)
-.param tstop = {tcf + 12*tp}
+VDCS dc_pf 0 pwl(0 0 {t1} 0 {t1+100n} 0.1 {t1+5*tp} 0.1 {t1+5*tp+100n} -0.1
++ {tcf} -0.1 {tcf+100n} 0.1 {tcf+5*tp} 0.1 {tcf+5*tp+100n} -0.1)
+.param tstop = {tcf + 10*tp}
 .tran 100n {tstop} uic
 .meas tran cf_eff param='ncf*cfu'
 .meas tran cf2_eff param='2*cfu'

@@ -1,7 +1,8 @@
 * powerup: the calibration benches' power-up and the calibration logic around the IP.
 *
-* VDD ramps from 0 V to {vdd} in 10 us (tb/refs.spice; every node starts at 0 V) with CLK
-* running, and RST_N is held low for trst = 10 us + nrst clock periods: the IP's reset
+* VDD ramps from 0 V to {vdd} in tramp (tb/refs.spice; every node starts at 0 V), CLK runs from
+* tclk0, the first whole period after the ramp, and RST_N is held low for trst = tclk0 + nrst
+* clock periods: the IP's reset
 * requirement is RST_N low for at least 8 clock periods after VDD is valid with CLK running, for
 * the bias, the SC CMFB (which gains charge once a period) and the CDS memory to settle before the
 * first decision. The benches hold it exactly that long. RST_N is then released through a kit
@@ -13,7 +14,7 @@
 * (tcf past the end of the run for a Cf that never moves).
 .include logic.spice
 .param nrst = 8
-.param trst = {tramp + nrst*tp}
+.param trst = {tclk0 + nrst*tp}
 .param cf1 = 1
 .param cf0 = 0
 .param ncf = {cf1 > 0.5 ? 4 : (cf0 > 0.5 ? 2 : 1)}

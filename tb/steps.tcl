@@ -2,28 +2,41 @@
 # steps.tcl: writes tb/steps.spice, the benches' breakpoint source (run: tclsh tb/steps.tcl).
 #
 # Breakpoints through the events of each clock period where a latch or a switch decides: every
-# 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, PH1 clocks the
-# logic), every 8 ns over the 140 ns after CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes'
+# 2 ns over the 60 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
+# after CLK at slow), every 8 ns over the next 72 ns (PH2 falls, PH1 rises and clocks the logic),
+# every 8 ns over the 140 ns after CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes'
 # steps), and every 16 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold:
 # 0.74-1.1 us after CLK falls over the corners and supplies). ngspice cuts its step to a tenth
 # of the gap at each breakpoint and never steps over one, so the steps there are at most
 # 0.4 g: 0.8 ns through the StrongARM's decision, 3.2 and 6.4 ns through the others. No Newton
 # solve then spans a whole regeneration (PSP103 through OSDI has no voltage limiting: a latch
 # deciding inside one long step diverges, doc/failures.md).
+# The rise window was 2 ns over all of 0-120 ns until 2026-12-24: 60-120 ns after CLK rose holds
+# no latch (the logic is digital, the StrongARM has decided), and the gain bench at slow read
+# the same gain with 8 ns there (doc/benches.md) at 6 % fewer time points a period.
 # What was tried (offset and gain benches at slow, 2026-12-24; doc/failures.md): every 6 ns after
 # CLK rose stopped the offset bench 20 ns after CLK rose (the StrongARM); the rise window alone
 # stopped the gain bench 1.1 us after CLK fell (PH2S). The first cut's windows (2, 2 and 4 ns,
 # and every 5 ns through the 10 us supply ramp) made about 2,500 time points a period.
-# The supply ramp, once, every 10 ns over 0-10 us (tramp of tb/refs.spice; 1,000 time points):
-# without it every offset sample and the linearity bench at slow stopped in the ramp at
-# reltol 1e-3 (node vcmi, about 5.2 us; doc/failures.md).
-# Bench only: the source drives a 1 Mohm resistor and nothing else.
-set ramp_end 10e-6
-set ramp_step 10e-9
+# The supply ramp, once, every 10 ns over 0-2 us (tramp of tb/refs.spice), then every 20 ns to
+# 4 us, through the bias's start-up, which at slow completes only once VDD is up (the OTA's
+# cascode bias jumps from 0.28 to 0.54 V between 2.2 and 2.5 us); about 1,500 time points. Without
+# it, with the clock running through a 10 us ramp, every offset sample and the linearity bench
+# at slow stopped in the ramp at reltol 1e-3 (node vcmi, about 5.2 us); with the clock held
+# through it 2 of 30 offset samples still did (4.92 and 4.95 us, VDD near 0.53 V); and with
+# breakpoints through the 2 us ramp alone an offset sample and a calibration run at slow stopped
+# at 2.21 and 2.24 us, in the bias's start-up (doc/failures.md).
+# Bench only: each source drives a 1 Mohm resistor and nothing else.
+# The supply ramp and the bias's start-up after it: {from to spacing}, seconds.
+set ramp_windows {
+    {0       2e-6  10e-9}
+    {2.02e-6 4e-6  20e-9}
+}
 set windows {
     {0       140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 16e-9 fall}
-    {0       120e-9  2e-9  rise}
+    {0       60e-9   2e-9  rise}
+    {68e-9   132e-9  8e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]
 puts $out "* steps: bench-only breakpoints through each clock period's decisions."
@@ -56,11 +69,18 @@ if {$chunk ne ""} {puts $out ""; puts -nonewline $out "+ $chunk"}
 puts $out ""
 puts $out "+ {tp} 0) r=0"
 puts $out "RSTEPS steps_n 0 1meg"
-# The supply ramp, once: every $ramp_step s over 0..$ramp_end s (tramp of tb/refs.spice).
+# The supply ramp, once, and the 2 us after it.
 set ramp {}
-set n [expr {round($ramp_end / $ramp_step)}]
-for {set k 0} {$k <= $n} {incr k} {lappend ramp [format %.4g [expr {$k * $ramp_step}]] [expr {$k % 2}]}
-puts $out "* the supply ramp, once: 0 .. [format %g $ramp_end] s by [format %g $ramp_step] s"
+set v 0
+foreach w $ramp_windows {
+    lassign $w from to step
+    set n [expr {round(($to - $from) / $step)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend ramp [format %.4g [expr {$from + $k * $step}]] $v
+        set v [expr {1 - $v}]
+    }
+}
+puts $out "* the supply ramp and the bias's start-up, once: [join [lmap w $ramp_windows {lassign $w a b d; format {%g..%g s by %g s} $a $b $d}] {; }]"
 puts -nonewline $out "VSTEPR stepr_n 0 pwl("
 set chunk ""
 foreach {t v} $ramp {

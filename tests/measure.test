@@ -134,7 +134,7 @@ test cases-current {the committed cases are what make_cases.tcl writes} -body {
     foreach file [glob -directory $cases -tails * */*] {
         if {$file in {make_cases.tcl README.md} || [file isdirectory [file join $cases $file]]} continue
         # hand-written inputs of other test files, not make_cases.tcl's
-        if {[lindex [file split $file] 0] in {model datasheet simtime}} continue
+        if {[lindex [file split $file] 0] in {model datasheet calrecord}} continue
         if {![file exists [file join $out $file]]} {lappend diff "$file (not written)"}
     }
     lsort $diff
@@ -330,6 +330,25 @@ test settled-ripple {ripple does not move the mean, from an edge off the clock's
 test settled-too-short {no whole period left after the skip fails} -body {
     rocap::settled [data settle.dat] vd [list 0 0 [expr {3.9 * $P}]] $P 3
 } -returnCodes error -match glob -result {*holds no whole period*}
+
+test settled-edge {a level of 5 periods after its step, whose 100 ns edge starts the segment late, gives its last whole period} -body {
+    near [rocap::settled [data settle.dat] vd [list 0 1e-7 [expr {5 * $P}]] $P 4] 0.125 1e-9
+} -result ok
+
+test settled-edge-250k {the same at 250 kHz, where the 100 ns edge is 2.5 % of a period} -body {
+    set p4 4e-6
+    near [rocap::settled [data settle.dat] vd [list 0 [expr {6 * $P - 5 * $p4 + 1e-7}] [expr {6 * $P}]] $p4 4] \
+        [rocap::mean [data settle.dat] vd [expr {6 * $P - $p4}] [expr {6 * $P}]] 1e-12
+} -result ok
+
+test settled-end {the periods read end at the segment's end: with the tail in the first 2 of 6 periods, skip 3 reads the last 3} -body {
+    near [rocap::settled [data settle.dat] vd [list 0 0 [expr {6 * $P}]] $P 3] \
+        [rocap::mean [data settle.dat] vd [expr {3 * $P}] [expr {6 * $P}]] 1e-12
+} -result ok
+
+test settled-edge-long {a shortfall of more than 5 % of a period is not a whole period} -body {
+    rocap::settled [data settle.dat] vd [list 0 [expr {0.06 * $P}] [expr {5 * $P}]] $P 4
+} -returnCodes error -match glob -result {settled: the segment * holds no whole period of * s after 4 skipped}
 
 test settled-bad-segment {a segment that is not {value t_start t_end} fails} -body {
     rocap::settled [data settle.dat] vd {0 0} $P 3

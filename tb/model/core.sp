@@ -17,7 +17,8 @@ Rocap model parameters: the charge amplifier and CDS path of the drawn core, Cf 
 * reltol 1e-3 as in the whole-IP benches (tb/gain.sp)
 .option method=gear reltol=1e-3 itl4=100
 .include ../refs.spice
-VCLKS clkn 0 pulse({vdd} 0 {tp/2} 1n 1n {tp/2-1n} {tp})
+* clock held high (phase 1) through the supply ramp, running from tclk0 (tb/refs.spice)
+VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 VCF1 cf1s 0 {vdd}
 RCF1 cf1s cf1 10k

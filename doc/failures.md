@@ -370,3 +370,35 @@ jobs, so its three gain runs went two, then one), while signoff/core.toml had he
 core for its first 10 minutes only. Fix: make check gives signoff/rocap.toml every core and
 starts the other configurations when its faults begin; the cal bench ends 21 periods after the
 release (a 16-period search and 4 + 1 periods read), not 22.
+
+**The supply ramp cost four periods' worth of time points in every run from power-up.** (Gain
+bench at slow, commit 9d95309, 2026-12-24: 5,013 of its 32,380 time points fall in the 10 us
+ramp, against 1,206 a period after it.) Cause: breakpoints every 10 ns through a ramp during
+which the clock already ran. Fix: the benches hold CLK high (phase 1) until the first whole
+period after the ramp, which now takes 2 us, with breakpoints every 10 ns through it and every
+20 ns over the 2 us after it (tb/refs.spice, tb/steps.tcl): about 1,500 time points.
+
+**With the clock held through the ramp, reltol 1e-3 stopped runs in the ramp and just after it.**
+(2026-12-24, copies of the offset bench at slow, 30 samples, and the cal bench at slow.) With a
+10 us ramp and no breakpoints in it, 2 of 30 offset samples stopped at 4.92 and 4.95 us (VDD
+near 0.53 V); with a 2 us ramp and breakpoints through the ramp alone, one offset sample and the
+cal bench at +310 fF stopped at 2.24 and 2.21 us ("timestep too small", node vcmi). Cause: at
+slow the bias completes its start-up only once VDD is up: the OTA's cascode bias jumps from 0.28
+to 0.54 V between 2.2 and 2.5 us, and the steps had grown to 30-40 ns once the ramp's
+breakpoints ended. Fix: breakpoints every 20 ns from 2 to 4 us; the +310 fF case, rerun from its
+own deck with them, ran on (and so did variants with 20 ns over 2-3 us and 40 ns over 2-6 us).
+The offset bench stays at reltol 1e-4 (below).
+
+**The offset bench at reltol 1e-3 still stops where the StrongARM decides.** (2026-12-24, 30
+samples at slow, clock held through the ramp.) Samples 18 and 28 stopped 22-23 ns after CLK rose
+(35.02 and 75.02 us), as at the third CI run of 5508e67; with breakpoints every 1 ns over 11-40 ns
+after CLK rose one sample still stopped (in the ramp, the fault above). Not fixed: the offset
+bench keeps reltol 1e-4, where all 30 samples run.
+
+**make layout left four files in the project's root.** Cause: layout/place.test, run by
+mk/layout.mk without -tmpdir, writes its test netlists (makeFile) into the current folder. Fix:
+mk/layout.mk gives it build/tcl/tmp.
+
+**The first supply bench with the pins row found no vectors for its means.** Cause: `.meas ... avg
+par('v(outp)-v(outn)')` needs a vector for the expression, which the deck's `.save` of single
+nodes does not keep. Fix: the mean of each node alone, and their differences as parameters.
