@@ -11,7 +11,8 @@ cmpoff: input offset of the comparator, one mismatch sample, by a binary search 
 * read at 80 ns from the latch nodes OA and OB (OA low: INP > INN). The SR latch starts from a
 * defined OUT = 0 through .ic, so no operating point is left metastable. The search holds the
 * sample's mismatch from run to run (the same circuit, transient after transient): INP - INN =
-* +-20 mV must decide 1 and 0, then 14 halvings leave the offset within 2.4 uV.
+* +-20 mV must decide 1 and 0, then 10 halvings leave the offset within 39 uV, 0.5 % of the
+* row's 7.5 mV (14 halvings, 2.4 uV, until 2026-12-24: 4 more transients a sample).
 * The offset is the INP - INN at which the decision turns from 0 to 1.
 * Figures: offset_mv. A decision that does not resolve within 60 ns of the strobe, or an offset
 * outside +-20 mV, prints an Error line and ends ngspice with exit code 1.
@@ -42,8 +43,8 @@ let bad = 0
 let lo = -20e-3
 let hi = 20e-3
 let k = 0
-* k = 0 and 1 check the ends of the range; k = 2..15 halve it
-while k < 16
+* k = 0 and 1 check the ends of the range; k = 2..11 halve it
+while k < 12
   if k = 0
     let vdm = lo
   else

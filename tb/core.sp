@@ -27,6 +27,7 @@ Rocap core bench: gain of the drawn core from the sensor to the held CDS output,
 .include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low; held high
 * through the supply ramp, then running from tclk0 (tb/refs.spice)
+.param tclk0 = {ceil(tramp/tp - 1e-6)*tp}
 VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 * static logic pins: Cf = 4 pF, no calibration

@@ -17,6 +17,7 @@
 .include refs.spice
 * clock: 1 ns edges into a kit inverter, so CLK high (phase 1) is the source low; held high
 * until tclk0 (tb/refs.spice), then falling at k*tp and rising at (k + 1/2)*tp
+.param tclk0 = {ceil(tramp/tp - 1e-6)*tp}
 VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 * the sensor, moved by the node dc_pf

@@ -5,15 +5,15 @@
 * at the present reltol 1e-3), where the same runs pass with an ideal supply (doc/failures.md).
 * The supply ramps from vdd0 to {vdd} at tramp: by default from 0 V in 2 us, and the transient
 * benches start with every node at 0 V (uic), which spares the operating point that SG13G2
-* circuits of this size often fail to find at the slow corner. The clock (tb/env.spice) is held
-* high (phase 1, the reset) until tclk0, the first whole period after the ramp (10 us at 100 kHz,
-* 4 us at 250 kHz), and then runs: CLK falls at k*tp and rises at (k + 1/2)*tp. The ramp has
+* circuits of this size often fail to find at the slow corner. The transient benches' clock
+* (tb/env.spice, tb/core.sp, tb/model/core.sp) is held high (phase 1, the reset) until tclk0, the
+* first whole period after the ramp (10 us at 100 kHz, 4 us at 250 kHz), and then runs: CLK falls
+* at k*tp and rises at (k + 1/2)*tp. The ramp has
 * bench-only breakpoints every 10 ns (tb/steps.tcl): the IP's latches take their power-up state
 * as VDD passes about 0.5 V. Until 2026-12-24 the ramp took 10 us with the clock running through
 * it and breakpoints every 10 ns, about 5,000 time points, four periods' worth, in every run.
 .param vdd0 = 0
 .param tramp = 2u
-.param tclk0 = {ceil(tramp/tp - 1e-6)*tp}
 VDDS vdd 0 pwl(0 {vdd0} {tramp} {vdd})
 * references through 1 kohm
 VCMIS vcmis 0 0.65

@@ -18,6 +18,7 @@ Rocap model parameters: the charge amplifier and CDS path of the drawn core, Cf 
 .option method=gear reltol=1e-3 itl4=100
 .include ../refs.spice
 * clock held high (phase 1) through the supply ramp, running from tclk0 (tb/refs.spice)
+.param tclk0 = {ceil(tramp/tp - 1e-6)*tp}
 VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 VCF1 cf1s 0 {vdd}
