@@ -7,12 +7,12 @@
 #   make mc             the offset bench at the slow corner over 30 mismatch samples; the
 #                       result, failures included, is recorded in runs/mc.txt
 #   make mc-cal         the calibration bench at the slow corner, 100 kHz, for C1 - C2 = +230 fF:
-#                       the nominal and 30 fixed-seed mismatch samples, each at reltol 1e-3 (the
-#                       bench's own) and at 1e-4, 4 runs side by side; recorded in runs/mc_cal.txt
+#                       the nominal and 30 fixed-seed mismatch samples, at the bench's own reltol
+#                       1e-4 alone, CAL_JOBS (4) runs side by side; recorded in runs/mc_cal.txt
 #                       (mk/calsweep.mk's recipe)
 #   make cal-sweep      the calibration bench at slow and fast, 100 kHz, C1 - C2 over
-#                       -310..+310 fF (9 values), at reltol 1e-3 and 1e-4; recorded in
-#                       runs/cal_sweep.txt (mk/calsweep.mk)
+#                       -310..+310 fF (9 values), at reltol 1e-4 (the bench's own) and 1e-3;
+#                       recorded in runs/cal_sweep.txt (mk/calsweep.mk)
 #   make model          the model's bench at every corner, then its 200 Hz sine and its
 #                       calibration over -310..+310 fF: runs/model.txt (mk/model.mk)
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus
@@ -87,12 +87,14 @@ mc: layout
 	  $(SIGNOFF) sim signoff/rocap.toml offset --corner slow --samples 30 2>&1; \
 	  echo "exit status $$?"; } | tee runs/mc.txt
 
-# The nominal and samples 1..30 at both tolerances (62 runs, the same seeds at each), in
-# build/mc_cal/; --at fclk=100e3 leaves out the 250 kHz nominal that the stretch rows would add.
-# runs/mc_cal.txt: each sample's periods and residual at both, the samples that move by more than
-# 0.1 mV, every stop, and the statistics at each tolerance (scripts/calrecord.tcl).
+# The nominal and samples 1..30 (31 runs) at the bench's own tolerance alone, 1e-4, in
+# build/mc_cal/; --at fclk=100e3 leaves out the 250 kHz nominal that the stretch rows would add,
+# and --at rtol=1e-4 (the deck's own value) names each run folder ..._rtol_0.0001 as the sweep's
+# are and puts the tolerance in each run.sp. runs/mc_cal.txt: each sample's periods, residual and
+# state (completed, or its stop or post.tcl's reason), and the statistics of the samples that
+# completed (scripts/calrecord.tcl with one tolerance).
 mc-cal: logic-so layout
-	$(call cal_record,build/mc_cal,runs/mc_cal.txt,make mc-cal,--corner slow --samples 30 --at mis=230f,-corners slow -mis 230f -samples 30)
+	$(call cal_record,build/mc_cal,runs/mc_cal.txt,make mc-cal,--corner slow --samples 30 --at mis=230f,-corners slow -mis 230f -samples 30,$(CAL_RTOL))
 
 test: logic-test
 	tclsh tests/all.tcl

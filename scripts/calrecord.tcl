@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# calrecord.tcl -- the record of the calibration bench at two reltols, from signoff's run folders
-# (make cal-sweep: runs/cal_sweep.txt; make mc-cal: runs/mc_cal.txt).
+# calrecord.tcl -- the record of the calibration bench at one reltol or at two, from signoff's run
+# folders (make cal-sweep, two: runs/cal_sweep.txt; make mc-cal, one: runs/mc_cal.txt).
 #
 #   tclsh scripts/calrecord.tcl -out FILE -title TEXT -command TEXT [-command TEXT ...]
-#       -commit HASH -tree FILE -started TEXT -corners C[,C] -mis LIST -fclk F -rtols A,B
+#       -commit HASH -tree FILE -started TEXT -corners C[,C] -mis LIST -fclk F -rtols A[,B]
 #       [-samples N] [-threshold MV] [-status N] DIR
 #
 # DIR is the --out folder of `signoff sim signoff/rocap.toml cal ...`: one run folder a case and
@@ -13,16 +13,17 @@
 # (scripts/post.tcl cal: `periods = N`, `residual_mv = X`, or its reason for giving none).
 #
 # The cases expected: every corner of -corners and C1 - C2 of -mis (SPICE numbers, 230f), at the
-# clock -fclk, at both tolerances of -rtols (the first the bench's own, the shipping one; the
-# second the check), and with -samples N the nominal and samples 1..N. Each run is read as
+# clock -fclk, at each tolerance of -rtols (the first the bench's own, tb/cal.sp's rtol; a second,
+# when given, the comparison), and with -samples N the nominal and samples 1..N. Each run is read as
 #   completed   post.log gives periods and residual_mv
 #   stopped     run.log holds an ngspice stop ("Timestep too small", an error line); the stop's
 #               message, simulated time and node (where the log names one) are recorded
 #   failed      post.log gives post.tcl's reason for no figures (post cal: ...)
-# and a case moves when its two residuals differ by more than -threshold mV (0.1), or its two
-# periods differ. A pair whose decks differ other than in rtol (the tree changed between the two
-# runs, or the samples are not the same) is named too. None of these fail the record: they are
-# its content.
+# With two tolerances, a case moves when its two residuals differ by more than -threshold mV
+# (0.1), or its two periods differ. A pair whose decks differ other than in rtol (the tree changed
+# between the two runs, or the samples are not the same) is named too. With one tolerance, every
+# run is at the bench's own, so there is no pair to compare: the record gives each case's periods,
+# residual and state, and the header says so. None of these fail the record: they are its content.
 #
 # The record is not written, and the script exits 1 with the reason on stderr, when any input
 # cannot be read: a missing folder of an expected case, a run folder that no case expects, a
@@ -235,10 +236,12 @@ proc calrecord::read_run {dir corners} {
 }
 
 # Every run under DIR/spec/cal, checked against the cases expected. Returns a list of cases,
-# each a dict: corner, mis, sample, and a and b (the runs at the first and second tolerance).
+# each a dict: corner, mis, sample, and a (the run at the first tolerance) and, with two
+# tolerances, b (the run at the second).
 proc calrecord::collect {dir opts} {
     set corners [dict get $opts corners]
     set rtols [dict get $opts rtols]
+    set labels [lrange {a b} 0 [llength $rtols]-1]
     set fclk [dict get $opts fclk]
     set base [file join $dir spec cal]
     if {![file isdirectory $base]} {error "no run folders: $base is not a folder"}
@@ -249,8 +252,11 @@ proc calrecord::collect {dir opts} {
             error "$folder: fclk [dict get $run fclk] Hz, not the $fclk Hz asked for"
         }
         set which ""
-        foreach t $rtols label {a b} {
+        foreach t $rtols label $labels {
             if {[same [dict get $run rtol] $t]} {set which $label}
+        }
+        if {$which eq "" && [llength $rtols] == 1} {
+            error "$folder: rtol [dict get $run rtol] is not the [tol [lindex $rtols 0]] asked for"
         }
         if {$which eq ""} {error "$folder: rtol [dict get $run rtol] is neither of [join $rtols {, }]"}
         set key [list [dict get $run corner] [ff [dict get $run mis]] [dict get $run sample] $which]
@@ -263,7 +269,7 @@ proc calrecord::collect {dir opts} {
         foreach mis [dict get $opts mis] {
             for {set s 0} {$s <= $samples} {incr s} {
                 set case [dict create corner $corner mis $mis sample $s]
-                foreach label {a b} t $rtols {
+                foreach label $labels t $rtols {
                     set key [list $corner [ff $mis] $s $label]
                     if {![dict exists $runs $key]} {
                         error "no run folder in $base for $corner, C1 - C2 = [ff $mis] fF[expr {$s ? ", sample $s" : ""}], rtol [tol $t]"
@@ -322,6 +328,7 @@ proc calrecord::deck_versions {cases} {
     foreach case $cases {
         if {[dict get $case sample]} continue
         foreach label {a b} {
+            if {![dict exists $case $label]} continue
             dict set seen [dict get $case corner] [dict get $case $label common] 1
         }
     }
@@ -339,6 +346,7 @@ proc calrecord::deck_versions {cases} {
 # The record's text. OPTS: the header's words (title, commands, commit, tree, started, status,
 # out) and the cases' settings (corners, mis, fclk, rtols, samples, threshold).
 proc calrecord::record {cases opts} {
+    if {[llength [dict get $opts rtols]] == 1} {return [record_one $cases $opts]}
     lassign [dict get $opts rtols] ta tb
     set A [tol $ta]
     set B [tol $tb]
@@ -350,7 +358,7 @@ proc calrecord::record {cases opts} {
     lappend L "# The calibration bench tb/cal.sp (whole IP: power-up, reset, search at Cf = 1 pF, residual at Cf = 4 pF;\
         scripts/post.tcl cal) at [join [dict get $opts corners] { and }], [format %g [expr {[dict get $opts fclk] / 1e3}]] kHz,\
         C1 - C2 = [join [lmap m [dict get $opts mis] {ff $m}] {, }] fF[expr {$samples ? ", the nominal and $samples fixed-seed mismatch samples" : ""}],\
-        each at reltol $A (the bench's own) and at $B."
+        each at reltol $A (the bench's own) and at $B (the comparison)."
     foreach c [dict get $opts commands] {lappend L "# command: $c"}
     lappend L "# commit [dict get $opts commit]; tree when the runs started: [dict get $opts tree]"
     lappend L "# runs started [dict get $opts started] UTC, record written [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC;\
@@ -460,6 +468,84 @@ proc calrecord::record {cases opts} {
     return "[join $L \n]\n"
 }
 
+# The record at one tolerance, the bench's own: each case's periods, residual and state, every
+# stop and failure on a line of its own, the statistics of the samples that completed. No
+# comparison columns: every run is at the same tolerance, so none has a run to move against.
+proc calrecord::record_one {cases opts} {
+    set A [tol [lindex [dict get $opts rtols] 0]]
+    set samples [dict get $opts samples]
+    set L {}
+    lappend L "# [dict get $opts out]: written by scripts/calrecord.tcl ([dict get $opts title]) from the run folders of\
+        the command(s) below; rerun the target, do not edit this file"
+    lappend L "# The calibration bench tb/cal.sp (whole IP: power-up, reset, search at Cf = 1 pF, residual at Cf = 4 pF;\
+        scripts/post.tcl cal) at [join [dict get $opts corners] { and }], [format %g [expr {[dict get $opts fclk] / 1e3}]] kHz,\
+        C1 - C2 = [join [lmap m [dict get $opts mis] {ff $m}] {, }] fF[expr {$samples ? ", the nominal and $samples fixed-seed mismatch samples" : ""}],\
+        at reltol $A, the bench's own."
+    lappend L "# Every run is at the bench's own tolerance, $A, so no sample has a run at another tolerance to move against:\
+        the record has no comparison columns (make cal-sweep's record, runs/cal_sweep.txt, sets the bench's tolerance beside 1e-3)."
+    foreach c [dict get $opts commands] {lappend L "# command: $c"}
+    lappend L "# commit [dict get $opts commit]; tree when the runs started: [dict get $opts tree]"
+    lappend L "# runs started [dict get $opts started] UTC, record written [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC;\
+        signoff's exit status [dict get $opts status]"
+    lappend L "# Columns: periods (release of RST_N to DONE) and residual_mv (mean of BOP - BON from DONE + 4 periods to the end)\
+        at $A; rows: ngspice's data rows (time points kept); the state of the run (completed, or ngspice's stop with its\
+        simulated time and node, or post.tcl's reason)."
+    lappend L "# Decks as run: [file join [dict get $opts dir] spec cal RUN] (run.sp: the bench and its includes as signoff read them\
+        when it started; cells.spice). [deck_versions $cases]"
+    lappend L ""
+    set fmt [expr {$samples ? "%-7s %8s %7s %7s %11s %7s  %s" : "%-7s %8s %7s %11s %7s  %s"}]
+    set head [list corner C1-C2/fF]
+    if {$samples} {lappend head sample}
+    lappend L [format $fmt {*}$head per_$A res_$A rows "state at $A"]
+    set failures {}
+    set count [dict create completed 0 stopped 0 failed 0]
+    set periods {}
+    foreach case $cases {
+        set a [dict get $case a]
+        set cols [list [dict get $case corner] [ff [dict get $case mis]]]
+        if {$samples} {
+            lappend cols [if {[dict get $case sample]} {dict get $case sample} {list nominal}]
+        }
+        lappend cols [dict get $a periods] [mv [dict get $a residual]] [dict get $a rows] [state $a]
+        lappend L [format $fmt {*}$cols]
+        dict incr count [dict get $a status]
+        if {[dict get $a status] ne "completed"} {
+            lappend failures "[dict get $a status] at $A: [label $case]: [dict get $a stop] (build folder [dict get $a name])"
+        } else {
+            dict incr periods [dict get $a periods]
+        }
+    }
+    lappend L ""
+    if {[llength $failures]} {
+        lappend L {*}$failures
+    } else {
+        lappend L "stopped or failed: none"
+    }
+    if {$samples} {
+        set xs {}
+        foreach case $cases {
+            set a [dict get $case a]
+            if {[dict get $case sample] && [dict get $a status] eq "completed"} {lappend xs [dict get $a residual]}
+        }
+        if {[llength $xs] < 2} {
+            lappend L "statistics at $A: [llength $xs] of $samples samples completed, too few for a sigma"
+        } else {
+            lassign [stats $xs] mean sigma lo hi
+            lappend L [format "statistics at %s, %d of %d samples completed (the nominal not among them): mean %+.4f mV,\
+                sigma %.4f mV (n - 1), mean +- 3 sigma %+.4f..%+.4f mV, min %+.4f mV, max %+.4f mV" $A [llength $xs] $samples \
+                $mean $sigma [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}] $lo $hi]
+        }
+    }
+    set n [llength $cases]
+    set s "summary: $n cases, $n runs, all at $A (the bench's own): [dict get $count completed] completed,\
+        [dict get $count stopped] stopped, [dict get $count failed] failed in post.tcl"
+    if {[dict size $periods]} {
+        append s "; periods of completed runs: [join [lmap {p k} [lsort -stride 2 -integer -index 0 $periods] {set x "$p in $k runs"}] {, }]"
+    }
+    lappend L $s
+    return "[join $L \n]\n"
+}
+
 # The command line: reads every run, writes the record whole or not at all.
 proc calrecord::main {argv} {
     variable threshold
@@ -490,7 +576,12 @@ proc calrecord::main {argv} {
     dict set opts mis [lmap m [split [dict get $opts mis] ,] {number $m}]
     dict set opts fclk [number [dict get $opts fclk]]
     dict set opts rtols [lmap t [split [dict get $opts rtols] ,] {number $t}]
-    if {[llength [dict get $opts rtols]] != 2} {error "-rtols takes two tolerances, the bench's own first"}
+    set rtols [dict get $opts rtols]
+    if {[llength $rtols] ni {1 2}} {
+        error "-rtols takes one tolerance (the bench's own) or two (the bench's own first, then the comparison)"
+    }
+    if {[llength $rtols] == 2 && [same {*}$rtols]} {error "-rtols: the two tolerances are the same"}
+    foreach t $rtols {if {$t <= 0} {error "-rtols: [format %g $t] is no tolerance"}}
     if {![string is integer -strict [dict get $opts samples]] || [dict get $opts samples] < 0} {
         error "-samples must be a whole number"
     }

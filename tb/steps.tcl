@@ -2,18 +2,18 @@
 # steps.tcl: writes tb/steps.spice, the benches' breakpoint source (run: tclsh tb/steps.tcl).
 #
 # Breakpoints through the events of each clock period where a latch or a switch decides: every
-# 2 ns over the 60 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
-# after CLK at slow), every 8 ns over the next 72 ns (PH2 falls, PH1 rises and clocks the logic),
-# every 8 ns over the 140 ns after CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes'
-# steps), and every 16 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold:
-# 0.74-1.1 us after CLK falls over the corners and supplies). ngspice cuts its step to a tenth
-# of the gap at each breakpoint and never steps over one, so the steps there are at most
-# 0.4 g: 0.8 ns through the StrongARM's decision, 3.2 and 6.4 ns through the others. No Newton
-# solve then spans a whole regeneration (PSP103 through OSDI has no voltage limiting: a latch
-# deciding inside one long step diverges, doc/failures.md).
-# The rise window was 2 ns over all of 0-120 ns until 2026-12-24: 60-120 ns after CLK rose holds
-# no latch (the logic is digital, the StrongARM has decided), and the gain bench at slow read
-# the same gain with 8 ns there (doc/benches.md) at 6 % fewer time points a period.
+# 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
+# after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 8 ns over the 140 ns after
+# CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes' steps), and every 16 ns over 0.7-1.3 us
+# after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
+# and supplies). ngspice cuts its step to a tenth of the gap at each breakpoint and never steps
+# over one, so the steps there are at most 0.4 g: 0.8 ns through the rise, 3.2 and 6.4 ns through
+# the others. No Newton solve then spans a whole regeneration (PSP103 through OSDI has no voltage
+# limiting: a latch deciding inside one long step diverges, doc/failures.md).
+# The rise window was cut to 2 ns over 0-60 ns and 8 ns over 68-132 ns for a day (6 % fewer time
+# points a period): the linearity bench at fast then read an INL of 0.69 % FS with steps of
+# +-0.8 mV between levels, and the offset bench's sample 20 at slow with a 1 ohm supply stopped
+# 70 ns after CLK rose; both with the 2 ns window over 0-120 ns completed (doc/failures.md).
 # What was tried (offset and gain benches at slow, 2026-12-24; doc/failures.md): every 6 ns after
 # CLK rose stopped the offset bench 20 ns after CLK rose (the StrongARM); the rise window alone
 # stopped the gain bench 1.1 us after CLK fell (PH2S). The first cut's windows (2, 2 and 4 ns,
@@ -35,8 +35,7 @@ set ramp_windows {
 set windows {
     {0       140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 16e-9 fall}
-    {0       60e-9   2e-9  rise}
-    {68e-9   132e-9  8e-9  rise}
+    {0       120e-9  2e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]
 puts $out "* steps: bench-only breakpoints through each clock period's decisions."

@@ -1,6 +1,7 @@
 # calrecord.test -- tcltest cases of scripts/calrecord.tcl, the record of the calibration bench at
-# two reltols (make cal-sweep, make mc-cal). Inputs: tests/cases/calrecord/ (hand-written run
-# folders as signoff leaves them, trimmed to the lines the script reads). Run by tests/all.tcl.
+# two reltols (make cal-sweep) and at the bench's own alone (make mc-cal). Inputs:
+# tests/cases/calrecord/ (hand-written run folders as signoff leaves them, trimmed to the lines the
+# script reads). Run by tests/all.tcl.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -16,6 +17,15 @@ proc record_of {name corners mis args} {
     file delete -force $out
     set text [calrecord::main [list -out $out -title test -corners $corners -mis $mis -fclk 100e3 \
         -rtols 1e-3,1e-4 {*}$args [file join $::cases $name]]]
+    return [split $text \n]
+}
+
+# The same at one tolerance, the bench's own (1e-4), as make mc-cal writes it.
+proc record_one {name corners mis args} {
+    set out [file join [temporaryDirectory] record.txt]
+    file delete -force $out
+    set text [calrecord::main [list -out $out -title {make mc-cal} -corners $corners -mis $mis -fclk 100e3 \
+        -rtols 1e-4 {*}$args [file join $::cases $name]]]
     return [split $text \n]
 }
 
@@ -161,6 +171,60 @@ test record-samples {samples: rows, a sample whose periods and residual move, st
     {{moved: slow +230 fF, sample 2: residual 2.0000 mV at 1e-3, 2.5000 mV at 1e-4 (diff -0.5000 mV); periods 13 at 1e-3, 14 at 1e-4}} \
     {{statistics at 1e-3 (the shipping tolerance), 2 of 2 samples completed: mean +1.5000 mV, sigma 0.7071 mV (n - 1), mean +- 3 sigma -0.6213..+3.6213 mV, min +1.0000 mV, max +2.0000 mV} {statistics at 1e-4 (the check), 2 of 2 samples completed: mean +1.7550 mV, sigma 1.0536 mV (n - 1), mean +- 3 sigma -1.4058..+4.9158 mV, min +1.0100 mV, max +2.5000 mV}}]
 
+# ------------------------------------------------------------------------ one tolerance (make mc-cal)
+
+test one-header {at one tolerance the header says every run is at the bench's own, and the table has no comparison} -body {
+    set lines [record_one single slow 230f -samples 4]
+    list [lindex $lines 2] [lindex [lines_with $lines corner] 0] \
+        [llength [lsearch -all -regexp $lines {diff|moved|rtol 1e-3|at 1e-3}]]
+} -result [list \
+    {# Every run is at the bench's own tolerance, 1e-4, so no sample has a run at another tolerance to move against: the record has no comparison columns (make cal-sweep's record, runs/cal_sweep.txt, sets the bench's tolerance beside 1e-3).} \
+    {corner  C1-C2/fF  sample per_1e-4    res_1e-4    rows  state at 1e-4} \
+    0]
+
+test one-completed {a completed sample: its periods, residual, rows and state} -body {
+    lrange [lines_with [record_one single slow 230f -samples 4] slow] 0 1
+} -result [list \
+    {slow        +230 nominal      13      0.0557   35225  completed} \
+    {slow        +230       1      13      1.0934   35100  completed}]
+
+test one-stopped {a stopped sample: its stop in the row and on a line of its own, out of the statistics} -body {
+    set lines [record_one single slow 230f -samples 4]
+    list [lindex [lines_with $lines slow] 2] [lines_with $lines stopped] [lines_with $lines statistics] \
+        [lines_with $lines summary]
+} -result [list \
+    {slow        +230       2       -           -       -  stopped: Timestep too small at 50.0297 us (30 ns after CLK fell at 50.000 us), timestep 1.25e-19, node xdut.vcmi} \
+    {{stopped at 1e-4: slow +230 fF, sample 2: Timestep too small at 50.0297 us (30 ns after CLK fell at 50.000 us), timestep 1.25e-19, node xdut.vcmi (build folder slow_fclk_100000.0_mis_230f_rtol_0.0001_sample_2)}} \
+    {{statistics at 1e-4, 2 of 4 samples completed (the nominal not among them): mean +0.4936 mV, sigma 0.8482 mV (n - 1), mean +- 3 sigma -2.0509..+3.0382 mV, min -0.1061 mV, max +1.0934 mV}} \
+    {{summary: 5 cases, 5 runs, all at 1e-4 (the bench's own): 3 completed, 1 stopped, 1 failed in post.tcl; periods of completed runs: 13 in 2 runs, 14 in 1 runs}}]
+
+test one-postfail {at one tolerance, post.tcl's reason is a recorded failure} -body {
+    set lines [record_one single slow 230f -samples 4]
+    list [lindex [lines_with $lines slow] 4] [lines_with $lines failed]
+} -result [list \
+    {slow        +230       4       -           -   34000  failed: post: 0 whole period(s) after done + 4 periods (from 0.00029 s, data to 0.0003 s); 2 needed} \
+    {{failed at 1e-4: slow +230 fF, sample 4: post: 0 whole period(s) after done + 4 periods (from 0.00029 s, data to 0.0003 s); 2 needed (build folder slow_fclk_100000.0_mis_230f_rtol_0.0001_sample_4)}}]
+
+test one-garbled {at one tolerance a garbled post.log fails the record, and the old record stays} -setup {
+    set out [file join [temporaryDirectory] kept.txt]
+    set fd [open $out w]; puts -nonewline $fd "old record\n"; close $fd
+} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root scripts calrecord.tcl] -out $out \
+        -corners slow -mis 230f -fclk 100e3 -rtols 1e-4 -samples 1 [file join $cases singlegarbled]} message]
+    list $status [regsub {^calrecord: .*/} $message {}] [calrecord::slurp $out] [file exists $out.tmp]
+} -cleanup {
+    file delete $out
+} -result {1 {post.log: residual_mv = 1.09x is not a number} {old record
+} 0}
+
+test one-other-tolerance {at one tolerance a run at another tolerance fails the record} -body {
+    record_one pair slow 230f
+} -returnCodes error -match glob -result {*rtol_0.001: rtol 0.001 is not the 1e-4 asked for}
+
+test one-missing-sample {at one tolerance a sample asked for with no run folder fails} -body {
+    record_one single slow 230f -samples 5
+} -returnCodes error -match glob -result {no run folder in *single/spec/cal for slow, C1 - C2 = +230 fF, sample 5, rtol 1e-4}
+
 # ------------------------------------------------------------------------ what fails the record
 
 test fail-nopost {a run that ngspice finished with no post.log fails the record} -body {
@@ -219,15 +283,17 @@ test script-writes {a record that can be read is written, exit 0, even with a st
     file delete $out
 } -result {1 1}
 
-test script-arguments {an unknown argument, a missing option or one tolerance fail} -body {
+test script-arguments {an unknown argument, a missing option, three tolerances or two the same fail} -body {
     set script [file join $root scripts calrecord.tcl]
     set r {}
     foreach argv {{-bogus 1 dir} {-corners slow -mis 0f -fclk 100e3 -rtols 1e-3,1e-4 dir}
-            {-out x -corners slow -mis 0f -fclk 100e3 -rtols 1e-3 dir}} {
+            {-out x -corners slow -mis 0f -fclk 100e3 -rtols 1e-4,1e-3,1e-5 dir}
+            {-out x -corners slow -mis 0f -fclk 100e3 -rtols 1e-4,0.0001 dir}
+            {-out x -corners slow -mis 0f -fclk 100e3 -rtols 0 dir}} {
         lappend r [catch {exec [info nameofexecutable] $script {*}$argv} m] $m
     }
     set r
-} -result {1 {calrecord: unknown argument "-bogus"} 1 {calrecord: -out is needed} 1 {calrecord: -rtols takes two tolerances, the bench's own first}}
+} -result {1 {calrecord: unknown argument "-bogus"} 1 {calrecord: -out is needed} 1 {calrecord: -rtols takes one tolerance (the bench's own) or two (the bench's own first, then the comparison)} 1 {calrecord: -rtols: the two tolerances are the same} 1 {calrecord: -rtols: 0 is no tolerance}}
 
 test tree-clean {a clean tree} -body {
     calrecord::tree_state ""

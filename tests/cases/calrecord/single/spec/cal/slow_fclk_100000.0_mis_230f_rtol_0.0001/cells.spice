@@ -1,0 +1,2 @@
+.subckt cmp inp inn outp outn vdd vss
+.ends cmp

@@ -14,6 +14,8 @@ and logs for `tests/model.test`, the procedures of scripts/model.tcl), `datashee
 the calibration bench as `signoff sim --out DIR` leaves them, DIR/spec/cal/RUN/ with run.sp,
 cells.spice, run.log and post.log cut down to the lines that scripts/calrecord.tcl reads, one
 folder DIR a case: a completed pair, a stopped run, a pair that moves, post.tcl's reason, a missing
-and a garbled post.log, a log at another tolerance, decks that differ, mismatch samples; for
+and a garbled post.log, a log at another tolerance, decks that differ, mismatch samples; and at the
+bench's own tolerance alone, as make mc-cal leaves them, `single/` (the nominal and four samples:
+completed, stopped, post.tcl's reason) and `singlegarbled/` (a sample's garbled post.log); for
 `tests/calrecord.test`). `cases-current` compares files one level down at most, and every file of
 `calrecord/` lies four levels below it.
