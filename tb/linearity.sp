@@ -19,10 +19,11 @@ Rocap linearity bench: nine levels of dC over -100..+100 fF at Cf = 1 pF, and a 
 .param mis = 0
 .param cf1 = 0
 .param cf0 = 0
-* reltol 1e-3, ngspice's default (the first cut ran 1e-4): the breakpoints of tb/steps.spice,
-* not the tolerance, carry the latches' decisions; doc/benches.md compares this bench's figures
-* at every corner with the first cut's, which ran at 1e-4.
-.option method=gear reltol=1e-3
+* reltol 1e-4, as the first cut ran: at fast, 1.08 V, this deck read inl_pct 0.480 % FS at
+* 1e-3 and 0.236 % FS at 1e-4 (2026-12-24; the first cut 0.238, at 1e-4), so at 1e-3 the
+* transient's error, not the circuit, set a quarter of the full scale's half a percent
+* (doc/failures.md). doc/benches.md compares the figures at every corner with the first cut's.
+.option method=gear reltol=1e-4
 .param cfu = {cap_carea*25.77*25.77 + 40e-18*4*25.77}
 * level k (k = 1..9) starts at tl0 + 5*k*tp; level 0 spans the settling periods too
 .param tl0 = {tclk0 + 5.7*tp}

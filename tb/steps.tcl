@@ -11,9 +11,10 @@
 # the others. No Newton solve then spans a whole regeneration (PSP103 through OSDI has no voltage
 # limiting: a latch deciding inside one long step diverges, doc/failures.md).
 # The rise window was cut to 2 ns over 0-60 ns and 8 ns over 68-132 ns for a day (6 % fewer time
-# points a period): the linearity bench at fast then read an INL of 0.69 % FS with steps of
-# +-0.8 mV between levels, and the offset bench's sample 20 at slow with a 1 ohm supply stopped
-# 70 ns after CLK rose; both with the 2 ns window over 0-120 ns completed (doc/failures.md).
+# points a period): the offset bench's sample 20 at slow with a 1 ohm supply stopped 70 ns after
+# CLK rose, and ran to its end with the 2 ns window over 0-120 ns (doc/failures.md). (The
+# linearity bench at fast read 0.69 % FS with the cut window and 0.48 % FS without it, both at
+# reltol 1e-3, where its figure is the transient's error; 0.236 % FS at 1e-4.)
 # What was tried (offset and gain benches at slow, 2026-12-24; doc/failures.md): every 6 ns after
 # CLK rose stopped the offset bench 20 ns after CLK rose (the StrongARM); the rise window alone
 # stopped the gain bench 1.1 us after CLK fell (PH2S). The first cut's windows (2, 2 and 4 ns,

@@ -402,3 +402,34 @@ mk/layout.mk gives it build/tcl/tmp.
 **The first supply bench with the pins row found no vectors for its means.** Cause: `.meas ... avg
 par('v(outp)-v(outn)')` needs a vector for the expression, which the deck's `.save` of single
 nodes does not keep. Fix: the mean of each node alone, and their differences as parameters.
+
+**The calibration bench at reltol 1e-3 stopped 2 of 18 runs of a sweep over -310..+310 fF and
+read the fast corner's residuals 0.24-0.35 mV high (design review F16).** (make cal-sweep on a
+work tree of 9d95309, 2026-12-24, slow and fast, 9 imbalances, at 1e-3 and 1e-4.) At 1e-3: slow,
++310 fF stopped at 2.21 us (the bias's start-up at the end of the supply ramp); fast, +230 fF at
+50.03 us, 30 ns after CLK fell; every fast-corner residual that completed read +0.24 to
++0.35 mV from its 1e-4 run, over the 0.1 mV that doc/benches.md allows. At 1e-4 all 18 ran to
+their ends, 13 periods each. Fix: tb/cal.sp back to reltol 1e-4 (its deck parameter rtol),
+about 1.5 times the cost a run; make cal-sweep keeps the comparison at both tolerances.
+
+**Breakpoints every 2 ns over only the 60 ns after CLK rose read a nonlinearity of 0.69 % FS at
+fast, 1.08 V, and stopped offset sample 20 at slow with the 1 ohm supply.** (Copies of the
+benches, 2026-12-24: the StrongARM decides within about 25 ns at every corner, so the window
+was cut from 120 to 60 ns to save time points.) The linearity bench, then at reltol 1e-3, ran
+to its end but read 0.699 % FS (limit 0.5 % FS), against 0.480 % FS with the 120 ns window at
+1e-3 and 0.236 % FS at 1e-4 (the next entry: at 1e-3 that figure is the transient's
+error); offset sample 20 (reltol 1e-4) with VDD through 1 ohm stopped at 15.07 us ("timestep
+too small") and ran to its end with the 120 ns window (1.806 mV). Cause: after the decision
+the StrongARM's outputs and the logic's inputs still slew, and the stop came in those 60 ns
+that had lost their breakpoints. Fix: the window is back to every 2 ns over 0-120 ns after CLK
+rises (tb/steps.tcl).
+
+**The linearity bench with the clock held through the ramp and levels of 5 periods read a
+nonlinearity of 0.480 % FS at fast, 1.08 V, at reltol 1e-3.** (`signoff sim signoff/rocap.toml
+linearity --corner fast` at commit d835aaf, 2026-12-24; limit 0.5 % FS.) Today's CI run of the
+former deck, also at 1e-3, had read 0.228 % FS, the first cut, at 1e-4, 0.238 % FS. The same deck
+(its run.sp from that run) with reltol 1e-4 alone read 0.236 % FS, gain_err_pct -2.549 against
+-2.525 %, in 10.3 minutes against 6.1. Cause: at 1e-3 the transient's error at fast is a quarter
+of a millivolt a level, as large as the nonlinearity itself, and moves with any change of the
+deck's time points. Fix: tb/linearity.sp at reltol 1e-4, as every other whole-IP bench that
+reads a figure to a fraction of a percent (about 4 CPU-minutes more a corner).
