@@ -21,12 +21,14 @@ Rocap calibration bench: residual after power-up and calibration, C1 - C2 = {mis
 .include powerup.spice
 .param mis = 230e-15
 * The transient's reltol is the deck parameter rtol, set in the .control section below: 1e-4.
-* At 1e-3 (this bench's setting until 2026-12-24) the sweep of `make cal-sweep` (runs/cal_sweep.txt:
-* slow and fast, C1 - C2 from -310 to +310 fF, each case at both tolerances) stopped 2 of 18
-* runs ("timestep too small": slow +310 fF in the bias's start-up, fast +230 fF 30 ns after CLK
-* fell) and read every residual at fast 0.24-0.35 mV higher than at 1e-4, against the 0.1 mV
-* that doc/benches.md allows; every run at 1e-4 completed. `make cal-sweep` runs the same deck
-* at rtol = 1e-3 beside it (--at rtol=1e-3) to show the difference.
+* At 1e-3 (this bench's setting until 2026-12-24) each of two sweeps of `make cal-sweep` (slow
+* and fast, C1 - C2 from -310 to +310 fF, each case at both tolerances) stopped 2 of 18 runs
+* ("timestep too small": the first, slow +310 fF in the bias's start-up and fast +230 fF 30 ns
+* after CLK fell; the second, runs/cal_sweep.txt, slow -170 fF 23 ns after CLK rose and fast
+* -230 fF 59 ns after CLK fell) and read every residual at fast 0.21-0.35 mV away from its 1e-4
+* run, against the 0.1 mV that doc/benches.md allows; every run at 1e-4 completed, 13 periods
+* each. `make cal-sweep` runs the same deck at rtol = 1e-3 beside it (--at rtol=1e-3) to show
+* the difference.
 .param rtol = 1e-4
 .csparam cal_rtol = {rtol}
 .option method=gear

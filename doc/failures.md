@@ -410,7 +410,10 @@ work tree of 9d95309, 2026-12-24, slow and fast, 9 imbalances, at 1e-3 and 1e-4.
 50.03 us, 30 ns after CLK fell; every fast-corner residual that completed read +0.24 to
 +0.35 mV from its 1e-4 run, over the 0.1 mV that doc/benches.md allows. At 1e-4 all 18 ran to
 their ends, 13 periods each. Fix: tb/cal.sp back to reltol 1e-4 (its deck parameter rtol),
-about 1.5 times the cost a run; make cal-sweep keeps the comparison at both tolerances.
+about 1.5 times the cost a run (slow: 369 s against 237 s on average); make cal-sweep keeps the
+comparison at both tolerances. Its record of the shipped bench (runs/cal_sweep.txt, d835aaf)
+shows the same at 1e-3 with other cases: slow -170 fF stopped 23 ns after CLK rose, fast
+-230 fF 59 ns after CLK fell, every fast residual 0.21-0.34 mV off; at 1e-4 all 18 completed.
 
 **Breakpoints every 2 ns over only the 60 ns after CLK rose read a nonlinearity of 0.69 % FS at
 fast, 1.08 V, and stopped offset sample 20 at slow with the 1 ohm supply.** (Copies of the
@@ -433,3 +436,15 @@ former deck, also at 1e-3, had read 0.228 % FS, the first cut, at 1e-4, 0.238 % 
 of a millivolt a level, as large as the nonlinearity itself, and moves with any change of the
 deck's time points. Fix: tb/linearity.sp at reltol 1e-4, as every other whole-IP bench that
 reads a figure to a fraction of a percent (about 4 CPU-minutes more a corner).
+
+**4 of 30 mismatch samples of make mc-cal at slow stopped exactly at a fall of CLK, and so did
+the linearity bench at fast with the 1 ohm supply.** (runs/mc_cal.txt of 7f42f48 and
+runs/supply_ohm.txt of ca21818, 2026-12-24, reltol 1e-4.) Samples 2, 16 and 26 stopped at
+250 us and sample 20 at 280 us, the linearity run at 280 us: "timestep too small", the step
+1.25e-19 s, at CLK's fall 25 or 28 periods in. Cause, as the signature and the fix's runs show it:
+since the clock is held through the ramp, its source (tb/env.spice) starts after a delay and
+the breakpoint source of tb/steps.spice does not, so each computes the period's start its own
+way, and at some periods the two corners fall a rounding error apart, which leaves ngspice a
+step of that size. Fix: the breakpoint source starts 0.25 ns late (td of its PWL), away from
+every corner of the clock; samples 2 and 20, rerun from their own decks with that alone, ran to
+their ends in 13 periods (1.591 and 1.711 mV).
