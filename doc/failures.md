@@ -448,3 +448,13 @@ way, and at some periods the two corners fall a rounding error apart, which leav
 step of that size. Fix: the breakpoint source starts 0.25 ns late (td of its PWL), away from
 every corner of the clock; samples 2 and 20, rerun from their own decks with that alone, ran to
 their ends in 13 periods (1.591 and 1.711 mV).
+
+**The plan's 1 ohm supply, left out since the first cut, now runs.** (make supply-ohm,
+2026-12-24/25.) On the decks of ca21818, three of the four cases that had stopped ran to their
+ends and the linearity bench at fast stopped at 280 us with the signature of the entry above;
+with the breakpoint source 0.25 ns late (fca8ffa) all four ran: main at slow, linearity at fast,
+gain at 250 kHz at typ and offset samples 1-20 at slow. Cause of the earlier stops, as far as the
+runs show: the missing ramp window, the rise window cut short and the breakpoint source on the
+clock's corners, each a fault of the breakpoints, not of the supply. Fix: tb/refs.spice puts
+1 ohm between the supply's source and VDD in every bench; signoff/pending's
+bench-supply-impedance is removed.
