@@ -42,6 +42,7 @@ include mk/datasheet.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/calsweep.mk
+include mk/ohm.mk
 
 .PHONY: all typ cal mc mc-cal test check
 

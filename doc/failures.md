@@ -449,12 +449,16 @@ step of that size. Fix: the breakpoint source starts 0.25 ns late (td of its PWL
 every corner of the clock; samples 2 and 20, rerun from their own decks with that alone, ran to
 their ends in 13 periods (1.591 and 1.711 mV).
 
-**The plan's 1 ohm supply, left out since the first cut, now runs.** (make supply-ohm,
-2026-12-24/25.) On the decks of ca21818, three of the four cases that had stopped ran to their
+**The plan's 1 ohm supply in every bench stopped 5 of the first 59 runs of a whole sign-off
+run.** (make supply-ohm, 2026-12-24/25, then `signoff run signoff/rocap.toml` in CI on a clean
+clone of f9e6c0c, which put the 1 ohm into tb/refs.spice, stopped by hand once 59 runs had
+ended.) On the decks of ca21818, three of the four cases that had stopped before ran to their
 ends and the linearity bench at fast stopped at 280 us with the signature of the entry above;
-with the breakpoint source 0.25 ns late (fca8ffa) all four ran: main at slow, linearity at fast,
-gain at 250 kHz at typ and offset samples 1-20 at slow. Cause of the earlier stops, as far as the
-runs show: the missing ramp window, the rise window cut short and the breakpoint source on the
-clock's corners, each a fault of the breakpoints, not of the supply. Fix: tb/refs.spice puts
-1 ohm between the supply's source and VDD in every bench; signoff/pending's
-bench-supply-impedance is removed.
+with the breakpoint source 0.25 ns late (fca8ffa) all four ran: main at slow, linearity at
+fast, gain at 250 kHz at typ and offset samples 1-20 at slow. The whole run then stopped 5 others
+with "timestep too small", each 1.06-1.19 us after CLK fell, as PH2S closes the sample-and-hold
+(the window every 16 ns over 0.7-1.3 us after the fall): cal at 250 kHz at slow, -170 and
++230 fF, and at typ, -170 fF; gain at 250 kHz at slow (node vdd); main at typ, 241.06 us. Each
+ran to its end with the ideal supply in the CI run of 1a62658 (the former decks). Not fixed:
+the benches keep the ideal supply and signoff/pending keeps bench-supply-impedance, restated
+from these runs. Four cases were not enough to decide it: the next trial is the whole run.
