@@ -4,10 +4,12 @@
 # Breakpoints through the events of each clock period where a latch or a switch decides: every
 # 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
 # after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 8 ns over the 140 ns after
-# CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes' steps), and every 16 ns over 0.7-1.3 us
+# CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes' steps), and every 8 ns over 0.7-1.3 us
 # after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
-# and supplies). ngspice cuts its step to a tenth of the gap at each breakpoint and never steps
-# over one, so the steps there are at most 0.4 g: 0.8 ns through the rise, 3.2 and 6.4 ns through
+# and supplies; every 16 ns there stopped the cal bench at typ, -170 fF, reltol 1e-4, 1.064 us
+# after CLK fell, in the CI run of b7e2655, and that deck with every 8 ns ran to its end:
+# doc/failures.md). ngspice cuts its step to a tenth of the gap at each breakpoint and never
+# steps over one, so the steps there are at most 0.4 g: 0.8 ns through the rise, 3.2 ns through
 # the others. No Newton solve then spans a whole regeneration (PSP103 through OSDI has no voltage
 # limiting: a latch deciding inside one long step diverges, doc/failures.md).
 # The rise window was cut to 2 ns over 0-60 ns and 8 ns over 68-132 ns for a day (6 % fewer time
@@ -44,7 +46,7 @@ set ramp_windows {
 set delay 0.25e-9
 set windows {
     {0       140e-9  8e-9  fall}
-    {0.70e-6 1.30e-6 16e-9 fall}
+    {0.70e-6 1.30e-6 8e-9  fall}
     {0       120e-9  2e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]

@@ -462,3 +462,12 @@ with "timestep too small", each 1.06-1.19 us after CLK fell, as PH2S closes the 
 ran to its end with the ideal supply in the CI run of 1a62658 (the former decks). Not fixed:
 the benches keep the ideal supply and signoff/pending keeps bench-supply-impedance, restated
 from these runs. Four cases were not enough to decide it: the next trial is the whole run.
+
+**The cal bench at typ, -170 fF, stopped 1.064 us after CLK fell, as PH2S closed (clean-clone CI
+run of b7e2655, 2026-12-25, ideal supply, reltol 1e-4).** "Timestep too small" at 121.064 us,
+between two breakpoints of the PH2S window, then every 16 ns. The same case had run to its end
+at reltol 1e-3 (CI of 1a62658), and every case of make cal-sweep at slow and fast ran at 1e-4.
+The deck of that run with the PH2S window every 8 ns ran to its end (13 periods, residual
+-1.0791 mV; every 4 ns: -1.0791 mV too), 9 minutes beside the CI run's load. Fix: the PH2S
+window every 8 ns over 0.7-1.3 us after CLK falls (tb/steps.tcl), 38 more time points a
+period, about 3 %. The five stops of the 1 ohm trial above fell in the same window.
