@@ -2,9 +2,9 @@ Design review: findings, fixes and the runs that show them
 ==========================================================
 
 The project's review table: each finding of the design review of the plan (R1-R8) and of the
-reviews of the first and second landings (F1-F13), its fix in the design, the test or run that
+reviews of the first, second and third landings (F1-F18), its fix in the design, the test or run that
 shows it fixed, and that run's latest result; then the cases of the second review of the plan.
-Unless a line says otherwise, figures come from the clean-clone CI run of 1a62658 (2026-12-24:
+Unless a line says otherwise, figures come from the clean-clone CI run of a14501a (2026-12-25:
 ``signoff run signoff/rocap.toml``, the whole-IP benches with the drawn core simulated as
 extracted from its layout and every other block from its schematic, and ``signoff run
 signoff/core.toml``, the drawn core alone), as doc/datasheet.md gives them; "schematic" or
@@ -19,10 +19,10 @@ R1. Gain depends on the mismatch between the two input networks
    Fix: the SC CMFB (``spice/cmfb.spice``) senses the summing nodes and holds them at VCMI, so Cf
    carries the whole charge. Test: rows ``gain_pos``, ``gain_neg``, ``main``, ``main_typ`` at
    every corner, with the 1 pF pad on MASS (``tb/sensor.spice``), and the own rows
-   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.28 / -1.12 / -1.55 %,
-   gain_neg -1.29 / -1.12 / -1.57 % (typ / slow / fast), main -1.28 / -1.12 / -1.56 %, main_cf2
-   -1.42 / -1.21 / -1.79 %: met. The own rows at 1.08 V: gain_pos_108 -1.33 / -1.12 / -1.67 %,
-   gain_neg_108 -1.34 / -1.12 / -1.67 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
+   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.29 / -1.13 / -1.56 %,
+   gain_neg -1.27 / -1.11 / -1.57 % (typ / slow / fast), main -1.28 / -1.12 / -1.56 %, main_cf2
+   -1.43 / -1.21 / -1.78 %: met. The own rows at 1.08 V: gain_pos_108 -1.35 / -1.13 / -1.67 %,
+   gain_neg_108 -1.32 / -1.11 / -1.66 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
    -0.1 % on the schematic, -1.1 to -1.5 % extracted).
 
 R2. The output sign was inverted
@@ -31,15 +31,15 @@ R2. The output sign was inverted
    swapped sign reads -200 %), tcltest cases ``gain_error-swapped``, ``span_error-swapped`` and
    ``post-gain-swapped`` (``tests/measure.test``), ``residual_p230``, ``residual_m170``.
    Latest: sign correct at every corner (gain_pos -1.1 to -1.6 %, not -200 %); the swapped-sign
-   cases pass (``make test``: 199 passed, 0 failed); residuals below 1.5 mV (R5).
+   cases pass (``make test``: 245 passed, 0 failed); residuals below 1.5 mV (R5).
 
 R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
    (stretch), ``model_gain`` (the real-number model, whose S/H takes the held value at PH2S
    with the memory that the core bench measures, against the transistor gain bench at the same
-   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.46 / -1.10 / -1.87 %,
-   gain_neg -1.45 / -1.14 / -1.92 %; model_gain -0.059 / -0.086 / -0.033 % (limit +-2 %): met.
+   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.51 / -1.13 / -1.93 %,
+   gain_neg -1.40 / -1.12 / -1.86 %; model_gain -0.077 / -0.101 / -0.038 % (limit +-2 %): met.
 
 R4. Mid-rail switches are dead at the slow corner
    Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
@@ -48,8 +48,8 @@ R4. Mid-rail switches are dead at the slow corner
    times the capacitance it settles, against its phase's high time; the least number of time
    constants, 0.1 % needs 6.9) and its 250 kHz stretch row; the gain, nonlinearity and residual
    rows at the slow corner. Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
-   at 250 kHz (schematic): met; slow-corner gain -1.12 / -1.12 %, nonlinearity
-   0.013 % FS, residuals 0.06 and -0.66 mV: met.
+   at 250 kHz (schematic): met; slow-corner gain -1.13 / -1.11 %, nonlinearity
+   0.016 % FS, residuals 0.06 and -0.66 mV: met.
 
 R5. The logic judged each code on the first sample
    Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
@@ -58,8 +58,8 @@ R5. The logic judged each code on the first sample
    held-value memory, model/rocap_model_tb.sv, over every C1 - C2 in -310..+310 fF at
    comparator offsets 0 and +-5.25 mV), and the planted fault ``judge_first_sample`` (the R5
    slip itself, which logic_bench must catch). Latest:
-   residual_p230 0.44 / 0.06 / 0.38 mV, residual_m170 -1.01 / -0.66 / -1.41 mV (typ / slow /
-   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.41 / 0.05 / 0.17 and -1.04 /
+   residual_p230 0.37 / 0.06 / 0.38 mV, residual_m170 -1.08 / -0.66 / -1.42 mV (typ / slow /
+   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.34 / 0.05 / 0.16 and -1.10 /
    -0.66 / -0.14 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
    cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
    30 failures (codes a step or more off the ideal), so logic_bench fails; the bench around the
@@ -85,11 +85,10 @@ R8. The calibration residual budget was miscounted
    Fix: comparator sigma(offset) held to the plan's 2.5 mV: the input pair and the latch NMOS
    of ``spice/cmp.spice`` doubled in width. Test: the own row ``cmp_offset`` (``tb/cmpoff.sp``,
    mean +- 3 sigma over 30 mismatch samples within +-7.5 mV, at every corner), the residual
-   rows, and the residual over 30 mismatch seeds. Latest: cmp_offset sigma 1.75 mV, mean +- 3 sigma -5.13..+5.40 mV at typ (the row's corner);
+   rows, and the residual over 30 mismatch seeds. Latest: cmp_offset mean +- 3 sigma -5.14..+5.41 mV at typ (the row's corner; sigma 1.76 mV);
    by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
-   residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``'s command,
-   runs/mc_cal.txt; whole IP, core extracted): -0.76..+2.83 mV, mean 0.79 mV, sigma 0.77 mV
-   (mean +- 3 sigma -1.53..+3.11 mV, limit +-12 mV), 13 periods in every sample: met.
+   residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``, runs/mc_cal.txt;
+   whole IP, core extracted): runs/mc_cal.txt of 7f42f48 (the bench before the breakpoint source's delay and the 8 ns PH2S window): 26 of 30 samples ran to their ends in 13 periods, residuals -0.76..+2.83 mV, mean 0.72 mV, sigma 0.77 mV (mean +- 3 sigma -1.58..+3.02 mV, limit +-12 mV); samples 2, 16, 26 and 20 stopped exactly at CLK's fall (250 and 280 us), the fault that the delay fixed (samples 2 and 20 rerun from their decks with it alone: 1.591 and 1.711 mV, 13 periods); not yet rerun on the present bench
 
 Review of the first landing (F1-F6)
 -----------------------------------
@@ -99,8 +98,8 @@ F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
    cascode bias (MB8 under the diode MB5) that puts the fold node 108 / 131 / 149 mV below VDD
    at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
    ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
-   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.33 / -1.12 /
-   -1.67 %, gain_neg_108 -1.34 / -1.12 / -1.67 %; nonlinearity 0.040 / 0.013 / 0.228 % FS (typ /
+   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.35 / -1.13 /
+   -1.67 %, gain_neg_108 -1.32 / -1.11 / -1.66 %; nonlinearity 0.039 / 0.016 / 0.235 % FS (typ /
    slow / fast at 1.08 V, limit 0.5): met; loop gain at
    1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
    85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
@@ -121,23 +120,30 @@ F3. CDS sampled before the Cf reset opened
    takes the reset sample in the auto-zero state (PH1 open, PHAZ closed), and the gain and
    offset rows. Latest: PH1 -> PHAZ 19.4 / 24.3 / 16.0 ns, PHAZ -> PH2 40.3 / 50.6 / 33.0 ns
    (typ / slow / fast), every gap at least 13.4 ns at the crossings (runs/crossings.txt); noise
-   18.2 / 16.9 / 20.2 uV (estimate); offset mean +- 3 sigma -2.45..+2.75 mV at slow.
+   18.2 / 16.9 / 20.2 uV (estimate); offset mean +- 3 sigma -2.40..+2.79 mV at slow.
 
 F4. Slow-corner stops were Newton divergence at latch decisions
    Fix: bench-only breakpoints (``tb/steps.spice``, generated by ``tb/steps.tcl``); in the first
    cut every 2 ns through 140 ns after CLK falls and 120 ns after it rises, every 4 ns over
    0.9-1.3 us after it falls (PH2S), every 5 ns through the supply ramp; since F10 every 2 ns
    only through the 120 ns after CLK rises (the StrongARM), every 8 ns through 140 ns after it
-   falls, every 16 ns over 0.7-1.3 us (PH2S at every corner and supply), every 10 ns through the
-   ramp. Test: every transient row at every corner completes. Latest: in the clean-clone CI run of 1a62658 (2026-12-24) every transient run at every corner ran to its end (136 ngspice runs, 30 of 30 offset samples at reltol 1e-4). Trials that
-   stopped, each kept in doc/failures.md: every 6 ns after CLK rose (offset, slow); no ramp
-   window (every offset sample and linearity at slow, in the ramp; two cal runs later); the
-   plan's 1 ohm supply (F12).
+   falls, every 16 ns over 0.7-1.3 us (PH2S at every corner and supply); since the second round of doc/benches.md every
+   10 ns through the 2 us supply ramp (the clock held through it) and every 20 ns over the 2 us
+   after it, the periodic source 0.25 ns late, clear of the clock's corners, and the PH2S window
+   every 8 ns. Test: every
+   transient row at every corner completes; make mc-cal and make cal-sweep (F16) over samples
+   and imbalances. Latest: in the clean-clone CI run of a14501a every whole-IP transient at every corner
+   ran to its end (12 cal, 9 gain, 3 linearity, 3 main, 30 offset and 3 supply runs, and the
+   planted faults' 6), as did every case of make cal-sweep at 1e-4 (runs/cal_sweep.txt). Trials that stopped, each kept in doc/failures.md: every 6 ns
+   after CLK rose (offset, slow); no ramp window (every offset sample and linearity at slow, in
+   the ramp; two cal runs later); the rise window cut to 60 ns (offset sample 20 with 1 ohm);
+   the periodic source on the clock's corners (4 of 30 cal samples, exactly at CLK's fall); the
+   PH2S window every 16 ns at reltol 1e-4 (cal at typ, -170 fF); the plan's 1 ohm supply (F12).
 
 F5. A truncated last line that still parsed passed post.tcl
    Fix: ``scripts/measure.tcl`` requires wrdata's field format (the same digit and field count
    on every row) and the final newline. Test: tcltest cases ``read_data-truncated-short``,
-   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (199 of 199).
+   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (245 of 245).
 
 F6. Boosted switches are not needed at 100 kHz
    Fix: R4 closed by a printed settling figure, and the CDS auto-zero switch widened from 1 to
@@ -194,7 +200,15 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    fault sh_wrong_phase aimed at gain_pos; signoff/core.toml run in signoff/rocap.toml's fault tail,
    which leaves most cores idle. Test:
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
-   first cut's figures at every corner (doc/benches.md). Latest: the clean-clone CI run of 1a62658 (2026-12-24, 8 cores): 42 min 0 s, 285.3 core-minutes, both configurations SIGNOFF PASS: within 45 minutes and 300 core-minutes, not the aim of 30 and 200 (doc/benches.md says what separates them; 2 cores would need about 145 minutes). Every shortened figure within its tolerance of the first cut's at every corner (largest: gain_neg_250k at fast 0.079 %, residual_m170_250k at slow 0.08 mV, nonlinearity at fast 0.011 % FS).
+   first cut's figures at every corner (doc/benches.md). Since the third landing the benches
+   were re-set again (design review F14-F18, doc/benches.md's second round) and CI counts CPU
+   time, not core-minutes (F17). Latest: the clean-clone CI run of a14501a (2026-12-25, 8 cores): 38 min 36 s,
+   265.3 CPU-minutes as bash counts every process (F17), both configurations SIGNOFF PASS:
+   within 45 minutes and 300 CPU-minutes, not the aim of 30 and 200 after three recorded
+   attempts (doc/benches.md gives them and what separates the aim; 2 cores would need about 140
+   minutes). Every re-set figure within its tolerance of 1a62658's at every corner (largest:
+   residual_m170 at typ -0.072 mV, gain_pos_250k at fast -0.062 %, nonlinearity at fast
+   +0.008 % FS; doc/benches.md).
 
 F11. The project did not stand alone
    Fix: block budgets in ``doc/budgets.md`` (the architecture's Blocks table), which ``make
@@ -206,21 +220,108 @@ F11. The project did not stand alone
    ``tests/datasheet.test`` (commit-*, run-name*, readme-*), a search of the tree for machine
    paths (``grep -rnE '/tmp/|/work/|/root|[.][.]/shared'`` finds none outside .ci/run's and
    mk/layout.mk's tool locations, each a default that the environment overrides), ``make
-   datasheet`` on the CI run. Latest: the tcltest cases pass (199 of 199); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of 1a62658, named by that commit.
+   datasheet`` on the CI run. Latest: the tcltest cases pass (245 of 245); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of a14501a, named by that commit.
 
 F12. The benches' supply is ideal
-   Open, with its cause: the plan's 1 ohm stopped 4 of about 70 whole-IP runs of the sign-off run
-   of 2026-12-23 (reltol 1e-4), and 4 of 6 runs of the present benches tried with it
-   (2026-12-24, reltol 1e-3, ramp window in place): offset sample 20 at slow, gain at 250 kHz at
-   typ, linearity at fast (node vdd) and main at slow (as the StrongARM decided). The stops come
-   back at the same time with ``.option itl4=40`` and with 20 pF on VDD; offset sample 20 runs
-   at reltol 1e-4. The transient's step control, not the circuit, fails once the supply is not
-   ideal; no smaller case shows ngspice at fault, so the reason is not a 'tool:' one
-   (doc/failures.md). The benches keep the ideal supply; signoff/pending
-   (``bench-supply-impedance``).
+   Open, restated from the runs of 2026-12-24/25: the four cases that had stopped with the plan's
+   1 ohm ran to their ends from the present decks (F15), so the 1 ohm went into every bench
+   (f9e6c0c); the whole sign-off run in CI on a clean clone then stopped 5 of its first 59 runs
+   with "timestep too small", each 1.06-1.19 us after CLK fell, as PH2S closes the
+   sample-and-hold: cal at 250 kHz at slow (-170 and +230 fF) and at typ (-170 fF), gain at
+   250 kHz at slow (node vdd), main at typ (241.06 us). The benches keep the ideal supply
+   (b7e2655); no smaller case shows ngspice at fault, so the reason is not a 'tool:' one
+   (doc/failures.md). signoff/pending (``bench-supply-impedance``). The causes found on the
+   way, each fixed for the ideal supply too: no breakpoints through the ramp and the bias's
+   start-up, the rise window cut short, and the periodic breakpoint source's corners a rounding
+   error from the clock's (a step of 1.25e-19 s); and since those stops, the PH2S window every
+   8 ns, not 16 (a stop with the ideal supply in the same place), which has not been tried with
+   the 1 ohm yet.
 
 F13. The trim array covers about +-303 fF at typ and +-275 fF at fast
    Open: it belongs to the work that draws the trim array; signoff/pending (``trim-range``).
+
+Review of the third landing (F14-F18)
+-------------------------------------
+
+F14. No row read the output pins
+   Fix: the supply bench (``tb/supply.sp``, 9 periods at Cf = 4 pF, dC = +100 fF held from
+   power-up) also averages V(OUTP) - V(OUTN) at the pins and the filter's input BOP - BON over
+   the same two whole periods, 7 to 9, and the own row ``pins`` holds 100 * (ratio - 1) within
+   +-0.2 %, the architecture's gain budget for the buffers and filter together: the filter has
+   no DC path but its own, so once settled the two means are equal, and a first-order lag
+   moves the output's mean by tau/T of its change over the window (at slow, reltol 1e-4, this
+   bench run 14 periods: -0.055 % over period 7, +0.000 % over period 8, within +-0.01 % over
+   each period after). The gain rows give BOP - BON's own sign and gain, so the pins carry
+   both. The planted fault ``lpf_outputs_swapped`` (``tests/faults/lpf_outputs_swapped.patch``:
+   ``xlpf VSS bop bon OUTN OUTP lpf`` in ``spice/rocap.spice``) is aimed at ``spec:pins``.
+   Test: row ``pins`` at every corner; the fault. Latest: pins 0.017 / -0.029 / 0.064 % (typ / slow / fast, limit +-0.2 %): met;
+   ``lpf_outputs_swapped`` caught by spec:pins, -200.06 to -199.97 % at the three corners.
+
+F15. The 1 ohm supply's pending reason rested on decks that no longer ran
+   Run: ``make supply-ohm`` (``mk/ohm.mk``) copies the project, puts 1 ohm between the supply's
+   source and VDD in the copy's ``tb/refs.spice`` and reruns the four cases that had stopped,
+   from the present decks; record ``runs/supply_ohm.txt``. Latest: on the decks of ca21818 (commit
+   87fd9f3, runs/supply_ohm.txt), main at slow, gain at 250 kHz at typ and offset samples 1-20
+   at slow ran to their ends, and linearity at fast stopped at 280 us, exactly at CLK's fall
+   ("timestep too small", node vcmi, the step 1.25e-19 s), the signature that 4 of 30 samples
+   of make mc-cal showed on the same decks; with the breakpoint source 0.25 ns late (fca8ffa;
+   commit 5a63fbb, runs/supply_ohm.txt) all four ran to their ends: main -1.1215 % and main_cf2
+   -1.2115 % at slow (ideal supply, CI of 1a62658: -1.121, -1.211 %), nonlinearity 0.2380 % FS
+   at fast (ideal supply, the deck of d835aaf at 1e-4: 0.2357 % FS), gain_pos_250k -1.508 % and gain_neg_250k
+   -1.401 % at typ, offset over 20 samples -2.64..+3.12 mV (mean +- 3 sigma), every figure of the
+   schematic with the core extracted. The 1 ohm then went into every bench, and the whole
+   sign-off run stopped 5 of its first 59 runs at PH2S (F12): the pending row
+   ``bench-supply-impedance`` stays, its reason restated from that run.
+
+F16. The calibration bench's reltol 1e-3 was checked on nominal runs only
+   Fix: ``tb/cal.sp`` back at reltol 1e-4 (its deck parameter ``rtol``), after ``make
+   cal-sweep`` at 1e-3 stopped 2 of 18 runs and read every fast-corner residual 0.24-0.35 mV
+   high (doc/failures.md). Test: ``make cal-sweep`` (``runs/cal_sweep.txt``: slow and fast,
+   C1 - C2 = -310, -230, -170, -90, 0, +90, +170, +230, +310 fF, each at 1e-4 and at 1e-3, every
+   case that moves by more than 0.1 mV or stops named) and ``make mc-cal``
+   (``runs/mc_cal.txt``: the nominal and 30 mismatch samples at slow, +230 fF, at 1e-4), both
+   made by ``scripts/calrecord.tcl`` from the run folders, not in CI. Latest: ``make cal-sweep`` at d835aaf (2026-12-24,
+   runs/cal_sweep.txt): at 1e-4 every one of the 18 cases ran to its end in 13 periods, the
+   residuals -1.70..+0.84 mV at slow and -3.61..+6.08 mV at fast (limit +-12 mV; +310 fF at fast
+   is past the trim's reach there, F13); at 1e-3 slow -170 fF and fast -230 fF stopped ("timestep
+   too small", 23 ns after CLK rose and 59 ns after it fell) and all 8 other fast cases moved by
+   0.21-0.34 mV, each named in the record. make mc-cal: runs/mc_cal.txt of 7f42f48 (the bench before the breakpoint source's delay and the 8 ns PH2S window): 26 of 30 samples ran to their ends in 13 periods, residuals -0.76..+2.83 mV, mean 0.72 mV, sigma 0.77 mV (mean +- 3 sigma -1.58..+3.02 mV, limit +-12 mV); samples 2, 16, 26 and 20 stopped exactly at CLK's fall (250 and 280 us), the fault that the delay fixed (samples 2 and 20 rerun from their decks with it alone: 1.591 and 1.711 mV, 13 periods); not yet rerun on the present bench
+
+F17. The core-minutes that CI printed were the wall time of four tools, read by a parser
+   Fix: ``.ci/run`` prints at its end, pass or fail, the CPU time of every process it started,
+   from bash's own accounting of its children (``times``: user and system, in CPU-minutes),
+   with the five longest runs still named by their logs; ``scripts/simtime.tcl`` and its tests
+   are gone. Test: the figure printed at the end of ``.ci/run``. Latest: the clean-clone CI run of a14501a printed "CI CPU time of every process started
+   (bash times): user 264.5 + system 0.8 = 265.3 CPU-minutes", which the shell's own ``time`` of
+   the run gave too (user 264.5 min, system 0.9 min), and its five longest runs. The run before
+   it, of 255600b, printed 0.0: ``times`` was read in a command substitution, a subshell with no
+   children of its own; a14501a reads it in .ci/run's own shell (doc/failures.md).
+
+F18. The calibration bench failed a search that the row allows
+   Not fixed in the bench, said plainly: ``tb/cal.sp`` ends 21 periods after RST_N's release
+   and ``scripts/post.tcl`` reads the residual over the whole periods from DONE + 4 to the end,
+   at least 2 of them, so the bench reads a residual only for a search that ends within 15
+   periods of the release; a search of 16 to 32 periods, which the row ``cal_periods`` allows,
+   fails the residual rows unread. The search takes 13 periods at every corner and imbalance
+   simulated (runs/cal_sweep.txt, 13 periods in every completed run). The span stays 21 periods for CI's time (32 + 6 periods would add about
+   17 periods to each of the 12 cal runs, about 40 CPU-minutes at reltol 1e-4). Said in
+   ``tb/cal.sp``'s header and in signoff/pending (``cal-span``).
+
+Review of the second-axis plan (F19-F22) and the realistic sensor (F23)
+-----------------------------------------------------------------------
+
+F19-F22. The shared bias's outputs, the excitation pins per axis, the logic's reset release, the
+second axis's CI budget
+   Open: F19, F20 and F22 belong to the second axis (``rocap2``), which is not built yet. F21
+   (an asynchronous reset released within the flops' removal window can leave ``rtl/rocap_cal.sv``
+   in a state that never reaches done) holds for the one-axis logic today; its fix (a reset
+   synchroniser on PH1, no state from which the engine never finishes, with a logic-bench case
+   for each) is not made yet: signoff/pending (``reset-release``). None of the four has a test
+   yet.
+
+F23. The gain depends on the sensor's parasitics through a weak common-mode loop
+   Open: every row simulates the ideal sensor of ``tb/sensor.spice``; no sensor envelope is
+   stated or simulated yet. signoff/pending (``sensor-envelope``).
 
 Second review of the plan
 -------------------------
@@ -254,4 +355,4 @@ Fix: the code table is fixed in ``spice/feedback.spice``: CF1 CF0 = 00 gives 1 p
 2 pF, 10 and 11 give 4 pF (the spare code maps to a valid value); CALF = 1 forces 1 pF. The own
 row ``main_cf2`` reads the ``main`` bench's own run: after power-up, calibration and the 4 pF
 levels, CF1 CF0 go to 01 with the code held, and its error is held within +-3 % against 2 pF at
-the corner's cap_cmim value. Latest: -1.42 / -1.21 / -1.79 %: met.
+the corner's cap_cmim value. Latest: -1.43 / -1.21 / -1.78 %: met.

@@ -16,8 +16,9 @@
 # The record gives, for each command, signoff's output and, for each run folder, whether ngspice
 # stopped (its log's "Timestep too small" or other fatal line, else "no stop in its log";
 # signoff's own lines say whether each run gave its figures). The
-# record is written whatever the runs did: a stop is its content. About 90 CPU-minutes (the
-# offset samples 50, main 12, linearity 10, gain 5), about 20 minutes on 8 cores (main at slow, the longest run).
+# record is written whatever the runs did: a stop is its content. Its cost, measured at fca8ffa
+# (2026-12-25, OHM_JOBS = 5): 51 CPU-minutes, 13 minutes of wall time (main at slow, about 12
+# minutes, the longest run).
 
 OHM_DIR  := build/supply_ohm
 OHM_JOBS ?= 8

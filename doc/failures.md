@@ -471,3 +471,9 @@ The deck of that run with the PH2S window every 8 ns ran to its end (13 periods,
 -1.0791 mV; every 4 ns: -1.0791 mV too), 9 minutes beside the CI run's load. Fix: the PH2S
 window every 8 ns over 0.7-1.3 us after CLK falls (tb/steps.tcl), 38 more time points a
 period, about 3 %. The five stops of the 1 ohm trial above fell in the same window.
+
+**.ci/run printed 0.0 CPU-minutes (clean-clone CI run of 255600b, 2026-12-25).** Its shell's own
+`time` gave user 273.0 + system 0.9 minutes. Cause: the finish trap read `times` through a
+command substitution, which runs it in a subshell, whose children are none of the run's. Fix:
+`times` writes to build/ci-times.txt from .ci/run's own shell, and the trap reads the file (the
+CI run of a14501a: 265.3 CPU-minutes, as its shell's `time` gave).
