@@ -50,7 +50,7 @@ all: logic-so
 
 # make typ's time estimate, in minutes: the wall time of the main bench at typ in the last
 # sign-off run (build/signoff/rocap/spec/main/typ/, its run.log.cmd to its run.log).
-TYP_MINUTES ?= 10
+TYP_MINUTES ?= 9
 
 # It says first what it runs and for how long, then builds the logic's model and the layout.
 # `signoff sim ... main --corner typ` runs every row of the bench main at typ (main_typ, main and
@@ -67,7 +67,7 @@ typ:
 # make cal's time estimate, in minutes: the wall time of the cal bench at typ, 100 kHz, in the
 # last sign-off run (build/signoff/rocap/spec/cal/typ_mis_2.3e-13/, its run.log.cmd to its
 # run.log); at 250 kHz it simulates the same number of periods.
-CAL_MINUTES ?= 5
+CAL_MINUTES ?= 7
 
 # It checks MIS and FCLK first (scripts/calargs.tcl), says what it runs and for how long, then
 # builds the logic's model and the layout and runs the one calibration that was asked for.

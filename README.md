@@ -150,7 +150,7 @@ of what is not met or not built yet.
 Two commands do all the set-up:
 
 - `make typ`: says what it runs and about how long it takes (one ngspice run of the main bench
-  at the typical corner, about 10 minutes on one core), builds the logic's co-simulation model
+  at the typical corner, about 9 minutes on one core), builds the logic's co-simulation model
   and the core's layout, and runs it: the whole IP from power-up, calibration of +230 fF, then
   +-100 fF at Cf = 4 pF and at Cf = 2 pF, printing the figures of main_typ, main and main_cf2
   when it ends.
