@@ -88,7 +88,7 @@ R8. The calibration residual budget was miscounted
    rows, and the residual over 30 mismatch seeds. Latest: cmp_offset mean +- 3 sigma -5.14..+5.41 mV at typ (the row's corner; sigma 1.76 mV);
    by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
    residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``, runs/mc_cal.txt;
-   whole IP, core extracted): runs/mc_cal.txt of 7f42f48 (the bench before the breakpoint source's delay and the 8 ns PH2S window): 26 of 30 samples ran to their ends in 13 periods, residuals -0.76..+2.83 mV, mean 0.72 mV, sigma 0.77 mV (mean +- 3 sigma -1.58..+3.02 mV, limit +-12 mV); samples 2, 16, 26 and 20 stopped exactly at CLK's fall (250 and 280 us), the fault that the delay fixed (samples 2 and 20 rerun from their decks with it alone: 1.591 and 1.711 mV, 13 periods); a rerun on the present bench (make mc-cal on a14501a, 2026-12-25 from 03:09 UTC, after the CI run) had 19 of its 31 runs done, all in 13 periods, none stopped, residuals -0.11..+2.83 mV, when this was written; its record was not written yet, so runs/mc_cal.txt is still the record of 7f42f48
+   whole IP, core extracted): runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
 
 Review of the first landing (F1-F6)
 -----------------------------------
@@ -285,7 +285,7 @@ F16. The calibration bench's reltol 1e-3 was checked on nominal runs only
    residuals -1.70..+0.84 mV at slow and -3.61..+6.08 mV at fast (limit +-12 mV; +310 fF at fast
    is past the trim's reach there, F13); at 1e-3 slow -170 fF and fast -230 fF stopped ("timestep
    too small", 23 ns after CLK rose and 59 ns after it fell) and all 8 other fast cases moved by
-   0.21-0.34 mV, each named in the record. make mc-cal: runs/mc_cal.txt of 7f42f48 (the bench before the breakpoint source's delay and the 8 ns PH2S window): 26 of 30 samples ran to their ends in 13 periods, residuals -0.76..+2.83 mV, mean 0.72 mV, sigma 0.77 mV (mean +- 3 sigma -1.58..+3.02 mV, limit +-12 mV); samples 2, 16, 26 and 20 stopped exactly at CLK's fall (250 and 280 us), the fault that the delay fixed (samples 2 and 20 rerun from their decks with it alone: 1.591 and 1.711 mV, 13 periods); a rerun on the present bench (make mc-cal on a14501a, 2026-12-25 from 03:09 UTC, after the CI run) had 19 of its 31 runs done, all in 13 periods, none stopped, residuals -0.11..+2.83 mV, when this was written; its record was not written yet, so runs/mc_cal.txt is still the record of 7f42f48
+   0.21-0.34 mV, each named in the record. make mc-cal: runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
 
 F17. The core-minutes that CI printed were the wall time of four tools, read by a parser
    Fix: ``.ci/run`` prints at its end, pass or fail, the CPU time of every process it started,

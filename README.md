@@ -87,7 +87,7 @@ From the sign-off run `build/signoff/rocap` of rocap at commit a14501a (report.j
 <!-- end of results -->
 
 Records beside the sign-off runs, each from its own command: the calibration residual over 30
-mismatch samples at slow, +230 fF (`make mc-cal`, runs/mc_cal.txt: runs/mc_cal.txt of 7f42f48 (the bench before the breakpoint source's delay and the 8 ns PH2S window): 26 of 30 samples ran to their ends in 13 periods, residuals -0.76..+2.83 mV, mean 0.72 mV, sigma 0.77 mV (mean +- 3 sigma -1.58..+3.02 mV, limit +-12 mV); samples 2, 16, 26 and 20 stopped exactly at CLK's fall (250 and 280 us), the fault that the delay fixed (samples 2 and 20 rerun from their decks with it alone: 1.591 and 1.711 mV, 13 periods); a rerun on the present bench (make mc-cal on a14501a, 2026-12-25 from 03:09 UTC, after the CI run) had 19 of its 31 runs done, all in 13 periods, none stopped, residuals -0.11..+2.83 mV, when this was written; its record was not written yet, so runs/mc_cal.txt is still the record of 7f42f48); the calibration
+mismatch samples at slow, +230 fF (`make mc-cal`, runs/mc_cal.txt: runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall); the calibration
 bench over nine imbalances from -310 to +310 fF at slow and fast, at reltol 1e-4 and 1e-3
 (`make cal-sweep`, runs/cal_sweep.txt of d835aaf: at 1e-4 every case ran to its end in 13
 periods, residuals -3.61..+6.08 mV; at 1e-3 two stopped); the four whole-IP cases with the
