@@ -285,7 +285,9 @@ F16. The calibration bench's reltol 1e-3 was checked on nominal runs only
    residuals -1.70..+0.84 mV at slow and -3.61..+6.08 mV at fast (limit +-12 mV; +310 fF at fast
    is past the trim's reach there, F13); at 1e-3 slow -170 fF and fast -230 fF stopped ("timestep
    too small", 23 ns after CLK rose and 59 ns after it fell) and all 8 other fast cases moved by
-   0.21-0.34 mV, each named in the record. make mc-cal: runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
+   0.21-0.34 mV, each named in the record. Not rerun since on the shipped bench, which differs
+   from d835aaf's by the breakpoint source's 0.25 ns delay and the 8 ns PH2S window (the CI run
+   of a14501a ran its 12 cal cases with them, make mc-cal its 31). make mc-cal: runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
 
 F17. The core-minutes that CI printed were the wall time of four tools, read by a parser
    Fix: ``.ci/run`` prints at its end, pass or fail, the CPU time of every process it started,

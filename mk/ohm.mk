@@ -3,7 +3,9 @@
 #
 # The benches' supply is an ideal source (tb/refs.spice; signoff/pending bench-supply-impedance):
 # with VDD through 1 ohm, 4 of 6 runs of an earlier set of decks stopped with "timestep too
-# small" (doc/failures.md). This target reruns those four cases from the present decks. It copies
+# small" (doc/failures.md). This target reruns those four cases from the present decks; they are
+# not the whole sign-off run (at f9e6c0c, with the 1 ohm in every bench, the four ran but 5 other
+# runs stopped as PH2S closed: signoff/pending), so a pass here does not remove the row. It copies
 # the project's tracked files, the built layout and the logic's shared object into
 # build/supply_ohm/tree, puts 1 ohm between the supply's source and VDD in the copy's
 # tb/refs.spice (the ramp and every other source as they are), and runs there, one `signoff sim`
