@@ -43,6 +43,7 @@ include mk/flow.mk
 include mk/model.mk
 include mk/calsweep.mk
 include mk/ohm.mk
+include mk/sensorsweep.mk
 
 .PHONY: all typ cal mc mc-cal test check
 

@@ -69,7 +69,13 @@ namespace eval place {
     # GUARD. Node A of the CDS follows its OTA output through CAZ, so wiring capacitance from A to
     # its own output lands across CAZ, where it does no harm, while capacitance to anything else
     # divides the signal by CAZ / (CAZ + C): 40 fF is 1 %.
-    variable guards {xcds_AP OUTP xcds_AN OUTN}
+    # CMC, the CMFB's control of the OTA's top sources, runs between two VDD wires: their gates'
+    # other side is VDD, so capacitance to VDD only adds to the 2 pF of gate there, while
+    # capacitance to a node that follows the outputs closes a second common-mode loop inside
+    # the cell that no bench port cuts. Without the guard, sorted beside HN in the trunks and in
+    # the cap row's channel, CMC coupled to HN by 30 fF (extracted) and the summing nodes'
+    # common-mode loop gain read 5-6 at 1 kHz against 108-145 on the schematic (tb/loop.sp).
+    variable guards {xcds_AP OUTP xcds_AN OUTN CMC VDD}
 }
 
 # The rows as units: a list of {name kind units}, each unit a dict with

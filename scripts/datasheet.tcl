@@ -1132,6 +1132,20 @@ proc datasheet::markdown {figures} {
         "The calibration logic (rtl/rocap_cal.sv) is clocked by PH1, reads CMPO and drives T5..T0,\
         CALF and done. Hold its RST_N low for at least 8 clock periods after VDD is valid, with CLK\
         running; the calibration then ends within 16 periods and the code holds until the next reset." ""
+    lappend md "## Sensor envelope" "" \
+        "The rows hold for a MEMS die within this envelope (tb/sensor.spice), with the ideal sensor\
+        (C1, C2 and 1 pF pads on MASS, E1 and E2) as its nominal point:" "" \
+        "| Parameter | Range | What it is |" "|---|---|---|" \
+        "| rlead | 0-10 kohm | the proof mass's lead resistance to its pad |" \
+        "| cmass | 0-5 pF | parasitic capacitance of the proof mass to the substrate beyond its pad |" \
+        "| celec | 0-2 pF | the same on each electrode |" "" \
+        "The charge amplifier's dummy on INP (10 pF) matches C1 + C2 only: capacitance that the die\
+        adds on MASS turns the summing nodes' residual common mode into a gain error. The rows\
+        gain_pos_env and gain_neg_env are the gain rows at the envelope's far corner (10 kohm, 5 pF,\
+        2 pF); cm_loop_gain is the summing nodes' common-mode loop gain at 100 Hz and gain_imbalance\
+        the gain's change per picofarad more on MASS (tb/loop.sp). That the far corner is the\
+        envelope's worst of its eight corners, at every process corner and at 100 and 250 kHz, is\
+        the record runs/sensor_sweep.txt (make sensor-sweep), not a sign-off run." ""
     set sims [llength [lsearch -all -exact [lmap r [dict get $ctx runs] {dict get $r kind}] sim]]
     if {$sims} {
         lappend runs "" "[expr {$sims == [llength $runs] ? "All of these are" : "$sims of these are"}]\

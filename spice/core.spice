@@ -9,7 +9,7 @@
 * carries no estimated wire loads (LVS refuses ideal elements); the extraction has the wiring.
 .subckt core VDD VSS INP INN OUTP OUTN IB VCMI VCMO HP HN PH1E PH1EB PHAZ PHAZB PH2 PH2B
 + PH2S PH2SB
-xota VDD VSS INP INN OUTP OUTN CMC IB ota
-xcmfb VDD VSS INP INN OUTP OUTN CMC VCMI IB PH1E PH1EB PH2 PH2B cmfb
+xota VDD VSS INP INN OUTP OUTN CMC IB VBP ota
+xcmfb VDD VSS INP INN OUTP OUTN CMC VCMI VBP PH1E PH1EB PH2 PH2B cmfb
 xcds VDD VSS OUTP OUTN HP HN VCMO PHAZ PHAZB PH2S PH2SB cds
 .ends core

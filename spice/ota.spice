@@ -1,11 +1,18 @@
 * ota: NMOS-input fully differential folded-cascode OTA of the charge amplifier.
 *
-* Ports: VDD VSS INP INN OUTP OUTN CMC IB
+* Ports: VDD VSS INP INN OUTP OUTN CMC IB VBP
 *   INP/INN  summing nodes (input common mode held at VCMI = 0.65 V by the CMFB)
 *   OUTP     rises when INP rises (OUTP is on the INN device's folded branch)
-*   CMC      common-mode control from the CMFB: the gate of every bottom current source
-*   IB       5 uA sourced by the bias block, terminated here in the diode MB1; its voltage is
-*            the bottom sources' gate voltage VBN, which the CMFB takes as its reference for CMC
+*   CMC      common-mode control from the CMFB: the gate of both PMOS top sources M3/M4
+*   IB       5 uA sourced by the bias block, terminated here in the diode MB1; its voltage VBN
+*            is the gate of the bottom sources
+*   VBP      the top sources' mirror gate (the diode MB3, out as a port): the CMFB's reference
+*            for CMC, so that CMC = VBP gives the nominal top-source current
+* Common mode. The CMFB steers the top sources, not the bottom ones: at 15.5 uA in weak
+* inversion they have about ten times the bottom sources' transconductance, so the summing
+* nodes' common-mode loop is about ten times stronger for the gate capacitance it drives
+* (tb/loop.sp tcm_100; the first cut steered the bottom sources and read a loop gain of 5-6 at
+* 100 Hz, extracted, and a gain change of about 0.1 % a picofarad of MASS-to-dummy imbalance).
 *
 * Headroom. In phase 2 OUTN stays at 0.65 V and OUTP alone carries the signal, up to 0.65 +- 0.14
 * V; at VDD = 1.08 V that leaves 0.29 V for the PMOS top source and cascode together. Both are
@@ -17,7 +24,7 @@
 * rest of the supply goes to the cascodes.
 * Currents. The top sources' current is mirrored from MB2/MB3, and the branch current (top
 * minus half the tail) is the small difference of two mirrored currents that the bottom sources
-* must carry at CMC = VBN: MB9 holds MB3 at the top sources' drain voltage and MB10 holds MB2 at
+* must carry at CMC = VBP: MB9 holds MB3 at the top sources' drain voltage and MB10 holds MB2 at
 * MB1's drain voltage (its gate from the replica stack MB12-MB14), so both mirrors copy within
 * about 1 % at every corner. The cascode biases hang from VCP, which needs only IB, so the bias
 * has no state without current.
@@ -26,7 +33,7 @@
 * runs/ota.txt.
 * Junction areas and perimeters follow the kit's finger layout (outer diffusions 0.34 um, shared
 * ones 0.38 um), written out on each device.
-.subckt ota VDD VSS INP INN OUTP OUTN CMC IB
+.subckt ota VDD VSS INP INN OUTP OUTN CMC IB VBP
 
 * --- bias, from the 5 uA into IB ---
 * MB1: diode, W/L = 4/4 at 5 uA: VBN about 0.37 V; L = 4u as every NMOS mirror here.
@@ -75,9 +82,10 @@ XM2 F2 INN TAIL VSS sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd
 * --- folded branches ---
 * M3/M4: PMOS sources, 15.5 uA (11.7 for the pair + the branch). 96/1 in six 16u fingers: weak
 * inversion, Vdsat 0.12-0.14 V against 0.21 V at the former 16/2; their drains sit 0.11-0.15 V
-* below VDD (the self-cascode above).
-XM3 F1 VBP VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
-XM4 F2 VBP VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
+* below VDD (the self-cascode above). Gates on CMC: the CMFB's steered devices (about 230 uS
+* each at typ), with 2 x 96 um2 of gate on CMC that the CMFB's 1 pF sense capacitors outweigh.
+XM3 F1 CMC VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
+XM4 F2 CMC VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
 * M5/M6: PMOS cascodes at 3.7 uA, 128/1 in eight fingers: deep weak inversion (Vdsat about 0.11
 * V at 27 C) so that they keep some gain with 0.14-0.16 V at the top of the swing; L = 1u keeps
 * more gm/gds than 2u at Vds = 0.12-0.15 V.
@@ -86,13 +94,14 @@ XM6 OUTP VCP F2 VDD sg13_lv_pmos w=128u l=1u ng=8 as=29.12p ad=24.32p ps=163.64u
 * M7/M8: NMOS cascodes, L = 2u for intrinsic gain.
 XM7 OUTN VCN S1 VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM8 OUTP VCN S2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* M9/M10: bottom sources, all steered by CMC (two devices a side, for a common-centroid
-* layout). L = 4u for output resistance. W = 1.75u makes them carry the 3.7 uA branch at
-* CMC = VBN: cmc_minus_vbn_mv of tb/blocks/ota_tb.sp within +-5 mV at every corner (1.7u: 3.1,
-* 7.0, -0.7 mV; 1.8u: -2.6, 2.0, -7.1 mV at typ, slow, fast), so that the proportional SC CMFB
-* leaves the summing nodes near VCMI.
-XM9A S1 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XM9B S1 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XM10A S2 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XM10B S2 CMC VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* M9/M10: bottom sources on VBN (two devices a side, for a common-centroid layout). L = 4u for
+* output resistance. W = 1.75u makes them carry the 3.7 uA branch with the top sources at
+* CMC = VBP: cmc_minus_vbp_mv of tb/blocks/ota_tb.sp within +-1 mV at every corner
+* (runs/ota.txt), so that the proportional SC CMFB leaves the summing nodes near VCMI. (Sized
+* when CMC steered them, for cmc_minus_vbn_mv within +-5 mV: 1.7u gave 3.1, 7.0, -0.7 mV and
+* 1.8u -2.6, 2.0, -7.1 mV at typ, slow, fast.)
+XM9A S1 IB VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM9B S1 IB VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM10A S2 IB VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM10B S2 IB VSS VSS sg13_lv_nmos w=1.75u l=4u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 .ends ota

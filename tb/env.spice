@@ -6,7 +6,9 @@
 * Every source reaches the IP through a real impedance: supply and references as tb/refs.spice
 * gives them, the clock through a kit inverter (the source has 1 ns edges), static logic
 * pins through 10 kohm. Outputs load 2 pF each (an ADC driver's input). Sensor: C0 = 5 pF,
-* 1 pF pads on MASS, E1 and E2 (tb/sensor.spice).
+* 1 pF pads on MASS, E1 and E2 (tb/sensor.spice); a deck or a row sets the sensor envelope's
+* parasitics through rlead (proof-mass lead resistance), cmass (more on the proof mass) and celec
+* (more on each electrode), all 0 by default: the ideal sensor.
 .include ../spice/rocap.spice
 .include sensor.spice
 .param tp = {1/fclk}
@@ -21,7 +23,10 @@
 VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
 * the sensor, moved by the node dc_pf
-XSENS e1 e2 mass dc_pf 0 sensor c0=5p mis={mis}
+.param rlead = 0
+.param cmass = 0
+.param celec = 0
+XSENS e1 e2 mass dc_pf 0 sensor c0=5p mis={mis} rl={rlead} cm={cmass} ce={celec}
 * output loads
 COUTP outp 0 2p
 COUTN outn 0 2p

@@ -11,7 +11,8 @@
 * Bench-only 1 GH inductors give the nodes that the frozen switches leave floating their phase-1
 * DC point, and are open at every frequency that matters (R6): output to summing node (the Cf
 * reset switch's DC path), the held CDS nodes H to VCMO, and the core's inner node CMC to
-* VBN + (summing-node common mode - VCMI) (the SC CMFB's settled state).
+* VBP + (summing-node common mode - VCMI) (the SC CMFB's settled state; VBP, the OTA's
+* top-source mirror gate, is a net of core, xcore.vbp).
 * Bench-only probes: AP, AN copy the CDS nodes A inside the core through noiseless unity VCVSs,
 * which load nothing.
 * Inner nodes of the core are named as in its schematic (xcore.cmc, xcore.xcds.ap); signoff
@@ -63,7 +64,7 @@ L1 aop SN 1G
 L2 aon SP 1G
 L3 hp VCMO 1G
 L4 hn VCMO 1G
-BCM cmr VSS V = V(ib) + (V(SP) + V(SN))/2 - 0.65
+BCM cmr VSS V = V(xcore.vbp) + (V(SP) + V(SN))/2 - 0.65
 L5 cmr xcore.cmc 1G
 * bench-only probes of the CDS nodes A
 EAP AP VSS xcore.xcds.ap VSS 1

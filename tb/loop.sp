@@ -12,21 +12,27 @@ Rocap loop bench: stability of the charge amplifier's loops and of an output buf
 *        side) pass no differential signal to CMC.
 *      - phase 2, common-mode loop (pm_cm_deg): the probes inject in phase. The SC CMFB senses
 *        only the summing nodes (CS from INP, INN to CMC), so its loop runs summing-node common
-*        mode -> CS -> CMC -> bottom sources -> output common mode -> Cf -> summing nodes and
+*        mode -> CS -> CMC -> top sources -> output common mode -> Cf -> summing nodes and
 *        passes the ports: the break there cuts the loop that the former break at CMC (inside
 *        the core now) cut. It also cuts the common-mode path through the input pair and its
-*        tail, which the break at CMC left closed and which held that break's |T| flat at about
-*        10 below 10 kHz (with an ideal tail the break at CMC reads as this one: |T| 118 at
-*        1 kHz, 90.5 deg; typ, schematic, by hand on a copy of the former deck, 2026-12-24).
+*        tail, which a break at CMC left closed and which held that break's |T| flat at about
+*        10 below 10 kHz (with an ideal tail the break at CMC read as this one: |T| 118 at
+*        1 kHz, 90.5 deg; typ, schematic, by hand on a copy of the first cut's deck, 2026-12-24).
+*        cm_loop_100 is its |T| at 100 Hz (row cm_loop_gain).
 *      - phase 1, the phase levels turned over: the OTA in unity feedback through the Cf reset
 *        switches with MASS loaded (pm_reset_deg, R7), differential, antiphase as in phase 2.
-*      In the extracted core the held nodes couple inside the cell to CMC (HN, 30 fF) and to
-*      INN (HP 7 fF, HN 2 fF): paths from the outputs back to the OTA through CAZ and the
-*      closed S/H that no port cuts, so they stay closed in the phase-2 measurements. They set
-*      |T| at 1 kHz (common mode 4.9-6.1 against 108-145 on the schematic, differential 510-650
-*      against 840-1030 over the corners; signoff sim, 2026-12-24); the crossovers move little,
-*      and the common-mode margin reads about 10 deg more (typ, extracted: 90.7 deg with the
-*      30 fF taken out, by hand on a copy of the run's netlist).
+*      - phase 2 again: the gain's change per picofarad more on MASS (imb_pct_pf, row
+*        gain_imbalance; described at its runs below).
+*      In the extracted core, wiring couples nodes that follow the outputs back to the OTA inside
+*      the cell, where no port cuts them: the held node HP to INN (8 fF) and HN to INN (5 fF)
+*      through CAZ and the closed S/H, and the outputs, nodes A and H to CMC (1.9 fF together).
+*      CMC is the common-mode loop's high-gain node (about 5600 from CMC to the output common
+*      mode at 100 Hz), so its 1.9 fF close a second common-mode loop inside the cell, which
+*      holds the gain from the summing nodes' common mode to the outputs' to about
+*      2 CS / 1.9 fF; with the CMFB's 2 pF sense capacitors the summing
+*      nodes' common-mode loop reads 207-282 at 100 Hz extracted (signoff sim, 2026-12-25). The
+*      first cut, whose CMC ran beside HN with 30 fF, read 4.9-6.1 at 1 kHz against 108-145 on
+*      its schematic (layout/place.tcl now runs CMC between two VDD wires).
 *   C  an output buffer at unity gain driving its filter, the comparator and the 2 pF load
 *      (pm_buf_deg), broken at its inverting input.
 * Each loop is measured by Middlebrook's double injection (a series voltage run and a shunt
@@ -74,6 +80,10 @@ IIAN 0 jan 0 ac 0
 VXC gc jc 0 ac 0
 VYC jc boc 0
 IIC 0 jc 0 ac 0
+* The sensor envelope's imbalance (imb_pct_pf): a bench-only test current into MASS (the network's
+* summing node inn), and a bench-only capacitor on MASS, 1 aF and then 1 pF more
+IIMB 0 inn dc 0 ac 0
+CIMB inn 0 1e-18
 
 * The bias blocks' zero-current state is also a DC solution: these initial guesses (not
 * constraints) start the operating point in the running state, as the start-up circuit does.
@@ -174,6 +184,7 @@ let pbuf = 180 + 180/pi*cph(tbuf)
 let pcm = 180 + 180/pi*cph(tcm)
 meas ac tdm_1k find mdm at=1k
 meas ac tcm_1k find mcm at=1k
+meas ac tcm_100 find mcm at=100
 meas ac fc_dm when mdm=1
 meas ac fc_reset when mrs=1
 meas ac fc_buf when mbuf=1
@@ -191,7 +202,8 @@ print pm_buf_deg
 if $ok2 = 1
   let pm_dm_deg = pm_dm
   let pm_cm_deg = pm_cm
-  print pm_dm_deg pm_cm_deg
+  let cm_loop_100 = tcm_100
+  print pm_dm_deg pm_cm_deg cm_loop_100
 else
   echo "phase 2: summing nodes outside VCMI +- 20 mV or nodes A outside VCMO +- 5 mV: no phase-2 margins printed"
 end
@@ -200,6 +212,45 @@ if $ok1 = 1
   print pm_reset_deg
 else
   echo "phase 1: summing nodes outside VCMI +- 20 mV, nodes A outside VCMO +- 5 mV or phase levels not turned over: no phase-1 margin printed"
+end
+* ---- phase 2 again: the gain's change per picofarad more on MASS (imb_pct_pf) ----
+* A MEMS die adds capacitance on MASS that the dummy on INP does not follow (tb/sensor.spice).
+* Half of the sensor's charge is common mode on the summing nodes; whatever common mode the
+* loop leaves there, times the capacitance that MASS has more than the dummy side, lands on Cf
+* as a differential error, and the differential loop's feedback factor drops a little too.
+* Read: a 1 A ac test current into MASS, the charge amplifier's output V(aop) - V(aon) at
+* 100 Hz, where the OTA's loops have their full gain, with 1 aF and with 1 pF more on MASS:
+* imb_pct_pf = 100 * (|V(1 pF)| / |V(1 aF)| - 1), per picofarad. Figure at Cf = 4 pF, the gain
+* rows' setting. Printed only with the phase-2 operating point checked (ok3).
+alter @VPH1[dc] = 0
+alter @VPH1B[dc] = $vv
+alter @VPH1E[dc] = 0
+alter @VPH1EB[dc] = $vv
+alter @VPH2[dc] = $vv
+alter @VPH2B[dc] = 0
+alter @VPH2S[dc] = $vv
+alter @VPH2SB[dc] = 0
+op
+set ok3 = 0
+if abs(v(inp) - 0.65) < 0.02 & abs(v(inn) - 0.65) < 0.02 & abs(v(apa) - v(vcmo)) < 0.005 & abs(v(ana) - v(vcmo)) < 0.005
+  if abs(v(ph2) - v(hi)) < 0.001 & abs(v(ph2s) - v(hi)) < 0.001 & abs(v(ph1b) - v(hi)) < 0.001 & abs(v(ph1eb) - v(hi)) < 0.001
+    set ok3 = 1
+  end
+end
+alter @IIAP[acmag] = 0
+alter @IIAN[acmag] = 0
+alter @IIMB[acmag] = 1
+ac lin 1 100 100
+let g0 = mag(v(xa.aop) - v(xa.aon))
+alter CIMB = 1.000001p
+ac lin 1 100 100
+let g1 = mag(v(xa.aop) - v(xa.aon))
+let imb = 100*(g1/ac7.g0 - 1)
+if $ok3 = 1
+  let imb_pct_pf = imb
+  print imb_pct_pf
+else
+  echo "phase 2 (again): summing nodes outside VCMI +- 20 mV, nodes A outside VCMO +- 5 mV or phase levels not back: no imb_pct_pf printed"
 end
 .endc
 .end

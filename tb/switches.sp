@@ -6,8 +6,8 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 *   VCMO = 0.55 V: node A of the CDS in its auto-zero reset;
 *   VCMO +- 0.2 V: node A and the held node in phase 2 (the S/H switch at 0.35 .. 0.75 V, in
 *   0.1 V steps; its worst R_on is used);
-*   VBN: the OTA's IB diode voltage with 5 uA (spice/ota.spice, from the operating point at this
-*   corner), where the CMFB holds CMC and recharges its control side.
+*   VBP: the OTA's top-source mirror gate with 5 uA into IB (spice/ota.spice, from the operating
+*   point at this corner), where the CMFB holds CMC and recharges its control side.
 * One ac test current at 10 kHz into the switched node gives Y = 1/R_on + j*w*C: R_on = 1/Re(Y)
 * and C = Im(Y)/w, the node's whole capacitance to ac ground with its junctions. Nodes inside a
 * block are reached by name (xcr.ap); the test nodes of different configurations are on
@@ -16,11 +16,11 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 *   sh     CDS S/H (PH2S), AP to HP;              tau = R_on * C(AP) C(HP) / (C(AP) + C(HP))
 *   cm1    CMFB phase 1 (PH1E): CR from OUTN to CMC through two switches in series;
 *                                                 tau = (R_on(RA-OUTN) + R_on(RB-CMC)) * C(RA)
-*   cm2    CMFB phase 2 (PH2): CR from VCMI to VBN; tau = (R_on(RA-VCMI) + R_on(RB-VBN)) * C(RA)
+*   cm2    CMFB phase 2 (PH2): CR from VCMI to VBP; tau = (R_on(RA-VCMI) + R_on(RB-VBP)) * C(RA)
 *   cf     Cf reset (PH1), INN to OUTP at Cf = 4 pF (CF1 CF0 = 10); tau = R_on * C(INN), with
 *          INN loaded as MASS is in the IP (spice/rocap.spice): the sensor's C1 and C2 to their
 *          electrodes and its 1 pF pad (tb/sensor.spice), the trim array with every unit off, and
-*          the 50 fF wire estimate. Not in C here: the OTA's input gate and the CMFB's 250 fF
+*          the 50 fF wire estimate. Not in C here: the OTA's input gate and the CMFB's 1 pF
 *          sense capacitor to CMC, which the whole-IP benches carry.
 * Phase windows: the phase generator spice/phases.spice at 100 kHz and at 250 kHz (two copies,
 * each clocked through a kit inverter, an ideal 5 uA into IB through 1 kohm (the bias block's
@@ -49,10 +49,11 @@ VHI HI 0 {vdd}
 VLO LO 0 0
 VCMI VCMI 0 0.65
 VCMO VCMO 0 0.55
-* VBN: the OTA's bias diode voltage, copied by an ideal VCVS, so that VBN is an ac ground
-IIB VDD VBNOTA 5u
-XOTA VDD 0 VCMI VCMI VCMI VCMI VBNOTA VBNOTA ota
-EVBN VBN 0 VBNOTA 0 1
+* VBP: the OTA's top-source mirror gate, copied by an ideal VCVS, so that VBP is an ac ground
+* (CMC on VBP: the top sources at their nominal current)
+IIB VDD IBOTA 5u
+XOTA VDD 0 VCMI VCMI VCMI VCMI VBPOTA IBOTA VBPOTA ota
+EVBP VBP 0 VBPOTA 0 1
 * S/H node voltages: VCMO +- 0.2 V in 0.1 V steps, one block copy each
 VSH1 VSH1 0 0.35
 VSH2 VSH2 0 0.45
@@ -81,11 +82,11 @@ ISH3 0 xcs3.ap dc 0 ac 1
 ISH4 0 xcs4.ap dc 0 ac 1
 ISH5 0 xcs5.ap dc 0 ac 1
 * --- CMFB in phase 1 (PH1E = VDD): RA1 to OUTN (R_on, C(RA1)); RB2 to CMC (R_on) ---
-XM1 VDD 0 VCMI VCMI VCMI VCMI VBN VCMI VBN HI LO LO HI cmfb
+XM1 VDD 0 VCMI VCMI VCMI VCMI VBP VCMI VBP HI LO LO HI cmfb
 IM1A 0 xm1.ra1 dc 0 ac 1
 IM1B 0 xm1.rb2 dc 0 ac 1
-* --- CMFB in phase 2 (PH2 = VDD): RA1 to VCMI; RB2 to VBN ---
-XM2 VDD 0 VCMI VCMI VCMI VCMI VBN VCMI VBN LO HI HI LO cmfb
+* --- CMFB in phase 2 (PH2 = VDD): RA1 to VCMI; RB2 to VBP ---
+XM2 VDD 0 VCMI VCMI VCMI VCMI VBP VCMI VBP LO HI HI LO cmfb
 IM2A 0 xm2.ra1 dc 0 ac 1
 IM2B 0 xm2.rb2 dc 0 ac 1
 * --- feedback at Cf = 4 pF (CF1 = 1, CF0 = 0, CALF = 0), reset on (PH1 = VDD): INN to OUTP ---
@@ -153,7 +154,7 @@ CSTB_2 STB_2 0 0.3p
 set num_threads=1
 let bad = 0
 * results live in the constant plot, so that each analysis's plot may come and go
-let vbn_v = 0
+let vbp_v = 0
 let r_az_kohm = 0
 let c_a_pf = 0
 let c_h_pf = 0
@@ -162,7 +163,7 @@ let v_sh_worst = 0
 let r_cm_outn_kohm = 0
 let r_cm_cmc_kohm = 0
 let r_cm_vcmi_kohm = 0
-let r_cm_vbn_kohm = 0
+let r_cm_vbp_kohm = 0
 let c_r_pf = 0
 let r_cf_kohm = 0
 let c_cf_pf = 0
@@ -183,7 +184,7 @@ let r_cm_cmc_kohm = 1e-3/real(y)
 let y = 1/v(xm2.ra1)
 let r_cm_vcmi_kohm = 1e-3/real(y)
 let y = 1/v(xm2.rb2)
-let r_cm_vbn_kohm = 1e-3/real(y)
+let r_cm_vbp_kohm = 1e-3/real(y)
 let y = 1/v(finn)
 let r_cf_kohm = 1e-3/real(y)
 let c_cf_pf = 1e12*imag(y)/w
@@ -221,11 +222,11 @@ end
 destroy all
 
 * phase windows
-save v(vdd) v(vbnota) v(phaz_1) v(ph2s_1) v(ph1e_1) v(ph2_1) v(ph1_1) v(phaz_2) v(ph2s_2) v(ph1e_2)
+save v(vdd) v(vbpota) v(phaz_1) v(ph2s_1) v(ph1e_1) v(ph2_1) v(ph1_1) v(phaz_2) v(ph2s_2) v(ph1e_2)
 + v(ph2_2) v(ph1_2)
 tran 1n 25u 0 20n
 let half = v(vdd)[0]/2
-let vbn_v = v(vbnota)[0]
+let vbp_v = v(vbpota)[0]
 * each phase's first rise after 10 us (100 kHz) or 8 us (250 kHz), then its next fall; a
 * measure that finds no point leaves its sentinel at -1
 let from1 = 10u
@@ -293,7 +294,7 @@ let w_ph1_250k_us = 1e6*(f2_ph1 - r2_ph1)
 let tau_az_ns = r_az_kohm*c_a_pf
 let tau_sh_ns = r_sh_kohm*c_a_pf*c_h_pf/(c_a_pf + c_h_pf)
 let tau_cm1_ns = (r_cm_outn_kohm + r_cm_cmc_kohm)*c_r_pf
-let tau_cm2_ns = (r_cm_vcmi_kohm + r_cm_vbn_kohm)*c_r_pf
+let tau_cm2_ns = (r_cm_vcmi_kohm + r_cm_vbp_kohm)*c_r_pf
 let tau_cf_ns = r_cf_kohm*c_cf_pf
 let n_az_100k = 1e3*w_phaz_100k_us/tau_az_ns
 let n_sh_100k = 1e3*w_ph2s_100k_us/tau_sh_ns
@@ -319,7 +320,7 @@ let all250[3] = n_cm2_250k
 let all250[4] = n_cf_250k
 let min_tau_100k = vecmin(all100)
 let min_tau_250k = vecmin(all250)
-print vbn_v r_az_kohm r_sh_kohm v_sh_worst r_cm_outn_kohm r_cm_cmc_kohm r_cm_vcmi_kohm r_cm_vbn_kohm r_cf_kohm
+print vbp_v r_az_kohm r_sh_kohm v_sh_worst r_cm_outn_kohm r_cm_cmc_kohm r_cm_vcmi_kohm r_cm_vbp_kohm r_cf_kohm
 print c_a_pf c_h_pf c_r_pf c_cf_pf
 print tau_az_ns tau_sh_ns tau_cm1_ns tau_cm2_ns tau_cf_ns
 print w_phaz_100k_us w_ph2s_100k_us w_ph1e_100k_us w_ph2_100k_us w_ph1_100k_us

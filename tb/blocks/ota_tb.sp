@@ -10,12 +10,13 @@ ota_tb: open-loop gain of the OTA at the centre and over the phase-2 output swin
 *     by a tanh to +-0.1 V and +-0.3 V: unbounded, the operating point settled with CMC at
 *     -190 V). The servo reaches the inputs and CMC through 1 GH into 1 F, so it is open above a
 *     few microhertz.
-*   - ac: CMC = VBN + 10 * (error). VK = 1 holds the output common mode at 0.65 V (the centre
+*   - ac: CMC = VBP + 10 * (error). VK = 1 holds the output common mode at 0.65 V (the centre
 *     point); VK = 0 holds OUTN at 0.65 V, as the charge amplifier does in phase 2,
 *     where the CMFB holds the summing nodes at VCMI, OUTN follows INP through its Cf and OUTP
 *     alone carries the signal: the gain read there is the one that the OUTP half sets.
 * Figures:
-*   cmc_minus_vbn_mv  the CMC that the OTA needs beyond VBN (the SC CMFB's residue), centre
+*   cmc_minus_vbp_mv  the CMC that the OTA needs beyond VBP, its top-source mirror gate (the
+*                     SC CMFB's residue), centre
 *   idd_ua            current from VDD, centre
 *   a0_db ugb_hz pm_ol_deg  centre, output common mode held: gain at 10 Hz, unity-gain
 *                     frequency and phase margin (phase at UGB + 180)
@@ -45,16 +46,16 @@ lfc fc fcl 1G
 cfc fcl 0 1
 binp inp 0 v = v(cm) + 0.5*v(fbl) + 0.5*v(vac)
 binn inn 0 v = v(cm) - 0.5*v(fbl) - 0.5*v(vac)
-x1 vdd 0 inp inn outp outn cmc ib ota
-bcmc cmc 0 v = v(ib) + v(fcl) + 10*(v(k)*(v(outp) + v(outn) - 1.3) + (1 - v(k))*2*(v(outn) - 0.65))
+x1 vdd 0 inp inn outp outn cmc ib vbp ota
+bcmc cmc 0 v = v(vbp) + v(fcl) + 10*(v(k)*(v(outp) + v(outn) - 1.3) + (1 - v(k))*2*(v(outn) - 0.65))
 cl1 outp 0 2p
 cl2 outn 0 2p
 .control
 * --- centre, output common mode held (op1, ac1) ---
 op
-let cmc_minus_vbn_mv = 1e3*(v(cmc) - v(ib))
+let cmc_minus_vbp_mv = 1e3*(v(cmc) - v(vbp))
 let idd_ua = -1e6*i(vdd)
-print cmc_minus_vbn_mv idd_ua
+print cmc_minus_vbp_mv idd_ua
 print v(x1.f1) v(x1.s1) v(x1.tail) v(x1.vcp) v(x1.vbp) v(x1.vcn)
 ac dec 20 10 1g
 let ad = v(outp) - v(outn)

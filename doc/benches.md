@@ -24,11 +24,11 @@ the filter and the top's wiring from it to the pins are read too (design review 
 | bench | rows | what it simulates | span | wall time, one run (the clean-clone CI run of a14501a (2026-12-25)) |
 |---|---|---|---|---|
 | main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 527-550 s |
-| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108 (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz | transient, 19.7 periods; reltol 1e-4 | 220-259 s |
+| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 220-259 s |
 | linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 581-617 s |
 | offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-4 | 60-78 s a sample |
 | cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 372-470 s |
-| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection | op + 6 ac sweeps, 100 Hz-1 GHz | 7-8 s |
+| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 7-8 s |
 | startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
 | supply | supply, pins | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9 | transient, 9 periods; reltol 1e-3 | 82-93 s |
 | noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset sample in the auto-zero state, the signal sample in phase 2 | 2 op + 3 noise sweeps | 4-5 s |

@@ -145,6 +145,49 @@ kept as a control variable; phase 1 prints its levels and gives no margin unless
 over. `signoff sim ... loop`, 2026-12-24: 88.4 / 92.6 / 88.2 deg extracted, 89.4 / 94.3 /
 89.1 deg schematic (typ / slow / fast; limit 45).
 
+**Gain 1.4 % lower with a real MEMS die (gain bench, fast, extracted first cut).** Cause: the
+summing nodes' common-mode loop was weak, so the half of the sensor's charge that is common mode
+moved the summing nodes' common mode, and the capacitance that a die adds on MASS but not on the
+dummy side turned it into a differential error: 5 pF more on the proof mass took gain_pos from
+-1.56 to -2.09 % (-0.105 % a pF), and the whole envelope (10 kohm, 5 pF, 2 pF more on each
+electrode) to -2.50 %; the electrodes' 2 pF alone moved nothing (hand runs of tb/gain.sp's deck
+from a signoff sim of the working tree on 0e8c27d, 2026-12-25). Two reasons, both found by hand-made AC runs of
+tb/loop.sp's frozen circuit with a test charge on MASS: (1) CMC steered only the bottom sources,
+3.7 uA each, with about a tenth of the top sources' transconductance; (2) in the layout CMC ran
+beside HN, the held output, in the trunks and the cap row's channel (sorted next to it): 30 fF,
+which closed a second common-mode loop inside the cell from the outputs back to CMC, and held
+the first to a gain of 5-6 extracted against about 100 on the schematic. Fix: CMC steers the
+PMOS top sources (spice/ota.spice; the CMFB's reference becomes their mirror gate VBP), the
+CMFB's sense and refresh capacitors are 2 pF (spice/cmfb.spice), and CMC runs between two VDD
+wires (layout/place.tcl). On the way: with 250 fF, the top sources' 2 pF of gate took half the
+sensed common mode (-0.016 % a pF, typ, schematic); with 1 pF the extracted core read -0.024 % a
+pF at fast, because even the remaining 1.9 fF from the outputs, nodes A and H to CMC are a second
+loop worth about 1.4 against CMC's gain of about 5600 to the output common mode; 2 pF: -0.011 /
+-0.013 / -0.016 % a pF (slow / typ / fast, extracted, signoff sim loop, 2026-12-25; row
+gain_imbalance, limit 0.02), common-mode loop gain 282 / 253 / 207 at 100 Hz (row
+cm_loop_gain). Moving the sense capacitors to the cap row's ends, away from the auto-zero array,
+changed nothing on CMC and put HP beside INN for a longer run (HP to INN 20 fF, the differential
+loop gain halved): taken back.
+
+**The lead resistance's cost (gain bench, fast).** Cause, as the runs show it: it is a settling
+error, not a change of the settled gain. A resistance in series with the sensor changes nothing
+at DC, so the sampled value can only move by what has not settled when PH2S opens; through the
+lead, the sensor's 10 pF reach MASS with a delay, and the weak common-mode loop of the first cut
+(crossover 0.32 MHz extracted, a time constant of about 0.5 us) was the slowest mode left. With
+10 kohm, the first cut's gain_pos moved by -0.13 % at 100 kHz and -0.86 % at 250 kHz (shorter
+windows); with the common-mode loop above (its 1 pF version: crossover 1.8-2.2 MHz extracted) the same lead
+moved the schematic's gain_pos by -0.02 % at 250 kHz (fast; hand runs, 2026-12-25). The far corner of
+the envelope is held by the rows gain_pos_env and gain_neg_env; runs/sensor_sweep.txt gives every
+corner of it.
+
+**A leakage into CMC ramps the summing nodes' common mode in each phase (transient, fast).**
+Cause: with CMC on the top sources' 2 pF of gate, about 0.5 nA at 85 C (fast) flows into CMC,
+which only the sense capacitors hold: the summing nodes' common mode ramps by I*t/(2 CS) over
+phase 2, 4.2 mV with 250 fF and 1.1 mV with 1 pF (schematic, 5 pF more on MASS); with the
+imbalance on MASS this moves the zero level (-0.27 mV a pF at fast with 1 pF). Fix: the 2 pF
+sense capacitors halve it again (not simulated on its own); the calibration's search nulls the
+output at rest, and this zero level with it.
+
 ## Output path and bias
 
 **Comparator favoured its previous decision (cmp bench, all 8 decisions at +-0.5 and +-2 mV
