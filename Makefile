@@ -13,6 +13,9 @@
 #   make cal-sweep      the calibration bench at slow and fast, 100 kHz, C1 - C2 over
 #                       -310..+310 fF (9 values), at reltol 1e-4 (the bench's own) and 1e-3;
 #                       recorded in runs/cal_sweep.txt (mk/calsweep.mk)
+#   make sensor-sweep   the gain bench at the sensor envelope's eight corners (tb/sensor.spice),
+#                       at typ, slow and fast, 100 and 250 kHz: runs/sensor_sweep.txt
+#                       (mk/sensorsweep.mk)
 #   make model          the model's bench at every corner, then its 200 Hz sine and its
 #                       calibration over -310..+310 fF: runs/model.txt (mk/model.mk)
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus

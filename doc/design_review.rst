@@ -24,6 +24,9 @@ R1. Gain depends on the mismatch between the two input networks
    -1.43 / -1.21 / -1.78 %: met. The own rows at 1.08 V: gain_pos_108 -1.35 / -1.13 / -1.67 %,
    gain_neg_108 -1.32 / -1.11 / -1.66 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
    -0.1 % on the schematic, -1.1 to -1.5 % extracted).
+   That the gain does not depend on how well the dummy matches MASS holds only as far as the
+   summing nodes' common-mode loop is strong: F23, whose rows hold the gain for the sensor
+   envelope's capacitance on MASS.
 
 R2. The output sign was inverted
    Fix: E1 = VEXH outside phase 2 (``spice/drive.spice``); trim units with T5 = 1 step like E2;
@@ -322,8 +325,26 @@ second axis's CI budget
    yet.
 
 F23. The gain depends on the sensor's parasitics through a weak common-mode loop
-   Open: every row simulates the ideal sensor of ``tb/sensor.spice``; no sensor envelope is
-   stated or simulated yet. signoff/pending (``sensor-envelope``).
+   Fix: a sensor envelope, stated in the datasheet and in ``tb/sensor.spice`` as the deck
+   parameters ``rlead`` (0-10 kohm of proof-mass lead), ``cmass`` (0-5 pF more on the proof
+   mass) and ``celec`` (0-2 pF more on each electrode), the ideal sensor its nominal point. The
+   summing nodes' common-mode loop made strong: the CMFB steers the OTA's PMOS top sources
+   (about ten times the bottom sources' transconductance; ``spice/ota.spice``), its sense and
+   refresh capacitors are 2 pF (``spice/cmfb.spice``), and in the layout CMC runs between two
+   VDD wires (``layout/place.tcl``), where it had run beside HN with 30 fF, which closed a second
+   common-mode loop inside the cell (doc/failures.md). The lead resistance's cost was a
+   settling error of the first cut's slow common-mode loop (doc/failures.md). Test: the own
+   rows ``cm_loop_gain`` (``tb/loop.sp``: |T| of the common-mode loop at 100 Hz, at least 100)
+   and ``gain_imbalance`` (the charge amplifier's gain change per picofarad more on MASS, a
+   test charge at 100 Hz, within +-0.02 % a pF), ``gain_pos_env`` and ``gain_neg_env`` (the gain
+   rows at the envelope's far corner), all at every corner; ``make sensor-sweep``
+   (``runs/sensor_sweep.txt``, not in CI: the gain bench at every one of the envelope's eight
+   corners, at every process corner and at 100 and 250 kHz, which names the worst).
+   Latest (signoff sim, 2026-12-25, extracted core, before the CI run): cm_loop_gain 253 / 282
+   / 207, gain_imbalance -0.0126 / -0.0106 / -0.0156 % a pF (typ / slow / fast); at fast
+   gain_pos_env -1.51 % and gain_neg_env -1.56 % against gain_pos -1.38 % and gain_neg -1.43 %.
+   The first cut's loop read 4.9-6.1 at 1 kHz (tcm_1k, 2026-12-24), and its gain changed by
+   -0.053 % a pF at typ and -0.072 % at fast (hand-made ac runs of its loop deck, 2026-12-25).
 
 Second review of the plan
 -------------------------

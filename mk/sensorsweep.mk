@@ -20,27 +20,39 @@ SWEEP_JOBS    ?= 3
 SWEEP_CORNERS := typ:1.2 slow:1.08 fast:1.32
 SWEEP_AT      := --at fclk=100e3,250e3 --at rlead=0,10k --at cmass=0,5p --at celec=0,2p
 
-.PHONY: sensor-sweep
+.PHONY: sensor-sweep sensor-sweep-record
+
+# The record alone, from the run folders that make sensor-sweep left in build/sensor_sweep/
+# (its commands and start are kept there beside them).
+define sweep_record
+	@set -e; \
+	status=""; for cv in $(SWEEP_CORNERS); do c=$${cv%%:*}; \
+	  if [ -s $(SWEEP_DIR)/$$c.status ]; then status="$$status $$c $$(cat $(SWEEP_DIR)/$$c.status)"; \
+	  else status="$$status $$c not kept"; fi; done; \
+	echo "make sensor-sweep: signoff exited:$$status; writing runs/sensor_sweep.txt"; \
+	tclsh scripts/sensorsweep.tcl -out runs/sensor_sweep.txt -command "$$(cat $(SWEEP_DIR)/commands)" \
+	  -commit "$$(cat $(SWEEP_DIR)/commit)" -started "$$(cat $(SWEEP_DIR)/started)" -status "$$status" \
+	  -corners typ,slow,fast -fclks 100e3,250e3 \
+	  $(SWEEP_DIR)/typ $(SWEEP_DIR)/slow $(SWEEP_DIR)/fast
+endef
 
 sensor-sweep: layout
 	rm -rf $(SWEEP_DIR)
 	mkdir -p $(SWEEP_DIR) runs
 	@set -e; \
-	commit=$$(git rev-parse --short HEAD); \
-	dirty=$$(git status --porcelain --untracked-files=no | wc -l); \
-	started=$$(date -u '+%F %H:%M'); \
-	cmds=""; pids=""; \
+	echo "$$(git rev-parse --short HEAD) ($$(git status --porcelain --untracked-files=no | wc -l) tracked files changed)" > $(SWEEP_DIR)/commit; \
+	date -u '+%F %H:%M' > $(SWEEP_DIR)/started; \
+	cmds=""; \
 	for cv in $(SWEEP_CORNERS); do \
 	  c=$${cv%%:*}; v=$${cv#*:}; \
 	  cmd="$(SIGNOFF) sim signoff/rocap.toml gain --corner $$c --at vdd=$$v $(SWEEP_AT) -j $(SWEEP_JOBS) --out $(SWEEP_DIR)/$$c"; \
 	  echo "make sensor-sweep: $$cmd"; \
 	  cmds="$$cmds; $$cmd"; \
-	  ( $$cmd > $(SWEEP_DIR)/$$c.log 2>&1; echo $$? > $(SWEEP_DIR)/$$c.status ) & \
+	  ( st=0; $$cmd > $(SWEEP_DIR)/$$c.log 2>&1 || st=$$?; echo $$st > $(SWEEP_DIR)/$$c.status ) & \
 	done; \
-	wait; \
-	status=""; for cv in $(SWEEP_CORNERS); do c=$${cv%%:*}; status="$$status $$c $$(cat $(SWEEP_DIR)/$$c.status)"; done; \
-	echo "make sensor-sweep: signoff exited:$$status; writing runs/sensor_sweep.txt"; \
-	tclsh scripts/sensorsweep.tcl -out runs/sensor_sweep.txt -command "$${cmds#; }" \
-	  -commit "$$commit ($$dirty tracked files changed)" -started "$$started" -status "$$status" \
-	  -corners typ,slow,fast -fclks 100e3,250e3 \
-	  $(SWEEP_DIR)/typ $(SWEEP_DIR)/slow $(SWEEP_DIR)/fast
+	echo "$${cmds#; }" > $(SWEEP_DIR)/commands; \
+	wait
+	$(sweep_record)
+
+sensor-sweep-record:
+	$(sweep_record)

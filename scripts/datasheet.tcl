@@ -1143,9 +1143,11 @@ proc datasheet::markdown {figures} {
         adds on MASS turns the summing nodes' residual common mode into a gain error. The rows\
         gain_pos_env and gain_neg_env are the gain rows at the envelope's far corner (10 kohm, 5 pF,\
         2 pF); cm_loop_gain is the summing nodes' common-mode loop gain at 100 Hz and gain_imbalance\
-        the gain's change per picofarad more on MASS (tb/loop.sp). That the far corner is the\
-        envelope's worst of its eight corners, at every process corner and at 100 and 250 kHz, is\
-        the record runs/sensor_sweep.txt (make sensor-sweep), not a sign-off run." ""
+        the gain's change per picofarad more on MASS (tb/loop.sp). The record runs/sensor_sweep.txt\
+        (make sensor-sweep, not a sign-off run) gives the gain bench at all eight corners of the\
+        envelope, at every process corner and at 100 and 250 kHz, and names the worst point of\
+        each: the far corner wherever every point was read (one run stopped there, at fast and\
+        100 kHz: signoff/pending)." ""
     set sims [llength [lsearch -all -exact [lmap r [dict get $ctx runs] {dict get $r kind}] sim]]
     if {$sims} {
         lappend runs "" "[expr {$sims == [llength $runs] ? "All of these are" : "$sims of these are"}]\

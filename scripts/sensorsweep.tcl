@@ -147,7 +147,7 @@ proc sensorsweep::collect {dirs corners fclks} {
 # The record's text.
 proc sensorsweep::record {runs corners fclks header} {
     variable envelope
-    set out $header
+    set out [list $header]
     set far [list [lindex [dict get $envelope rlead] end] [lindex [dict get $envelope cmass] end] \
         [lindex [dict get $envelope celec] end]]
     set allfar 1

@@ -22,9 +22,10 @@
 * CS: 2 pF each (36.45 um square), 12 % of the 16-17 pF on each summing node, so the feedback
 * factor moves little, and large against the 2 pF of top-source gate on CMC: about two thirds of
 * the sensed common mode reaches CMC. CMC is the loop's high-gain node (about 5600 from CMC to
-* the output common mode at 100 Hz), so the wiring's few femtofarads from CMC to nodes that
-* follow the outputs (the outputs, nodes A and H of the CDS; tb/loop.sp) close a second loop
-* inside the cell: it holds the summing nodes' loop to about 2 CS / C(wiring). Extracted, at
+* the output common mode at 100 Hz, extracted, fast), so the wiring's few femtofarads from CMC
+* to nodes that follow the outputs (the outputs, nodes A and H of the CDS; tb/loop.sp) close a
+* second loop inside the cell: it holds the gain from the summing nodes' common mode to the
+* outputs' to about 2 CS / C(wiring). Extracted, at
 * fast: 1 pF read imb_pct_pf = -0.024 % a pF; 250 fF on the schematic (no wiring) -0.016 at typ.
 * A leakage into CMC (about 0.5 nA at fast, 85 C) ramps the summing nodes' common mode by
 * I*t/(2 CS) in each phase: 1.1 mV over phase 2 at fast with 1 pF, 4.2 mV with 250 fF. Top plate

@@ -8,11 +8,12 @@
 *            is the gate of the bottom sources
 *   VBP      the top sources' mirror gate (the diode MB3, out as a port): the CMFB's reference
 *            for CMC, so that CMC = VBP gives the nominal top-source current
-* Common mode. The CMFB steers the top sources, not the bottom ones: at 15.5 uA in weak
-* inversion they have about ten times the bottom sources' transconductance, so the summing
-* nodes' common-mode loop is about ten times stronger for the gate capacitance it drives
-* (tb/loop.sp tcm_100; the first cut steered the bottom sources and read a loop gain of 5-6 at
-* 100 Hz, extracted, and a gain change of about 0.1 % a picofarad of MASS-to-dummy imbalance).
+* Common mode. The CMFB steers the top sources, not the bottom ones: at 15.5 uA each in weak
+* inversion they have several times the transconductance of the 3.7 uA bottom sources, and
+* CMC's gain to the output common mode is about 5800 at 100 Hz against about 870 (schematic,
+* typ, frozen phase 2; hand-made ac runs of tb/loop.sp's circuit, 2026-12-25). The loop bench's
+* cm_loop_100 is the summing nodes' common-mode loop gain (the first cut, on the bottom sources:
+* 4.9-6.1 at 1 kHz extracted, and a gain change of -0.05 to -0.07 % a picofarad more on MASS).
 *
 * Headroom. In phase 2 OUTN stays at 0.65 V and OUTP alone carries the signal, up to 0.65 +- 0.14
 * V; at VDD = 1.08 V that leaves 0.29 V for the PMOS top source and cascode together. Both are
@@ -82,8 +83,8 @@ XM2 F2 INN TAIL VSS sg13_lv_nmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd
 * --- folded branches ---
 * M3/M4: PMOS sources, 15.5 uA (11.7 for the pair + the branch). 96/1 in six 16u fingers: weak
 * inversion, Vdsat 0.12-0.14 V against 0.21 V at the former 16/2; their drains sit 0.11-0.15 V
-* below VDD (the self-cascode above). Gates on CMC: the CMFB's steered devices (about 230 uS
-* each at typ), with 2 x 96 um2 of gate on CMC that the CMFB's 1 pF sense capacitors outweigh.
+* below VDD (the self-cascode above). Gates on CMC: the CMFB's steered devices, with 2 x 96 um2
+* of gate (about 2 pF) on CMC against the CMFB's two 2 pF sense capacitors.
 XM3 F1 CMC VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
 XM4 F2 CMC VDD VDD sg13_lv_pmos w=96u l=1u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u
 * M5/M6: PMOS cascodes at 3.7 uA, 128/1 in eight fingers: deep weak inversion (Vdsat about 0.11

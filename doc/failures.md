@@ -172,13 +172,16 @@ loop gain halved): taken back.
 **The lead resistance's cost (gain bench, fast).** Cause, as the runs show it: it is a settling
 error, not a change of the settled gain. A resistance in series with the sensor changes nothing
 at DC, so the sampled value can only move by what has not settled when PH2S opens; through the
-lead, the sensor's 10 pF reach MASS with a delay, and the weak common-mode loop of the first cut
-(crossover 0.32 MHz extracted, a time constant of about 0.5 us) was the slowest mode left. With
-10 kohm, the first cut's gain_pos moved by -0.13 % at 100 kHz and -0.86 % at 250 kHz (shorter
-windows); with the common-mode loop above (its 1 pF version: crossover 1.8-2.2 MHz extracted) the same lead
-moved the schematic's gain_pos by -0.02 % at 250 kHz (fast; hand runs, 2026-12-25). The far corner of
-the envelope is held by the rows gain_pos_env and gain_neg_env; runs/sensor_sweep.txt gives every
-corner of it.
+lead, the sensor's 10 pF and whatever capacitance the proof mass has behind it reach MASS with a
+delay (10 kohm x 15 pF, 150 ns), and the weak common-mode loop of the first cut (crossover 0.32
+MHz extracted, a time constant of about 0.5 us) was the slowest mode left. With 10 kohm, the
+first cut's gain_pos moved by -0.13 % at 100 kHz and -0.86 % at 250 kHz (shorter windows; hand
+runs, 2026-12-25). With the common-mode loop above (crossover 2.3-2.7 MHz extracted) the lead
+alone moves gain_pos by -0.002 to -0.022 %, and with 5 pF behind it by -0.07 to -0.26 % against
+-0.05 to -0.08 % for the 5 pF alone, the most at fast and 250 kHz (make sensor-sweep,
+runs/sensor_sweep.txt of f0f67c3): the lead and the proof mass's capacitance together are the
+envelope's worst corner, which the rows gain_pos_env and gain_neg_env hold (-1.51 and -1.56 %
+at fast, 100 kHz; -1.59 and -1.65 % at 250 kHz in the record).
 
 **A leakage into CMC ramps the summing nodes' common mode in each phase (transient, fast).**
 Cause: with CMC on the top sources' 2 pF of gate, about 0.5 nA at 85 C (fast) flows into CMC,
@@ -323,6 +326,14 @@ time constant is 5-11 us, so a step settles to 0.1 % only after about 7 periods.
 print `skip_periods = 7`, which post.tcl takes in place of its default of 3.
 
 ## Build, benches and CI
+
+**One gain run of the sensor sweep stopped (make sensor-sweep, f0f67c3, fast, 100 kHz, no lead,
+5 pF more on the proof mass, 2 pF more on each electrode).** ngspice: "timestep too small",
+145.014 us (14 ns after CLK rose in the 15th period, before PH2 fell), naming node vcmi; a rerun
+of its deck with more nodes saved stopped at the same time, and VCMI, the CMFB's refresh node RA1,
+the phases and the comparator had not moved up to the last accepted point (VCMI 0.6500 V, PH2
+high, STB low). Cause not found; the other 47 runs and every row's run completed. Open: the record names
+it and signoff/pending says so.
 
 **CI failed on a clean machine in make test.** Cause: .ci/run installed only tcl8.6 tcllib make
 g++ patch; the datasheet's cases need gnuplot, Verilator needs perl and python3, the OpenROAD
