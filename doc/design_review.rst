@@ -2,9 +2,10 @@ Design review: findings, fixes and the runs that show them
 ==========================================================
 
 The project's review table: each finding of the design review of the plan (R1-R8) and of the
-reviews of the first, second and third landings (F1-F18), its fix in the design, the test or run that
-shows it fixed, and that run's latest result; then the cases of the second review of the plan.
-Unless a line says otherwise, figures come from the clean-clone CI run of a14501a (2026-12-25:
+reviews of the first, second and third landings (F1-F18) and of the second-axis plan and the
+realistic sensor (F19-F23), its fix in the design, the test or run that shows it fixed, and that
+run's latest result; then the cases of the second review of the plan.
+Unless a line says otherwise, figures come from the clean-clone CI run of 9c88d6c (2026-12-25:
 ``signoff run signoff/rocap.toml``, the whole-IP benches with the drawn core simulated as
 extracted from its layout and every other block from its schematic, and ``signoff run
 signoff/core.toml``, the drawn core alone), as doc/datasheet.md gives them; "schematic" or
@@ -19,11 +20,13 @@ R1. Gain depends on the mismatch between the two input networks
    Fix: the SC CMFB (``spice/cmfb.spice``) senses the summing nodes and holds them at VCMI, so Cf
    carries the whole charge. Test: rows ``gain_pos``, ``gain_neg``, ``main``, ``main_typ`` at
    every corner, with the 1 pF pad on MASS (``tb/sensor.spice``), and the own rows
-   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.29 / -1.13 / -1.56 %,
-   gain_neg -1.27 / -1.11 / -1.57 % (typ / slow / fast), main -1.28 / -1.12 / -1.56 %, main_cf2
-   -1.43 / -1.21 / -1.78 %: met. The own rows at 1.08 V: gain_pos_108 -1.35 / -1.13 / -1.67 %,
-   gain_neg_108 -1.32 / -1.11 / -1.66 %: met. About 1 % of each error is the drawn core's wiring on the CDS nodes A (core bench:
-   -0.1 % on the schematic, -1.1 to -1.5 % extracted).
+   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.21 / -1.11 / -1.38 %,
+   gain_neg -1.24 / -1.11 / -1.43 % (typ / slow / fast), main -1.22 / -1.11 / -1.40 %, main_cf2
+   -1.32 / -1.20 / -1.53 %: met. The own rows at 1.08 V: gain_pos_108 -1.26 / -1.11 / -1.47 %,
+   gain_neg_108 -1.27 / -1.11 / -1.48 %: met (the CI run of a14501a, with the first cut's CMFB:
+   gain_pos -1.29 / -1.13 / -1.56 %). About 1 % of each error is the drawn core's wiring on the
+   CDS nodes A (core bench: -0.1 % on the schematic and -1.1 to -1.5 % extracted on the core of
+   a14501a; core_gain -1.24 / -1.14 / -1.42 % extracted now).
    That the gain does not depend on how well the dummy matches MASS holds only as far as the
    summing nodes' common-mode loop is strong: F23, whose rows hold the gain for the sensor
    envelope's capacitance on MASS.
@@ -33,16 +36,16 @@ R2. The output sign was inverted
    CMPO = 1 for OUTP > OUTN; the logic keeps a bit while CMPO = T5. Test: ``gain_pos`` (a
    swapped sign reads -200 %), tcltest cases ``gain_error-swapped``, ``span_error-swapped`` and
    ``post-gain-swapped`` (``tests/measure.test``), ``residual_p230``, ``residual_m170``.
-   Latest: sign correct at every corner (gain_pos -1.1 to -1.6 %, not -200 %); the swapped-sign
-   cases pass (``make test``: 245 passed, 0 failed); residuals below 1.5 mV (R5).
+   Latest: sign correct at every corner (gain_pos -1.1 to -1.4 %, not -200 %); the swapped-sign
+   cases pass (``make test``: 258 passed, 0 failed); residuals below 2 mV (R5).
 
 R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
    (stretch), ``model_gain`` (the real-number model, whose S/H takes the held value at PH2S
    with the memory that the core bench measures, against the transistor gain bench at the same
-   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.51 / -1.13 / -1.93 %,
-   gain_neg -1.40 / -1.12 / -1.86 %; model_gain -0.077 / -0.101 / -0.038 % (limit +-2 %): met.
+   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.19 / -1.11 / -1.33 %,
+   gain_neg -1.23 / -1.12 / -1.40 %; model_gain -0.092 / -0.096 / -0.118 % (limit +-2 %): met.
 
 R4. Mid-rail switches are dead at the slow corner
    Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
@@ -50,9 +53,10 @@ R4. Mid-rail switches are dead at the slow corner
    ``switch_settling`` (``tb/switches.sp``: R_on of every mid-rail switch at its node voltage
    times the capacitance it settles, against its phase's high time; the least number of time
    constants, 0.1 % needs 6.9) and its 250 kHz stretch row; the gain, nonlinearity and residual
-   rows at the slow corner. Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
-   at 250 kHz (schematic): met; slow-corner gain -1.13 / -1.11 %, nonlinearity
-   0.016 % FS, residuals 0.06 and -0.66 mV: met.
+   rows at the slow corner. Latest: switch_settling 199 / 27.3 / 616 time constants (typ / slow /
+   fast), 78.2 / 10.1 / 243 at 250 kHz (schematic; the CMFB's switches now settle 2 pF, not
+   250 fF): met; slow-corner gain -1.11 / -1.11 %, nonlinearity 0.017 % FS, residuals 1.08 and
+   -1.11 mV: met.
 
 R5. The logic judged each code on the first sample
    Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
@@ -61,27 +65,27 @@ R5. The logic judged each code on the first sample
    held-value memory, model/rocap_model_tb.sv, over every C1 - C2 in -310..+310 fF at
    comparator offsets 0 and +-5.25 mV), and the planted fault ``judge_first_sample`` (the R5
    slip itself, which logic_bench must catch). Latest:
-   residual_p230 0.37 / 0.06 / 0.38 mV, residual_m170 -1.08 / -0.66 / -1.42 mV (typ / slow /
-   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.34 / 0.05 / 0.16 and -1.10 /
-   -0.66 / -0.14 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
+   residual_p230 -0.46 / 1.08 / -0.02 mV, residual_m170 -1.91 / -1.11 / -1.82 mV (typ / slow /
+   fast), 13 periods to done in every run (limit 32); at 250 kHz -0.44 / 1.09 / 0.09 and -1.88 /
+   -1.10 / -1.71 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
    cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
    30 failures (codes a step or more off the ideal), so logic_bench fails; the bench around the
    model reports none, since a code a step or two off still leaves the residual inside the
    specification's +-12 mV (it judges the residual, the path bench the code). The model's own
    calibration at each corner's parameters (row ``model_cal``): 0 failures of 621 at typ, slow
-   and fast; largest residuals +1.78 / +1.63 / +6.79 mV, the last at C1 - C2 = +310 fF, where
-   the fast corner's 8.9 fF step (cap_cmim) runs out of range (31 steps = 275 fF).
+   and fast (runs/model.txt of 53827bb: residuals within -6.52..+4.34 mV at fast, where the 8.9
+   fF step of cap_cmim leaves +310 fF out of range: 31 steps = 275 fF).
 
 R6. The loop benches had no valid operating point
    Fix: ``tb/frozen.spice``: bench-only 1 GH inductors give the floating nodes their phase-1 DC
    point; Middlebrook probes; ``tb/loop.sp`` prints the summing nodes and gives no margin
    outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest (core extracted,
-   F7): ota_pm 88.2 / 91.9 / 88.0 deg, cmfb_pm 100.4 / 100.9 / 101.6 deg (typ / slow / fast),
-   the summing-node check passed at every corner; noise estimate 18.2 / 16.9 / 20.2 uV: met.
+   F7): ota_pm 88.2 / 91.8 / 88.3 deg, cmfb_pm 88.5 / 92.4 / 88.5 deg (typ / slow / fast),
+   the summing-node check passed at every corner; noise estimate 18.2 / 16.9 / 19.7 uV: met.
 
 R7. The phase-1 reset loop was never checked
    Fix: 20 um reset transmission gates sized with the OTA for the 11 pF on MASS. Test:
-   ``ota_pm_reset`` at every corner. Latest: 88.4 / 92.6 / 88.2 deg, core extracted (limit 45):
+   ``ota_pm_reset`` at every corner. Latest: 89.8 / 94.4 / 88.9 deg, core extracted (limit 45):
    met. The first cut's 104.7 / 95.0 / 109.7 deg had every phase-1 level at 0 V (F7).
 
 R8. The calibration residual budget was miscounted
@@ -91,7 +95,7 @@ R8. The calibration residual budget was miscounted
    rows, and the residual over 30 mismatch seeds. Latest: cmp_offset mean +- 3 sigma -5.14..+5.41 mV at typ (the row's corner; sigma 1.76 mV);
    by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
    residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``, runs/mc_cal.txt;
-   whole IP, core extracted): runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
+   whole IP, core extracted; not rerun on the present CMFB): runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
 
 Review of the first landing (F1-F6)
 -----------------------------------
@@ -101,8 +105,8 @@ F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
    cascode bias (MB8 under the diode MB5) that puts the fold node 108 / 131 / 149 mV below VDD
    at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
    ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
-   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.35 / -1.13 /
-   -1.67 %, gain_neg_108 -1.32 / -1.11 / -1.66 %; nonlinearity 0.039 / 0.016 / 0.235 % FS (typ /
+   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.26 / -1.11 /
+   -1.47 %, gain_neg_108 -1.27 / -1.11 / -1.48 %; nonlinearity 0.032 / 0.017 / 0.124 % FS (typ /
    slow / fast at 1.08 V, limit 0.5): met; loop gain at
    1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
    85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
@@ -123,7 +127,7 @@ F3. CDS sampled before the Cf reset opened
    takes the reset sample in the auto-zero state (PH1 open, PHAZ closed), and the gain and
    offset rows. Latest: PH1 -> PHAZ 19.4 / 24.3 / 16.0 ns, PHAZ -> PH2 40.3 / 50.6 / 33.0 ns
    (typ / slow / fast), every gap at least 13.4 ns at the crossings (runs/crossings.txt); noise
-   18.2 / 16.9 / 20.2 uV (estimate); offset mean +- 3 sigma -2.40..+2.79 mV at slow.
+   18.2 / 16.9 / 19.7 uV (estimate); offset mean +- 3 sigma -2.90..+2.29 mV at slow.
 
 F4. Slow-corner stops were Newton divergence at latch decisions
    Fix: bench-only breakpoints (``tb/steps.spice``, generated by ``tb/steps.tcl``); in the first
@@ -135,9 +139,11 @@ F4. Slow-corner stops were Newton divergence at latch decisions
    after it, the periodic source 0.25 ns late, clear of the clock's corners, and the PH2S window
    every 8 ns. Test: every
    transient row at every corner completes; make mc-cal and make cal-sweep (F16) over samples
-   and imbalances. Latest: in the clean-clone CI run of a14501a every whole-IP transient at every corner
-   ran to its end (12 cal, 9 gain, 3 linearity, 3 main, 30 offset and 3 supply runs, and the
-   planted faults' 6), as did every case of make cal-sweep at 1e-4 (runs/cal_sweep.txt). Trials that stopped, each kept in doc/failures.md: every 6 ns
+   and imbalances. Latest: in the clean-clone CI run of 9c88d6c every whole-IP transient at every corner
+   ran to its end (12 cal, 12 gain, 3 linearity, 3 main, 30 offset and 3 supply runs, and the
+   planted faults' 6), as did every case of make cal-sweep at 1e-4 (runs/cal_sweep.txt, of
+   d835aaf); make sensor-sweep (runs/sensor_sweep.txt of f0f67c3) had one of its 48 gain runs
+   stop (doc/failures.md). Trials that stopped, each kept in doc/failures.md: every 6 ns
    after CLK rose (offset, slow); no ramp window (every offset sample and linearity at slow, in
    the ramp; two cal runs later); the rise window cut to 60 ns (offset sample 20 with 1 ohm);
    the periodic source on the clock's corners (4 of 30 cal samples, exactly at CLK's fall); the
@@ -146,13 +152,13 @@ F4. Slow-corner stops were Newton divergence at latch decisions
 F5. A truncated last line that still parsed passed post.tcl
    Fix: ``scripts/measure.tcl`` requires wrdata's field format (the same digit and field count
    on every row) and the final newline. Test: tcltest cases ``read_data-truncated-short``,
-   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (245 of 245).
+   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (258 of 258).
 
 F6. Boosted switches are not needed at 100 kHz
    Fix: R4 closed by a printed settling figure, and the CDS auto-zero switch widened from 1 to
    3 um (184 kohm into 4.4 pF gave 6.2 time constants at slow, 2.5 at 250 kHz). Test: rows
-   ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling 859 / 29.0 / 2581 time constants (typ / slow / fast), 261 / 10.1 / 861
-   at 250 kHz: met.
+   ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling 199 /
+   27.3 / 616 time constants (typ / slow / fast), 78.2 / 10.1 / 243 at 250 kHz: met.
 
 Review of the second landing (F7-F13)
 -------------------------------------
@@ -170,9 +176,12 @@ F7. The loop and noise benches never saw the drawn core
    88.4 / 92.6 / 88.2 deg, noise 18.2 / 16.9 / 20.2 uV; schematic, 89.0 / 93.5 / 88.6, 90.3 /
    92.4 / 90.4, 89.4 / 94.3 / 89.1 deg, 18.9 / 17.7 / 20.9 uV: met. The former ota_pm_reset
    (104.7 / 95.0 / 109.7 deg) had every phase level at 0 V (doc/failures.md). The extraction
-   couples HN to CMC (30 fF) and HP, HN to INN (7 and 2 fF): |T| at 1 kHz falls from 955 to 588
+   coupled HN to CMC (30 fF) and HP, HN to INN (7 and 2 fF): |T| at 1 kHz fell from 955 to 588
    (differential) and from 132 to 5.5 (common mode) at typ, while the crossovers and margins
-   barely move.
+   barely moved. Since F23 CMC runs between two VDD wires and the CMFB steers the top sources:
+   extracted, ota_pm 88.2 / 91.8 / 88.3 deg, cmfb_pm 88.5 / 92.4 / 88.5 deg, ota_pm_reset
+   89.8 / 94.4 / 88.9 deg, the common-mode loop's |T| at 100 Hz 253 / 282 / 207 (CI of
+   9c88d6c).
 
 F8. The auto-zero opens before the amplifier has settled
    Open: it belongs to the work that moves the auto-zero (PHAZ falling at the end of phase 1 on
@@ -205,11 +214,11 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
    first cut's figures at every corner (doc/benches.md). Since the third landing the benches
    were re-set again (design review F14-F18, doc/benches.md's second round) and CI counts CPU
-   time, not core-minutes (F17). Latest: the clean-clone CI run of a14501a (2026-12-25, 8 cores): 38 min 36 s,
-   265.3 CPU-minutes as bash counts every process (F17), both configurations SIGNOFF PASS:
+   time, not core-minutes (F17). Latest: the clean-clone CI run of 9c88d6c (2026-12-25, 8 cores): 35 min 52 s,
+   246.3 CPU-minutes as bash counts every process (F17), both configurations SIGNOFF PASS:
    within 45 minutes and 300 CPU-minutes, not the aim of 30 and 200 after three recorded
-   attempts (doc/benches.md gives them and what separates the aim; 2 cores would need about 140
-   minutes). Every re-set figure within its tolerance of 1a62658's at every corner (largest:
+   attempts (doc/benches.md gives them and what separates the aim; 2 cores would need about 125
+   minutes). The CI run of a14501a took 38 min 36 s and 265.3 CPU-minutes. Every re-set figure within its tolerance of 1a62658's at every corner (largest:
    residual_m170 at typ -0.072 mV, gain_pos_250k at fast -0.062 %, nonlinearity at fast
    +0.008 % FS; doc/benches.md).
 
@@ -223,7 +232,7 @@ F11. The project did not stand alone
    ``tests/datasheet.test`` (commit-*, run-name*, readme-*), a search of the tree for machine
    paths (``grep -rnE '/tmp/|/work/|/root|[.][.]/shared'`` finds none outside .ci/run's and
    mk/layout.mk's tool locations, each a default that the environment overrides), ``make
-   datasheet`` on the CI run. Latest: the tcltest cases pass (245 of 245); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of a14501a, named by that commit.
+   datasheet`` on the CI run. Latest: the tcltest cases pass (258 of 258); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of 9c88d6c, named by that commit.
 
 F12. The benches' supply is ideal
    Open, restated from the runs of 2026-12-24/25: the four cases that had stopped with the plan's
@@ -257,8 +266,9 @@ F14. No row read the output pins
    each period after). The gain rows give BOP - BON's own sign and gain, so the pins carry
    both. The planted fault ``lpf_outputs_swapped`` (``tests/faults/lpf_outputs_swapped.patch``:
    ``xlpf VSS bop bon OUTN OUTP lpf`` in ``spice/rocap.spice``) is aimed at ``spec:pins``.
-   Test: row ``pins`` at every corner; the fault. Latest: pins 0.017 / -0.029 / 0.064 % (typ / slow / fast, limit +-0.2 %): met;
-   ``lpf_outputs_swapped`` caught by spec:pins, -200.06 to -199.97 % at the three corners.
+   Test: row ``pins`` at every corner; the fault. Latest: pins 0.037 / -0.056 / -0.027 % (typ /
+   slow / fast, limit +-0.2 %): met; ``lpf_outputs_swapped`` caught by spec:pins at the three
+   corners (-200.06 to -199.97 % in the CI run of a14501a).
 
 F15. The 1 ohm supply's pending reason rested on decks that no longer ran
    Run: ``make supply-ohm`` (``mk/ohm.mk``) copies the project, puts 1 ohm between the supply's
@@ -296,9 +306,10 @@ F17. The core-minutes that CI printed were the wall time of four tools, read by 
    Fix: ``.ci/run`` prints at its end, pass or fail, the CPU time of every process it started,
    from bash's own accounting of its children (``times``: user and system, in CPU-minutes),
    with the five longest runs still named by their logs; ``scripts/simtime.tcl`` and its tests
-   are gone. Test: the figure printed at the end of ``.ci/run``. Latest: the clean-clone CI run of a14501a printed "CI CPU time of every process started
-   (bash times): user 264.5 + system 0.8 = 265.3 CPU-minutes", which the shell's own ``time`` of
-   the run gave too (user 264.5 min, system 0.9 min), and its five longest runs. The run before
+   are gone. Test: the figure printed at the end of ``.ci/run``. Latest: the clean-clone CI run
+   of 9c88d6c printed "CI CPU time of every process started (bash times): user 245.6 + system
+   0.8 = 246.3 CPU-minutes", which the shell's own ``time`` of the run gave too (user 245.6 min,
+   system 0.8 min), and its five longest runs. The run before
    it, of 255600b, printed 0.0: ``times`` was read in a command substitution, a subshell with no
    children of its own; a14501a reads it in .ci/run's own shell (doc/failures.md).
 
@@ -340,9 +351,15 @@ F23. The gain depends on the sensor's parasitics through a weak common-mode loop
    rows at the envelope's far corner), all at every corner; ``make sensor-sweep``
    (``runs/sensor_sweep.txt``, not in CI: the gain bench at every one of the envelope's eight
    corners, at every process corner and at 100 and 250 kHz, which names the worst).
-   Latest (signoff sim, 2026-12-25, extracted core, before the CI run): cm_loop_gain 253 / 282
-   / 207, gain_imbalance -0.0126 / -0.0106 / -0.0156 % a pF (typ / slow / fast); at fast
-   gain_pos_env -1.51 % and gain_neg_env -1.56 % against gain_pos -1.38 % and gain_neg -1.43 %.
+   Latest: cm_loop_gain 253 / 282 / 207 (limit 100), gain_imbalance -0.0126 / -0.0106 / -0.0156
+   % a pF (typ / slow / fast; limit +-0.02), gain_pos_env -1.30 / -1.17 / -1.51 % and
+   gain_neg_env -1.32 / -1.18 / -1.56 % (against gain_pos -1.21 / -1.11 / -1.38 % with the ideal
+   sensor; limit +-3 %): met. ``make sensor-sweep`` (runs/sensor_sweep.txt of f0f67c3, the same
+   circuit): the far corner is the worst point at every corner and at 100 and 250 kHz wherever
+   all eight points were read (fast, 250 kHz: gain_neg -1.65 % there); one of the 48 runs, at
+   fast and 100 kHz with no lead, 5 pF and 2 pF, stopped with "timestep too small" (listed in
+   signoff/pending, doc/failures.md). Rows other than the gain rows are simulated with the
+   ideal sensor only: signoff/pending (``sensor-envelope``).
    The first cut's loop read 4.9-6.1 at 1 kHz (tcm_1k, 2026-12-24), and its gain changed by
    -0.053 % a pF at typ and -0.072 % at fast (hand-made ac runs of its loop deck, 2026-12-25).
 
@@ -378,4 +395,4 @@ Fix: the code table is fixed in ``spice/feedback.spice``: CF1 CF0 = 00 gives 1 p
 2 pF, 10 and 11 give 4 pF (the spare code maps to a valid value); CALF = 1 forces 1 pF. The own
 row ``main_cf2`` reads the ``main`` bench's own run: after power-up, calibration and the 4 pF
 levels, CF1 CF0 go to 01 with the code held, and its error is held within +-3 % against 2 pF at
-the corner's cap_cmim value. Latest: -1.43 / -1.21 / -1.78 %: met.
+the corner's cap_cmim value. Latest: -1.32 / -1.20 / -1.53 %: met.

@@ -21,24 +21,24 @@ is read after 8 periods (settle_periods), the offset in period 5 to 6. The suppl
 the pins, V(OUTP) - V(OUTN), against BOP - BON over the same two whole periods (row pins), so
 the filter and the top's wiring from it to the pins are read too (design review F14).
 
-| bench | rows | what it simulates | span | wall time, one run (the clean-clone CI run of a14501a (2026-12-25)) |
+| bench | rows | what it simulates | span | wall time, one run (the clean-clone CI run of 9c88d6c (2026-12-25)) |
 |---|---|---|---|---|
-| main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 527-550 s |
-| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 220-259 s |
-| linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 581-617 s |
-| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-4 | 60-78 s a sample |
-| cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 372-470 s |
-| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 7-8 s |
+| main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 532-556 s |
+| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 187-220 s |
+| linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 564-594 s |
+| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-4 | 59-77 s a sample |
+| cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 309-391 s |
+| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 9-13 s |
 | startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
-| supply | supply, pins | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9 | transient, 9 periods; reltol 1e-3 | 82-93 s |
-| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset sample in the auto-zero state, the signal sample in phase 2 | 2 op + 3 noise sweeps | 4-5 s |
-| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, inputs through 3 kohm and 0.1 pF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 15-23 s a sample |
-| switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 79-83 s |
-| logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | 4 s |
-| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant and DC gain by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core, reltol 1e-3), the gain bench's transient, ac and dc | 250-274 s |
-| trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | 19-20 s |
-| flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | 86 s |
-| core (signoff/core.toml) | core_gain | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF | transient, 18 periods | 133-145 s |
+| supply | supply, pins | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9 | transient, 9 periods; reltol 1e-3 | 62-72 s |
+| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset sample in the auto-zero state, the signal sample in phase 2 | 2 op + 3 noise sweeps | 5 s |
+| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, inputs through 3 kohm and 0.1 pF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 12-15 s a sample |
+| switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 68-71 s |
+| logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | 3 s |
+| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant and DC gain by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core, reltol 1e-3), the gain bench's transient, ac and dc | 221-231 s |
+| trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | 16-17 s |
+| flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | 80 s |
+| core (signoff/core.toml) | core_gain | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF | transient, 18 periods | 122-129 s |
 
 Every transient deck includes tb/steps.spice, bench-only breakpoints (generated by tb/steps.tcl):
 every 2 ns over the 120 ns after CLK rises (the StrongARM decides, and its outputs and the
@@ -55,13 +55,32 @@ wall time, the CPU time of every process that it started, from bash's own accoun
 children (`times`: user and system), and its five longest runs (wall time, from each run's
 command file to its log). Nothing parses signoff's folders for the CPU figure.
 
-In the clean-clone CI run of a14501a (2026-12-25) (8 cores, empty HOME, both configurations SIGNOFF PASS): wall time 38 min 36 s; CPU time of
+In the clean-clone CI run of 9c88d6c (2026-12-25 05:55-06:31 UTC; 8 cores, empty HOME, both configurations SIGNOFF PASS): wall time 35 min 52 s; CPU time of
+every process 246.3 CPU-minutes (user 245.6 + system 0.8; the shell's own `time` of .ci/run
+gave the same); the five longest runs linearity at slow, typ and fast (9.9, 9.7, 9.4 min) and
+main at fast and slow (9.3, 8.9 min). By bench, the wall time of its runs in minutes (one
+ngspice thread each, so about their CPU time; the number of runs in brackets): cal 70.1 (12),
+gain 39.9 (12), offset 32.0 (30), linearity 29.0 (3), main 27.0 (3), the planted faults 13.8
+(sh_wrong_phase's three gain runs 9.8, lpf_outputs_swapped's three supply runs 3.3,
+trim_sign_swapped and judge_first_sample 0.8), model 11.2 (3), cmpoff 6.5 (30), core
+(signoff/core.toml) 6.3 (3), switches 3.5 (3), supply 3.3 (3), the rest under 2 each. The sensor
+envelope's rows cost one gain run a corner, 589 s together (gain_pos_env and gain_neg_env), and
+the loop bench's two more ac points (imb_pct_pf) under a second a run; the whole run took 19.0
+CPU-minutes and 2 min 44 s less than the CI run of a14501a below, with every whole-IP bench
+shorter (cal 70.1 against 82.8 minutes). The circuit's changes in between were the CMFB's (top
+sources on CMC, 2 pF sense and refresh capacitors, CMC guarded in the layout) and the sensor
+model's lead and parasitics at their nominal point (a 1 mohm resistor and a 1 aF capacitor);
+the time points of a run were not counted, so why each run is shorter is not shown.
+
+The CI run before it, of a14501a (2026-12-25) (8 cores, empty HOME, both configurations SIGNOFF PASS): wall time 38 min 36 s; CPU time of
 every process 265.3 CPU-minutes (user 264.5 + system 0.8; the shell's own `time` of .ci/run gave the same); the five longest runs linearity at slow, typ and fast (10.3, 9.8, 9.7 min) and main at fast and slow (9.2, 8.8 min). By bench, the wall time of its
 runs in minutes (one ngspice thread each, so about their CPU time; the number of runs in brackets): cal 82.8 (12 runs), gain 35.0 (9), offset 34.1 (30), linearity 29.8 (3), main 26.8 (3), the planted faults 15.8 (sh_wrong_phase's three gain runs 10.9, lpf_outputs_swapped's three supply runs 3.6, trim_sign_swapped 1.1), model 13.2 (3), cmpoff 8.8 (30), core (signoff/core.toml) 7.0 (3), supply 4.5 (3), switches 4.0 (3), the rest under 2 each.
 
-Against the limits of 45 minutes and 300 CPU-minutes this is met; against the aim of 30
-minutes and 200 CPU-minutes it is not met, and a machine of 2 cores would need about 140
-minutes (the CPU time over 2, plus the flow's and the tests' serial minutes), past CI's hard limit of 120.
+Against the limits of 45 minutes and 300 CPU-minutes both runs are within; against the aim of
+30 minutes and 200 CPU-minutes neither is (9c88d6c: 5.9 minutes and 46.3 CPU-minutes above
+it), and a machine of 2 cores would need about 125 minutes for 9c88d6c (the CPU time over 2,
+plus the flow's and the tests' serial minutes) and about 140 for a14501a, past CI's hard limit
+of 120.
 Three recorded attempts at 200, each a whole `signoff run signoff/rocap.toml` or the benches
 that it moved, 2026-12-24:
 
@@ -88,7 +107,7 @@ same benches, passed in 39 min 36 s with the same figures; its .ci/run printed 0
 CPU-minutes, since it read bash's `times` in a subshell (fixed in a14501a), and the shell's own
 `time` of that run gave user 273.0 + system 0.9 = 273.9 CPU-minutes.
 
-What separates the present figure from 200: about 65 CPU-minutes, and from 30 minutes about 9:
+What separated a14501a's figure from 200: about 65 CPU-minutes, and from 30 minutes about 9 (for 9c88d6c, 46 CPU-minutes and 6 minutes):
 the spec check's longest runs are the linearity bench's three (10 minutes each at reltol 1e-4)
 and the planted fault sh_wrong_phase runs after the spec check. The round's savings (the ramp,
 the shorter levels, offset and supply spans) were spent on the soundness fixes of the same round
