@@ -25,8 +25,9 @@
 * the output common mode at 100 Hz, extracted, fast), so the wiring's few femtofarads from CMC
 * to nodes that follow the outputs (the outputs, nodes A and H of the CDS; tb/loop.sp) close a
 * second loop inside the cell: it holds the gain from the summing nodes' common mode to the
-* outputs' to about 2 CS / C(wiring). Extracted, at
-* fast: 1 pF read imb_pct_pf = -0.024 % a pF; 250 fF on the schematic (no wiring) -0.016 at typ.
+* outputs' to about 2 CS / C(wiring). Extracted, at fast, 1 pF read imb_pct_pf = -0.024 % a pF;
+* 250 fF on the schematic (no wiring) -0.016 at typ; 2 pF: -0.011 / -0.013 / -0.016 (slow / typ
+* / fast, extracted).
 * A leakage into CMC (about 0.5 nA at fast, 85 C) ramps the summing nodes' common mode by
 * I*t/(2 CS) in each phase: 1.1 mV over phase 2 at fast with 1 pF, 4.2 mV with 250 fF. Top plate
 * on the summing node, bottom on CMC.
