@@ -221,7 +221,9 @@ end
 * Read: a 1 A ac test current into MASS, the charge amplifier's output V(aop) - V(aon) at
 * 100 Hz, where the OTA's loops have their full gain, with 1 aF and with 1 pF more on MASS:
 * imb_pct_pf = 100 * (|V(1 pF)| / |V(1 aF)| - 1), per picofarad. Figure at Cf = 4 pF, the gain
-* rows' setting. Printed only with the phase-2 operating point checked (ok3).
+* rows' setting. Printed only with the phase-2 operating point checked (ok3). The transient gain
+* bench agrees: 5 pF more on the proof mass moved gain_pos by -0.059 % at typ and -0.077 % at fast
+* (runs/sensor_sweep.txt of f0f67c3), -0.012 and -0.015 % a pF, against -0.0126 and -0.0156 here.
 alter @VPH1[dc] = 0
 alter @VPH1B[dc] = $vv
 alter @VPH1E[dc] = 0

@@ -145,7 +145,7 @@ kept as a control variable; phase 1 prints its levels and gives no margin unless
 over. `signoff sim ... loop`, 2026-12-24: 88.4 / 92.6 / 88.2 deg extracted, 89.4 / 94.3 /
 89.1 deg schematic (typ / slow / fast; limit 45).
 
-**Gain 1.4 % lower with a real MEMS die (gain bench, fast, extracted first cut).** Cause: the
+**Gain about 1 % lower with a real MEMS die (gain bench, fast, extracted first cut).** Cause: the
 summing nodes' common-mode loop was weak, so the half of the sensor's charge that is common mode
 moved the summing nodes' common mode, and the capacitance that a die adds on MASS but not on the
 dummy side turned it into a differential error: 5 pF more on the proof mass took gain_pos from
