@@ -184,11 +184,21 @@ F7. The loop and noise benches never saw the drawn core
    9c88d6c).
 
 F8. The auto-zero opens before the amplifier has settled
-   Open: it belongs to the work that moves the auto-zero (PHAZ falling at the end of phase 1 on
-   a bias-tracking delay) and adds az_settle_pct to the core bench; the comments of
-   ``spice/phases.spice`` and ``spice/cds.spice`` that claim the reset's kT/C cancels, and the
-   noise estimate that counts it as cancelled, stand until then. Listed in signoff/pending
-   (``auto-zero-settling``).
+   Fix at 100 kHz: the Cf reset ends early in phase 1, about 1 us after PH1 rises, on a second
+   current-starved ramp mirrored from IB (it tracks the bias as the OTA's settling does), PH1E
+   one delay unit before it, and PHAZ is the whole of phase 1, falling one unit after CLK falls
+   (``spice/phases.spice``): the charge amplifier settles from the reset for 3.93 / 3.94 / 3.98
+   us (slow / typ / fast, ``tb/blocks/phases_tb.sp``) before CAZ stores its level, so CDS
+   cancels the reset's kT/C and injection, as ``spice/cds.spice`` now says. The CMFB's phase-1
+   switches went from 1 to 3 um to settle 2 pF within PH1E's 1 us (``switch_settling``), and
+   ``tb/steps.tcl`` has breakpoints through the new edge. Test: ``tb/core.sp`` prints
+   az_settle_pct (a +-50 fC differential charge on the summing nodes as the reset opens; the
+   step it leaves at the OTA outputs, changed over the last 0.5 us before PHAZ falls, in % of
+   the step: an upper bound of the step still to come for any time constant up to 0.72 us);
+   own rows of ``signoff/core.toml``: ``az_settle`` (Cf = 4 pF) and ``az_settle_1p`` (1 pF),
+   within +-0.1 %, and ``az_settle_1p_250k`` (stretch). Latest: see below. Not done: at
+   250 kHz the settling gets 0.93-0.98 us (the stretch row reads 13-24 % at 1 pF); the noise estimate still reads the reset sample on nodes A rather than as V(A) -
+   V(OUT): signoff/pending (``auto-zero-settling``).
 
 F9. The switch bench loaded the Cf reset without the sensor
    Fix: ``tb/switches.sp`` puts on INN what MASS carries in the IP: the sensor's C1 and C2

@@ -1,11 +1,13 @@
 * cds: correlated double sampling of the charge amplifier's outputs, with sample-and-hold.
 *
 * Ports: VDD VSS OUTP OUTN HP HN VCMO PHAZ PHAZB PH2S PH2SB
-*   Phase 1: node A (AP/AN) is held at VCMO while PHAZ is high. PHAZ falls one delay unit after
-*   PH1 (the Cf reset) has opened and before PH2 rises (spice/phases.spice), so CAZ stores the
-*   reset level of the OTA output with the offset, the 1/f noise, and the reset switch's kT/C
-*   and charge injection on Cf all included, shifted to VCMO: the phase-2 sample minus it
-*   cancels all of them.
+*   Phase 1: node A (AP/AN) is held at VCMO while PHAZ is high. PH1 (the Cf reset) opens about
+*   1 us into phase 1 and PHAZ falls at its end, about 4 us later at 100 kHz (spice/phases.spice),
+*   after the charge amplifier has settled from the reset (tb/core.sp az_settle_pct, row
+*   az_settle of signoff/core.toml), so CAZ stores the reset level of the OTA output with the
+*   offset, the 1/f noise, and the reset switch's kT/C and charge injection on Cf all included,
+*   shifted to VCMO: the phase-2 sample minus it cancels all of them. At 250 kHz the auto-zero
+*   gets about 0.93 us of that settling (its stretch rows say what that leaves).
 *   Phase 2: A follows OUTP - OUTP(reset); PH2S joins A to CH only once the amplifier has
 *   settled (R3) and opens before the next reset, so HP/HN hold the difference.
 *   Path gain CAZ / (CAZ + C on node A): the switches' junctions are a few fF; the drawn core's

@@ -15,9 +15,12 @@
 * the capacitance on MASS and on the dummy side, lands on Cf as a differential error. A MEMS die
 * adds capacitance on MASS that the dummy does not follow (the sensor envelope of
 * tb/sensor.spice): the gain's change per picofarad of it is a row (tb/loop.sp imb_pct_pf).
-* Switches: transmission gates, minimum length, 1 um: their nodes sit at 0.65-1.05 V and carry
-* only the refresh charge. First cut: the plan's boosted NMOS switches (R4) replace them with
-* the corners.
+* Switches: transmission gates, minimum length: their nodes sit at 0.65-1.05 V and carry only
+* the refresh charge. Phase 1's (S1-S4) are 3 um: they settle CR within PH1E, which ends about
+* 1 us into phase 1 since the Cf reset ends early (spice/phases.spice); at 1 um the slow corner
+* gave R_on 27 + 55 kohm into 2 pF, 181 ns, 5.5 time constants in 1 us (tb/switches.sp, row
+* switch_settling >= 6.9). Phase 2's (S5-S8) stay 1 um: PH2 is high for about 4.9 us. First cut:
+* the plan's boosted NMOS switches (R4) replace them with the corners.
 .subckt cmfb VDD VSS INP INN OUTP OUTN CMC VCMI VBP PH1E PH1EB PH2 PH2B
 * CS: 2 pF each (36.45 um square), 12 % of the 16-17 pF on each summing node, so the feedback
 * factor moves little, and large against the 2 pF of top-source gate on CMC: about two thirds of
@@ -39,14 +42,14 @@ XCS2 INN CMC cap_cmim w=36.45u l=36.45u
 XCR1 RA1 RB1 cap_cmim w=36.45u l=36.45u
 XCR2 RA2 RB2 cap_cmim w=36.45u l=36.45u
 * phase 1 (PH1E): across CS, through the outputs (= summing nodes while Cf is reset)
-XS1N RA1 PH1E OUTN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS1P RA1 PH1EB OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2N RA2 PH1E OUTP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2P RA2 PH1EB OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3N RB1 PH1E CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3P RB1 PH1EB CMC VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS4N RB2 PH1E CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS4P RB2 PH1EB CMC VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1N RA1 PH1E OUTN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS1P RA1 PH1EB OUTN VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS2N RA2 PH1E OUTP VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS2P RA2 PH1EB OUTP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS3N RB1 PH1E CMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS3P RB1 PH1EB CMC VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS4N RB2 PH1E CMC VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS4P RB2 PH1EB CMC VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * phase 2 (PH2): recharged to VCMI (sense side) and VBP (control side)
 XS5N RA1 PH2 VCMI VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS5P RA1 PH2B VCMI VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

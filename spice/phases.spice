@@ -6,12 +6,18 @@
 *
 * CLK rising:  PH2E and PH2S fall at once (S/H opens); STB rises one delay unit later (comparator
 *              strobe); PH2 falls after two units; PH1, PH1E and PHAZ rise one unit after PH2 (gap).
-* CLK falling: STB and PH1E fall at once (the CMFB's refresh opens); PH1 falls one unit later (the
-*              Cf reset opens); PHAZ, the CDS auto-zero, falls one unit after PH1, so that the
-*              reset level it stores already holds the reset switch's kT/C and charge injection;
-*              PH2 and PH2E rise two units after PHAZ (gap); PH2S rises about 1 us after PH2,
-*              when a capacitor discharged by a current mirrored from IB reaches a gate
-*              threshold; it falls with PH2E at CLK rising.
+* Early in phase 1: about 1 us after PH1 rises, when a capacitor discharged by a current mirrored
+*              from IB reaches a gate threshold (the ramp of PH2S, a second copy), PH1E falls (the
+*              CMFB's refresh opens) and PH1 one delay unit later (the Cf reset opens). The charge
+*              amplifier then settles from the reset for the rest of phase 1, about 4 us at 100
+*              kHz (1 us at 250 kHz), with the CDS auto-zero still closed, so that the level it
+*              stores holds the reset switch's kT/C and charge injection as settled (design review
+*              F8: before, PHAZ fell one unit after the Cf reset opened, in 16-24 ns, against a
+*              settling time constant of 110 ns at Cf = 4 pF and 255 ns at 1 pF).
+* CLK falling: STB falls at once, and PH1E too if its ramp has not fired; PHAZ, the auto-zero,
+*              falls one unit later (the end of phase 1; PH1 with it if still up); PH2 and PH2E
+*              rise two units after PHAZ (gap); PH2S rises about 1 us after PH2 on the first
+*              ramp; it falls with PH2E at CLK rising.
 *
 * A delay unit is an inverter driving an rppd resistor into a cap_cmim, read by a second inverter
 * (about 17 ns at typical). It moves with the resistor and capacitor corners (+-10 % each) rather
@@ -78,8 +84,9 @@ XMT2P stb_b stb_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p p
 XMT3N STB stb_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT3P STB stb_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* --- non-overlap core: x1 low (PH1 on) needs CLK high and PH2 off (PH2B high); x2 low (PH2 on)
-* needs CLK low and the auto-zero off (PHAZB high), which implies PH1 off: PHAZ covers PH1.
+* --- non-overlap core: x1 low (phase 1 on: a1, PHAZ) needs CLK high and PH2 off (PH2B high); x2
+* low (PH2 on) needs CLK low and the auto-zero off (PHAZB high), which implies PH1 off: PHAZ
+* covers PH1.
 XMX1NA x1 ck x1_s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMX1NB x1_s PH2B VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMX1PA x1 ck VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,16 +96,24 @@ XMX2NB x2_s PHAZB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p p
 XMX2PA x2 ckb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX2PB x2 PHAZB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* --- PH1/PH1B and PH2/PH2B: a1, a2 have the phase's polarity. MA 0.7/1.7 um drives about 11 um
-* of gate (the B driver, the inner inverter, a NAND input, for a2 also the ramp's precharge).
+* --- PH1/PH1B and PH2/PH2B: a1 (the whole of phase 1: PHAZ's polarity) and a2 have the phase's
+* polarity; PH1 itself is a1x = a1 AND nd1d, a1 cut short by the early-end ramp below. MA 0.7/1.7
+* um drives about 11 um of gate (NAND inputs, the inverter to PHAZ, a ramp's precharge).
 * Output drivers 2/5 um (PMOS 2.5x for equal edges): 10-90 % edges of about 1.4 ns into 1 pF
 * at typical. The complement leads its phase by one inner inverter (0.5/1.2 um), well under 1 ns.
 XMA1N a1 n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMA1P a1 n1 VDD VDD sg13_lv_pmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMP1BN PH1B a1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP1BP PH1B a1 VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMP1IN p1_b a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP1IP p1_b a1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* a1x = a1 AND nd1d: NAND 0.8 um series NMOS / 1 um PMOS, then an inverter 0.7/1.7 um as MA.
+XMX3NA p1_n a1 x3_s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMX3NB x3_s nd1d VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMX3PA p1_n a1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX3PB p1_n nd1d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA3N a1x p1_n VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMA3P a1x p1_n VDD VDD sg13_lv_pmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
+XMP1BN PH1B a1x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP1BP PH1B a1x VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMP1IN p1_b a1x VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1IP p1_b a1x VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP1XN PH1 p1_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP1XP PH1 p1_b VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMA2N a2 n2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
@@ -110,12 +125,15 @@ XMP2IP p2_b a2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3
 XMP2XN PH2 p2_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2XP PH2 p2_b VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* --- early phases: PH1E = PH1 AND CLK (falls with CLK, before PH1); PH2E = PH2 AND NOT CLK
-* (falls with CLK, before PH2). Output drivers 1/2.5 um for the 0.3 pF of their switch gates.
+* --- early phases: PH1E = a1 AND CLK AND nd1 (falls when the early-end ramp fires, one unit
+* before PH1, or with CLK); PH2E = PH2 AND NOT CLK (falls with CLK, before PH2). Output drivers
+* 1/2.5 um for the 0.3 pF of their switch gates.
 XME1NA e1_n a1 e1_s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XME1NB e1_s ck VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XME1NB e1_s ck e1_t VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XME1NC e1_t nd1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XME1PA e1_n a1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XME1PB e1_n ck VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XME1PC e1_n nd1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XME1AN e1_a e1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XME1AP e1_a e1_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMQ1BN PH1EB e1_a VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -137,20 +155,10 @@ XMQ2IP q2_b e2_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps
 XMQ2XN PH2E q2_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ2XP PH2E q2_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* --- PHAZ: PH1 stretched by one delay unit at its fall. D4 delays a1 (PH1's polarity) to a1d;
-* PHAZ = a1 OR a1d rises with PH1 and falls one unit (about 17 ns) after it. Gates as for PH1E.
-XMD4DN d4_r a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD4DP d4_r a1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XRD4 d4_r d4_m VSS rppd w=0.5u l=120u b=0
-XCD4 d4_m VSS cap_cmim w=16.2u l=16.2u
-XMD4RN a1d d4_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD4RP a1d d4_m VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* The delay unit inverts once (driver) and once more (reader): a1d has a1's polarity.
-* az_n = NOR(a1, a1d): series PMOS 2 um for a rise near the NAND gates' fall.
+* --- PHAZ = a1, the whole of phase 1: it rises with PH1 and falls one unit after CLK falls,
+* about 4 us (100 kHz) after the Cf reset has opened.
 XMZNA az_n a1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMZNB az_n a1d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMZPA az_p a1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZPB az_n a1d az_p VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZPA az_n a1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMZAN az_a az_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMZAP az_a az_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * Output drivers 1/2.5 um, as PH1E's: PHAZ drives the four CDS reset gates and a NAND input.
@@ -192,4 +200,24 @@ XMQSIN qs_b s_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMQSIP qs_b s_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMQSXN PH2S qs_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQSXP PH2S qs_b VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* --- the Cf reset's early end: a second current-starved ramp, as PH2S's (MRS1, MRP1, XCR1P,
+* MR4, MR5 as MRS, MRP, XCR, MR1, MR2), precharged while a1 is low and let go when phase 1
+* begins: nd1 ("not done") falls about 1 us after PH1 rises, which ends PH1E at once and, through
+* the delay unit D4 (nd1 -> nd1d), PH1 one unit later. The delay scales with IB as the charge
+* amplifier's settling does, and it leaves the rest of phase 1 to that settling.
+XMRS1 ramp1 IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP1 ramp1 a1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCR1P ramp1 VSS cap_cmim w=27.5u l=27.5u
+XMR4N r4 ramp1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR4P r4 ramp1 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR5N nd1 r4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR5P nd1 r4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* D4: nd1 -> nd1d, one delay unit (PH1E off -> PH1 off).
+XMD4DN d4_r nd1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4DP d4_r nd1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XRD4 d4_r d4_m VSS rppd w=0.5u l=120u b=0
+XCD4 d4_m VSS cap_cmim w=16.2u l=16.2u
+XMD4RN nd1d d4_m VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4RP nd1d d4_m VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends phases

@@ -3,9 +3,9 @@
 #
 # Breakpoints through the events of each clock period where a latch or a switch decides: every
 # 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
-# after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 8 ns over the 140 ns after
-# CLK falls (PH1E, PH1, PHAZ, PH2 and the electrodes' steps), and every 8 ns over 0.7-1.3 us
-# after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
+# after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 8 ns over 0.8-1.3 us after
+# CLK rises (PH1E and PH1 fall, the Cf reset opens), every 8 ns over the 140 ns after CLK falls
+# (PHAZ, PH2 and the electrodes' steps), and every 8 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
 # and supplies; every 16 ns there stopped the cal bench at typ, -170 fF, reltol 1e-4, 1.064 us
 # after CLK fell, in the CI run of b7e2655, and that deck with every 8 ns ran to its end:
 # doc/failures.md). ngspice cuts its step to a tenth of the gap at each breakpoint and never
@@ -44,10 +44,14 @@ set ramp_windows {
 # 280 us; with it two of those samples, rerun from their decks, ran to their ends
 # (doc/failures.md). The windows move by 0.25 ns, an eighth of their finest spacing.
 set delay 0.25e-9
+# The Cf reset's early end (PH1E, then PH1 one delay unit later, about 1.0-1.1 us after CLK
+# rises over the corners: spice/phases.spice's second ramp) gets the PH2S window's spacing: the
+# core bench at typ stopped with "timestep too small" 1.001 us after CLK rose without it.
 set windows {
     {0       140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 8e-9  fall}
     {0       120e-9  2e-9  rise}
+    {0.80e-6 1.30e-6 8e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]
 puts $out "* steps: bench-only breakpoints through each clock period's decisions."

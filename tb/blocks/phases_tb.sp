@@ -8,17 +8,20 @@ phases_tb: clock phases from CLK ({fclk}): order, gaps, strobe-to-PH1 delay and 
 *                gap_21     PH2 falls -> PH1 rises (non-overlap)
 *                stb_ph1    STB rises -> PH1 rises (comparator settling before the logic clocks)
 *                ph1e_ph1   PH1 rises -> PH1E rises (together: within a fraction of a ns)
-*   CLK falling: stb_ph1e   STB falls -> PH1E falls (both first; negative: PH1E first)
+*   early in phase 1 (the second ramp):
+*                ph1_us     PH1's high time, us (the Cf reset; PH1E falls one unit before it)
 *                ph1e_ph1f  PH1E falls -> PH1 falls
-*                ph1_phaz   PH1 falls -> PHAZ falls (the auto-zero samples after the Cf reset opens)
+*   CLK falling: clk_phaz   CLK falls -> PHAZ falls (the end of phase 1)
+*                ph1_phaz   PH1 falls -> PHAZ falls, in ns (az_us in us): the charge amplifier's
+*                           settling from the reset before the auto-zero samples (design review F8)
 *                phaz_ph2   PHAZ falls -> PH2 rises (non-overlap)
 *                gap_12     PH1 falls -> PH2 rises
 *                ph2_ph2e   PH2 rises -> PH2E rises (together)
 *                ph2s_ns    PH2 rises -> PH2S rises (current-starved delay)
 * and the edges (10-90 %) of PH1 and PH2 into 1 pF, the largest skew of a complement pair, and
 * the mean supply current (with the 5 uA of IB, which the bench draws from VDD).
-* A measure that finds no point, a gap under 10 ns, STB -> PH1 under 25 ns or PH2S outside
-* 0.7-1.5 us prints an Error line and ends ngspice with exit code 1.
+* A measure that finds no point, a gap under 10 ns, STB -> PH1 under 25 ns, PH2S or PH1's high
+* time outside 0.7-1.5 us prints an Error line and ends ngspice with exit code 1.
 .include $ROOT/spice/phases.spice
 
 Vsup SUP 0 {vdd}
@@ -85,24 +88,24 @@ meas tran t_ph2_f when v(PH2)=half fall=1 from=tr
 meas tran t_ph1_r when v(PH1)=half rise=1 from=tr
 meas tran t_ph1e_r when v(PH1E)=half rise=1 from=tr
 meas tran t_stb_f when v(STB)=half fall=1 from=tf
-meas tran t_ph1e_f when v(PH1E)=half fall=1 from=tf
-meas tran t_ph1_f when v(PH1)=half fall=1 from=tf
+meas tran t_ph1e_f when v(PH1E)=half fall=1 from=tr
+meas tran t_ph1_f when v(PH1)=half fall=1 from=tr
 meas tran t_phaz_f when v(PHAZ)=half fall=1 from=tf
 meas tran t_ph2_r when v(PH2)=half rise=1 from=tf
 meas tran t_ph2e_r when v(PH2E)=half rise=1 from=tf
 meas tran t_ph2s_r when v(PH2S)=half rise=1 from=tf
 meas tran t_ph1b_f when v(PH1B)=half fall=1 from=tr
-meas tran t_ph1b_r when v(PH1B)=half rise=1 from=tf
+meas tran t_ph1b_r when v(PH1B)=half rise=1 from=tr
 meas tran t_ph2b_r when v(PH2B)=half rise=1 from=tr
 meas tran t_ph2b_f when v(PH2B)=half fall=1 from=tf
 meas tran t_ph1eb_f when v(PH1EB)=half fall=1 from=tr
-meas tran t_ph1eb_r when v(PH1EB)=half rise=1 from=tf
+meas tran t_ph1eb_r when v(PH1EB)=half rise=1 from=tr
 meas tran t_ph2eb_r when v(PH2EB)=half rise=1 from=tr
 meas tran t_ph2eb_f when v(PH2EB)=half fall=1 from=tf
 meas tran t_ph2sb_r when v(PH2SB)=half rise=1 from=tr
 meas tran t_ph2sb_f when v(PH2SB)=half fall=1 from=tf
 meas tran ph1_rise trig v(PH1) val=lo rise=1 td=tr targ v(PH1) val=hi rise=1 td=tr
-meas tran ph1_fall trig v(PH1) val=hi fall=1 td=tf targ v(PH1) val=lo fall=1 td=tf
+meas tran ph1_fall trig v(PH1) val=hi fall=1 td=tr targ v(PH1) val=lo fall=1 td=tr
 meas tran ph2_rise trig v(PH2) val=lo rise=1 td=tf targ v(PH2) val=hi rise=1 td=tf
 meas tran ph2_fall trig v(PH2) val=hi fall=1 td=tr targ v(PH2) val=lo fall=1 td=tr
 let isup = -i(Vsup)*1e6
@@ -121,16 +124,17 @@ let stb_ph2 = (t_ph2_f - t_stb_r)*1e9
 let gap_21 = (t_ph1_r - t_ph2_f)*1e9
 let stb_ph1 = (t_ph1_r - t_stb_r)*1e9
 let ph1e_ph1 = (t_ph1e_r - t_ph1_r)*1e9
-let stb_ph1e = (t_ph1e_f - t_stb_f)*1e9
+let ph1_us = (t_ph1_f - t_ph1_r)*1e6
 let ph1e_ph1f = (t_ph1_f - t_ph1e_f)*1e9
+let clk_phaz = (t_phaz_f - t_clkf)*1e9
 let gap_12 = (t_ph2_r - t_ph1_f)*1e9
 let ph1_phaz = (t_phaz_f - t_ph1_f)*1e9
+let az_us = ph1_phaz/1000
 let phaz_ph2 = (t_ph2_r - t_phaz_f)*1e9
 let ph2_ph2e = (t_ph2e_r - t_ph2_r)*1e9
 let ph2s_ns = (t_ph2s_r - t_ph2_r)*1e9
 let ph2s_us = ph2s_ns/1000
 let clk_ph2e = (t_ph2e_f - t_clkr)*1e9
-let clk_ph1e = (t_ph1e_f - t_clkf)*1e9
 let ph1_rise_ns = ph1_rise*1e9
 let ph1_fall_ns = ph1_fall*1e9
 let ph2_rise_ns = ph2_rise*1e9
@@ -149,7 +153,7 @@ let sk[8] = abs(t_ph2sb_r - t_ph2s_f)
 let sk[9] = abs(t_ph2sb_f - t_ph2s_r)
 let skew_ns = vecmax(sk)*1e9
 print clk_ph2e h2_stb stb_ph2 gap_21 stb_ph1 ph1e_ph1
-print clk_ph1e stb_ph1e ph1e_ph1f ph1_phaz phaz_ph2 gap_12 ph2_ph2e ph2s_ns ph2s_us
+print ph1_us ph1e_ph1f clk_phaz ph1_phaz az_us phaz_ph2 gap_12 ph2_ph2e ph2s_ns ph2s_us
 print ph1_rise_ns ph1_fall_ns ph2_rise_ns ph2_fall_ns skew_ns idd_ua
 let gaps = vector(6)
 let gaps[0] = h2_stb
@@ -169,6 +173,10 @@ if stb_ph1 lt 25
 end
 if ph2s_us lt 0.7 or ph2s_us gt 1.5
   echo Error: phases_tb: PH2S delay outside 0.7-1.5 us
+  let bad = 1
+end
+if ph1_us lt 0.7 or ph1_us gt 1.5
+  echo Error: phases_tb: PH1's high time outside 0.7-1.5 us
   let bad = 1
 end
 print bad

@@ -191,6 +191,23 @@ imbalance on MASS this moves the zero level (-0.27 mV a pF at fast with 1 pF). F
 sense capacitors halve it again (not simulated on its own); the calibration's search nulls the
 output at rest, and this zero level with it.
 
+**The auto-zero sampled 16-24 ns after the Cf reset opened (design review F8).** Cause: PHAZ fell
+one delay unit after PH1, at the end of phase 1, while the charge amplifier settles from the
+reset with a time constant of 110 ns at Cf = 4 pF and 255 ns at 1 pF (typ), so CAZ stored part
+of the reset's kT/C and injection. Fix: PH1 ends early in phase 1, about 1 us after it rises, on
+a second current-starved ramp mirrored from IB (spice/phases.spice; PH1E one unit before it),
+and PHAZ is the whole of phase 1, falling one unit after CLK falls: about 3.9 us of settling at
+100 kHz (tb/blocks/phases_tb.sp: 3.93 / 3.94 / 3.98 us at slow / typ / fast). On the way, the
+new bench figure tb/core.sp az_settle_pct: (1) a charge put on the summing nodes in step with
+PH1's edge left only 2.5 mV of step at typ, Cf = 4 pF, against 25 mV, since it arrived while
+the reset switch still conducted: it now comes through an ideal copy of PH1 delayed by 20 ns;
+(2) read at PHAZ's half-way crossing, the step read -0.47 % at fast, Cf = 4 pF, the edge's own
+kick through CAZ: it is read 5 ns earlier, as the switch begins to open (-0.0001 %); (3) the
+core bench at typ stopped with "timestep too small" 1.001 us after CLK rose, at the new edge,
+until tb/steps.tcl gave 0.8-1.3 us after CLK rises the PH2S window's 8 ns breakpoints. At
+250 kHz phase 1 is 2 us and the settling gets 0.93-0.98 us: az_settle_pct 21.9 / 24.1 / 13.3 %
+at typ / slow / fast, 1 pF (stretch; signoff/pending).
+
 ## Output path and bias
 
 **Comparator favoured its previous decision (cmp bench, all 8 decisions at +-0.5 and +-2 mV
