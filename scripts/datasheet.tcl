@@ -75,7 +75,7 @@ namespace eval datasheet {
         T0   "trim magnitude, 10 fF"
         CALF "1 forces Cf = 1 pF (held by the calibration logic during its search)"
         CMPO "comparator decision, 1 when OUTP > OUTN, to the calibration logic"
-        PH1  "the reset phase, the calibration logic's clock"
+        PH1  "the Cf reset, the first 1 us or so of phase 1; its rising edge clocks the calibration logic"
     }
 }
 
@@ -1126,8 +1126,9 @@ proc datasheet::markdown {figures} {
         Vout = V(OUTP) - V(OUTN) = 2*dC*Vp/Cf (120 mV at dC = 100 fF, Vp = 0.6 V, Cf = 1 pF), positive\
         for C1 > C2. At power-up a successive-approximation search (rtl/rocap_cal.sv) nulls the\
         sensor's C1 - C2 imbalance with an on-chip trim array of 31 x 10 fF and a sign. Correlated\
-        double sampling subtracts the OTA's offset and 1/f noise, stored on auto-zero capacitors in\
-        the reset phase, from the sense phase's sample." ""
+        double sampling subtracts the OTA's offset and 1/f noise, stored on auto-zero capacitors at\
+        the end of phase 1, once the charge amplifier has settled from the Cf reset, from the sense\
+        phase's sample." ""
     lappend md "## Pins" "" "Ports of spice/rocap.spice:" "" [pin_table] "" \
         "The calibration logic (rtl/rocap_cal.sv) is clocked by PH1, reads CMPO and drives T5..T0,\
         CALF and done. Hold its RST_N low for at least 8 clock periods after VDD is valid, with CLK\

@@ -7,7 +7,8 @@
 *   outside. MASS is the sensor's proof mass (the OTA's INN), E1/E2 its electrodes. OUTP/OUTN
 *   the filtered differential output, Vout = 2*dC*Vp/Cf, positive for C1 > C2. CF1/CF0 select
 *   Cf (00: 1 pF, 01: 2 pF, 1x: 4 pF); CALF forces 1 pF. T5..T0 the trim code (T5 the sign).
-*   CMPO the comparator's decision (1: OUTP > OUTN), PH1 the reset phase for the logic.
+*   CMPO the comparator's decision (1: OUTP > OUTN), PH1 the Cf reset (the first 1 us or so of
+*   phase 1), whose rising edge clocks the calibration logic.
 .include ota.spice
 .include cmfb.spice
 .include cds.spice

@@ -6,8 +6,9 @@ cap_cmim, 1.08-1.32 V, -40 to 85 C. It gives a fully differential output
 Vout = V(OUTP) - V(OUTN) = 2*dC*Vp/Cf (120 mV at dC = 100 fF, Vp = 0.6 V, Cf = 1 pF), positive
 for C1 > C2, and at power-up it nulls the sensor's C1 - C2 imbalance with an on-chip trim array
 found by a successive-approximation search. Its defining technique is correlated double
-sampling: the OTA's offset and 1/f noise, stored on auto-zero capacitors in the reset phase, are
-subtracted from the sense phase's sample.
+sampling: the OTA's offset and 1/f noise, stored on auto-zero capacitors at the end of phase 1,
+once the charge amplifier has settled from the Cf reset, are subtracted from the sense phase's
+sample.
 
 ```
  VEXH/VEXL -> drive -> E1 --C1--+                            phase 1: reset, auto-zero
@@ -138,7 +139,7 @@ clock, timed one library corner at a time with a 5 % derate); its figures above 
 
 ## Using it
 
-- Pins (spice/rocap.spice): VDD VSS CLK (100 kHz, high = reset phase) VCMI (0.65 V) VCMO
+- Pins (spice/rocap.spice): VDD VSS CLK (100 kHz, high = phase 1: the Cf reset, then the auto-zero) VCMI (0.65 V) VCMO
   (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
 - Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
 - Reset: hold RST_N of the calibration logic low for at least 8 clock periods after VDD is
