@@ -196,7 +196,9 @@ F8. The auto-zero opens before the amplifier has settled
    step it leaves at the OTA outputs, changed over the last 0.5 us before PHAZ falls, in % of
    the step: an upper bound of the step still to come for any time constant up to 0.72 us);
    own rows of ``signoff/core.toml``: ``az_settle`` (Cf = 4 pF) and ``az_settle_1p`` (1 pF),
-   within +-0.1 %, and ``az_settle_1p_250k`` (stretch). Latest: see below. Not done: at
+   within +-0.1 %, and ``az_settle_1p_250k`` (stretch). Latest (clean-clone CI run of 61ef6b9,
+   SIGNOFF PASS): az_settle 0.00003 / 0.00014 / -0.00012 %, az_settle_1p 0.0014 / 0.0196 /
+   0.0009 % (typ / slow / fast): met; az_settle_1p_250k 21.9 / 24.1 / 13.3 %: not met (stretch). Not done: at
    250 kHz the settling gets 0.93-0.98 us (the stretch row reads 13-24 % at 1 pF); the noise estimate still reads the reset sample on nodes A rather than as V(A) -
    V(OUT): signoff/pending (``auto-zero-settling``).
 
