@@ -1,4 +1,5 @@
-# place.tcl -- the core's placement table, and the procedures that turn it into rows of units.
+# place.tcl -- the core's placement table, and the procedures that turn a block's table into rows
+# of units (each drawn block's script gives its own table to draw::cell, layout/draw.tcl).
 # Plain Tcl (no Magic): layout/place.test checks them with tcltest.
 #
 # The table names devices by instance (xota.XM1 is XM1 inside the core's xota). Sizes are never
@@ -14,7 +15,8 @@
 #                   both have their centroid in the middle of the group (for an odd finger
 #                   count the last pair is A B, and the layout says so)
 #   dummy DEV       one dummy finger of DEV's size, every terminal on the row's rail (VSS or
-#                   VDD), so that the neighbouring fingers see the same surroundings; LVS drops it
+#                   VDD), so that the neighbouring fingers see the same surroundings; LVS drops it.
+#                   In a cap row, one capacitor of DEV's size with both plates on VSS
 #
 # To add a device: put its name in a line group of a row of its kind (a bias device into
 # nbias or pbias).
@@ -150,15 +152,20 @@ proc place::units {devices {table ""}} {
                     }
                 }
                 dummy {
-                    if {[llength $devs] != 1 || $kind eq "cap"} {
-                        lappend problems "row $name: dummy takes one MOS device"
+                    if {[llength $devs] != 1} {
+                        lappend problems "row $name: dummy takes one device"
                         continue
                     }
                     set u [unit $devices [lindex $devs 0]]
-                    set rail [dict get $rails $kind]
                     dict set u dev ""
                     dict set u dummy 1
-                    dict set u nets [list $rail $rail $rail $rail]
+                    if {$kind eq "cap"} {
+                        # A capacitor dummy has both plates on VSS.
+                        dict set u nets {VSS VSS}
+                    } else {
+                        set rail [dict get $rails $kind]
+                        dict set u nets [list $rail $rail $rail $rail]
+                    }
                     lappend units $u
                 }
                 default {
@@ -171,7 +178,7 @@ proc place::units {devices {table ""}} {
     foreach d [lsort [dict keys $devices]] {
         if {![dict exists $placed $d]} {
             lappend problems "$d ([dict get $devices $d model]) is in the netlist but not in the\
-                placement table (layout/place.tcl)"
+                placement table"
         }
     }
     if {[llength $problems]} {

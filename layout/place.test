@@ -66,6 +66,12 @@ test units-2 {a dummy takes its device's size and sits on the row's rail} -body 
     list [dict get $u w] [dict get $u l] [dict get $u nets]
 } -result {2.0 1.0 {VSS VSS VSS VSS}}
 
+test units-3 {a capacitor dummy takes its device's size, both plates on VSS} -body {
+    set u [lindex [lindex [place::units $smalldevs {{p nmos {abba xa.XM1 xa.XM2}}
+        {c cap {dummy xa.XC1} {line xa.XC1}}}] 1 2] 0]
+    list [dict get $u dummy] [dict get $u w] [dict get $u nets]
+} -result {1 10.0 {VSS VSS}}
+
 test check-1 {a netlist device missing from the table stops the build} -body {
     place::units $smalldevs {{p nmos {line xa.XM1 xa.XM2}}}
 } -returnCodes error -match glob -result {*xa.XC1 (cap_cmim) is in the netlist but not in the placement table*}

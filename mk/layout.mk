@@ -32,7 +32,7 @@ layout:
 	cd $(LAYOUT_DIR) && LAYOUT_OUT=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) \
 	  $(ROOT)/layout/core.tcl < /dev/null > core.log 2>&1 \
 	  || { cat core.log; echo "layout.mk: Magic failed" >&2; exit 1; }
-	@grep '^core.tcl:' $(LAYOUT_DIR)/core.log
+	@grep '^core:' $(LAYOUT_DIR)/core.log
 	@test -s $(LAYOUT_DIR)/core.gds || { cat $(LAYOUT_DIR)/core.log; echo "layout.mk: no GDS written" >&2; exit 1; }
 
 layout-png: layout
