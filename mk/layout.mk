@@ -5,9 +5,10 @@
 # Included by the top Makefile, which sets ROOT (the project's root) and BUILD ($(ROOT)/build).
 # Alone: make -f mk/layout.mk ROOT=$PWD BUILD=$PWD/build layout
 #
-#   layout        the placement procedures' tcltest cases (layout/place.test), then the GDS;
-#                 fails when either fails, and leaves no GDS behind a failed run
-#   layout-png    doc/core_layout.png from the GDS (KLayout, layout/png.py); committed, so it is
+#   layout        the placement procedures' tcltest cases (layout/place.test), then the GDS of
+#                 every block of LAYOUT_CELLS; fails when any fails, and leaves no GDS behind a
+#                 failed run
+#   layout-png    doc/CELL_layout.png from each GDS (KLayout, layout/png.py); committed, so it is
 #                 not part of check
 #
 # Magic exits 0 on a Tcl error of its own, so core.tcl catches every error and exits 1, and the
@@ -22,19 +23,29 @@ KLAYOUT    ?= klayout
 LAYOUT_DIR := $(BUILD)/layout
 LAYOUT_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The drawn blocks: each has its script layout/CELL.tcl (its placement table, then draw::cell)
+# and is written to build/layout/CELL.gds.
+LAYOUT_CELLS := core
+
 .PHONY: layout layout-png
 
 layout:
 	mkdir -p $(BUILD)/tcl/tmp
 	tclsh $(ROOT)/layout/place.test -tmpdir $(BUILD)/tcl/tmp
-	rm -f $(LAYOUT_DIR)/core.gds
 	mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && LAYOUT_OUT=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) \
-	  $(ROOT)/layout/core.tcl < /dev/null > core.log 2>&1 \
-	  || { cat core.log; echo "layout.mk: Magic failed" >&2; exit 1; }
-	@grep '^core:' $(LAYOUT_DIR)/core.log
-	@test -s $(LAYOUT_DIR)/core.gds || { cat $(LAYOUT_DIR)/core.log; echo "layout.mk: no GDS written" >&2; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f $(LAYOUT_DIR)/$$cell.gds; \
+	  echo "magic: layout/$$cell.tcl"; \
+	  ( cd $(LAYOUT_DIR) && LAYOUT_OUT=$(LAYOUT_DIR) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_RC) \
+	    $(ROOT)/layout/$$cell.tcl < /dev/null > $$cell.log 2>&1 ) \
+	    || { cat $(LAYOUT_DIR)/$$cell.log; echo "layout.mk: Magic failed on layout/$$cell.tcl" >&2; exit 1; }; \
+	  grep "^$$cell:" $(LAYOUT_DIR)/$$cell.log; \
+	  test -s $(LAYOUT_DIR)/$$cell.gds || { cat $(LAYOUT_DIR)/$$cell.log; echo "layout.mk: no $$cell.gds written" >&2; exit 1; }; \
+	done
 
+# doc/CELL_layout.png for every drawn block, 700 pixels wide.
 layout-png: layout
-	$(KLAYOUT) -zz -r $(ROOT)/layout/png.py -rd gds=$(LAYOUT_DIR)/core.gds \
-	  -rd png=$(ROOT)/doc/core_layout.png -rd width=700
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(KLAYOUT) -zz -r $(ROOT)/layout/png.py -rd gds=$(LAYOUT_DIR)/$$cell.gds \
+	    -rd png=$(ROOT)/doc/$${cell}_layout.png -rd width=700 || exit 1; \
+	done
