@@ -24,8 +24,11 @@ Rocap core bench: gain of the drawn core from the sensor to the held CDS output,
 * Delta(t_az), its change over the last 0.5 us before PHAZ falls (t_az): for a settling
 * R exp(-t/tau), that change is R (exp(0.5 us/tau) - 1) at t_az, at least the step R still to
 * come for any tau up to 0.72 us (0.5 us / ln 2; the charge amplifier's is 0.1-0.3 us), so the
-* figure bounds the remaining step from above. Row az_settle (within +-0.1 %) at Cf = 4 pF and,
-* with cf1 = 0, at 1 pF. az_drift_pct = 100 * (Delta(end) - Delta(t_az)) / Delta(t_az), the
+* figure bounds the remaining step from above. Then the code goes to Cf = 1 pF inside period 18's
+* reset (as the logic moves its outputs, on PH1's rise), period 19 is the reference and period
+* 20 takes the same test charge: az_settle_1p_pct, az_drift_1p_pct, az_step_1p_mv. Rows
+* az_settle (Cf = 4 pF) and az_settle_1p (1 pF), each within +-0.1 %, from one run; the 1 pF
+* case adds 3.6 periods to the run where a run of its own would take 18. az_drift_pct = 100 * (Delta(end) - Delta(t_az)) / Delta(t_az), the
 * step's change over the next phase 2 (Delta(end) just before PH2 falls), is printed beside it:
 * not settling but the held charge's drift (leakage at 85 C), which the auto-zero does not see.
 .include ../spice/feedback.spice
@@ -44,9 +47,9 @@ Rocap core bench: gain of the drawn core from the sensor to the held CDS output,
 .param tclk0 = {ceil(tramp/tp - 1e-6)*tp}
 VCLKS clkn 0 pulse(0 {vdd} {tclk0} 1n 1n {tp/2-1n} {tp})
 XCLK clk clkn vdd 0 sg13g2_inv_1
-* static logic pins: Cf = 4 pF (cf1 = 1; 1 pF with cf1 = 0), no calibration
+* logic pins: Cf = 4 pF (cf1 = 1; 1 pF with cf1 = 0) to period 18, then 1 pF, no calibration
 .param cf1 = 1
-VCF1 cf1s 0 {cf1*vdd}
+VCF1 cf1s 0 pwl(0 {cf1*vdd} {18.52*tp} {cf1*vdd} {18.52*tp+10n} 0)
 RCF1 cf1s cf1 10k
 RCF0 0 cf0 10k
 RCALF 0 calf 10k
@@ -65,9 +68,11 @@ xcore vdd 0 inp mass aop aon ibota vcmi vcmo hp hn ph1e ph1eb phaz phazb ph2 ph2
 * the held CDS output, V(HP) - V(HN), as a node (bench-only)
 BVDH vdh 0 V = V(hp) - V(hn)
 .save v(vdh) v(aop) v(aon) v(phaz) v(ph2) v(ptp) v(pvdd) v(pcf)
-* the auto-zero test charge: a window around period 9's PH1 fall (0.5-2 us after CLK rises)
+* the auto-zero test charge: windows around the PH1 fall of period 9 (Cf = 4 pF) and of period
+* 20 (1 pF), 0.5-2 us after CLK rises
 .param qaz = 50e-15
-VWAZ waz 0 pwl(0 0 {9.5*tp+0.5u} 0 {9.5*tp+0.51u} 1 {9.5*tp+2u} 1 {9.5*tp+2.01u} 0)
+VWAZ waz 0 pwl(0 0 {9.5*tp+0.5u} 0 {9.5*tp+0.51u} 1 {9.5*tp+2u} 1 {9.5*tp+2.01u} 0
++ {20.5*tp+0.5u} 0 {20.5*tp+0.51u} 1 {20.5*tp+2u} 1 {20.5*tp+2.01u} 0)
 * driven by an ideal copy of PH1 through 20 ns (so that the charge arrives as the reset switch
 * turns off, over the 60 ns after its edge, not while it still conducts), no load on PH1
 EAZ ph1c 0 ph1 0 1
@@ -78,7 +83,7 @@ BAZN 0 mass I = {qaz/vdd}*V(waz)*ddt(V(ph1d))
 * the period and the supply as node voltages, for the control section
 VPTP ptp 0 {tp}
 VPVDD pvdd 0 {vdd}
-.tran 100n {18*tp} uic
+.tran 100n {21.6*tp} uic
 * Cf at this corner and code, as a node voltage for the control section
 VPCF pcf 0 {(1+3*cf1)*cfu}
 .control
@@ -98,15 +103,20 @@ let err_pct = 100*((vpos - vneg)/(4*100e-15*(0.9 - 0.3)/cfv) - 1)
 print vpos_mv vneg_mv cf_pf err_pct
 let vd = v(aop) - v(aon)
 let half = v(pvdd)[0]/2
-* PHAZ's fall at the end of period 9's phase 1 and PH2's fall at the end of period 10's phase 2
+* The settling after the test charge of period K (9: Cf = 4 pF; 20: 1 pF): PHAZ's fall at the
+* end of period K's phase 1 and PH2's fall at the end of period K+1's phase 2; each reading
+* less the same instant one period earlier, with no charge. Read 5 ns before PHAZ's half-way
+* crossing, as its switch begins to open: CAZ keeps the output of that instant, and the edge
+* itself kicks the outputs through CAZ.
+* (Each measure has a name of its own: a measure that finds no point leaves its vector undefined,
+* and the lines that use it then stop the run with an error.)
+* Cf = 4 pF, test charge in period 9
 let from_az = 9.9*tpv
 let from_end = 10.3*tpv
 meas tran t_az when v(phaz)=half fall=1 from=$&from_az
 meas tran t_end when v(ph2)=half fall=1 from=$&from_end
 let t_end0 = t_end - 10n
 let t_end1 = t_end0 - tpv
-* read 5 ns before PHAZ's half-way crossing, as its switch begins to open: CAZ keeps the output
-* of that instant, and the edge itself kicks the outputs through CAZ
 let t_azs = t_az - 5n
 let t_azs0 = t_azs - tpv
 let t_azh = t_az - 0.5u
@@ -124,5 +134,29 @@ let az_step_mv = 1e3*step_az
 let az_settle_pct = 100*(step_az - step_azh)/step_az
 let az_drift_pct = 100*(step_end - step_az)/step_az
 print az_step_mv az_settle_pct az_drift_pct
+* Cf = 1 pF, test charge in period 20
+let from_az_1p = 20.9*tpv
+let from_end_1p = 21.3*tpv
+meas tran t_az_1p when v(phaz)=half fall=1 from=$&from_az_1p
+meas tran t_end_1p when v(ph2)=half fall=1 from=$&from_end_1p
+let t_end0_1p = t_end_1p - 10n
+let t_end1_1p = t_end0_1p - tpv
+let t_azs_1p = t_az_1p - 5n
+let t_azs0_1p = t_azs_1p - tpv
+let t_azh_1p = t_az_1p - 0.5u
+let t_azh0_1p = t_azh_1p - tpv
+meas tran v_az_1p find vd at=$&t_azs_1p
+meas tran v_az0_1p find vd at=$&t_azs0_1p
+meas tran v_azh_1p find vd at=$&t_azh_1p
+meas tran v_azh0_1p find vd at=$&t_azh0_1p
+meas tran v_end_1p find vd at=$&t_end0_1p
+meas tran v_end0_1p find vd at=$&t_end1_1p
+let step_end_1p = v_end_1p - v_end0_1p
+let step_az_1p = v_az_1p - v_az0_1p
+let step_azh_1p = v_azh_1p - v_azh0_1p
+let az_step_1p_mv = 1e3*step_az_1p
+let az_settle_1p_pct = 100*(step_az_1p - step_azh_1p)/step_az_1p
+let az_drift_1p_pct = 100*(step_end_1p - step_az_1p)/step_az_1p
+print az_step_1p_mv az_settle_1p_pct az_drift_1p_pct
 .endc
 .end
