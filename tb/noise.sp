@@ -61,7 +61,9 @@ VFS fs 0 {fclk}
 * the reset sample V(A) - V(OUT) of both sides, as a node (noiseless, bench-only)
 BAZD azd 0 V = (v(apa) - v(outpa)) - (v(ana) - v(outna))
 * the part of the reset's step still to settle when PHAZ falls: the bound that the rows
-* az_settle and az_settle_1p hold (0.1 %)
+* az_settle and az_settle_1p hold at 100 kHz (0.1 %), the clock of the noise row. At the 250 kHz
+* stretch clock the core bench reads 4.4 % at Cf = 4 pF and 22 % at 1 pF (typ, signoff sim of
+* tb/core.sp, 2026-12-25, extracted core): azr would be that, and this deck does not hold it.
 .param azr = 1e-3
 VAZR azrn 0 {azr}
 * noise analyses need an input source with an AC value; this one drives nothing but its load
