@@ -163,6 +163,35 @@ proc draw::unitcell {model w l} {
     return $cells($name)
 }
 
+# The x of a capacitor's two tabs (draw::cell): the bottom plate's Metal5 tab down its left
+# quarter, the top plate's TopMetal1 tab down its right quarter, from the plates' x extents
+# (Metal5 bx0..bx1, TopMetal1 tx0..tx1; um). On a top plate too narrow for a tab of TopMetal1's
+# least width there (a cap_cmim under about 3.7 um; the core's are wider, so their tabs stay where
+# they were), the TopMetal1 tab moves left until it ends at the top plate's right edge (else its
+# notch against the plate is under TM1.a's 1.64 um), and the Metal5 tab to the bottom plate's
+# left edge, as far as the plate allows from the Metal5 pad under the top tab's TopVia1, which
+# its path down passes in the channel (at least 0.3 um, M5.b 0.21; on the trim array's unit
+# 1.1 um, where 0.3 um had coupled each unit's bottom plate to MASS by 0.15 fF more, extracted:
+# signoff extract signoff/trim.toml trim on this branch, 2026-12-25).
+proc draw::captabs {bx0 bx1 tx0 tx1} {
+    variable tab5; variable tabt
+    set cx [expr {($bx0 + $bx1) / 2.0}]
+    set wq [expr {($tx1 - $tx0) / 4.0}]
+    set xb [s [expr {$cx - $wq}]]
+    set xt [s [expr {$cx + $wq}]]
+    if {$xt + $tabt / 2 > $tx1 + 1e-6} {
+        if {$tx1 - $tx0 < $tabt - 1e-6} {
+            error "cap_cmim: a top plate [expr {$tx1 - $tx0}] um wide takes no TopMetal1 tab ($tabt um)"
+        }
+        set xt [s [expr {$tx1 - $tabt / 2}]]
+        set xb [s [expr {$bx0 + $tab5 / 2}]]
+        if {$xt - 0.41 - ($xb + $tab5 / 2) < 0.3 - 1e-6} {
+            error "cap_cmim: a bottom plate [expr {$bx1 - $bx0}] um wide has no room for its Metal5 tab"
+        }
+    }
+    return [list $xb $xt]
+}
+
 # Draws CELL (spice/CELL.spice and the block files of the subcircuits it instantiates) from the
 # placement table TABLE (rows as place::units takes them) with the guarded nets GUARDS (NET GUARD
 # pairs: in every channel and in the trunks, NET runs between two wires of GUARD) and writes
@@ -313,10 +342,10 @@ proc draw::cell {root cell table guardlist} {
                 box values 0 0 0 0
                 getcell $cname child 0 0 parent [s $ox]um [s $oy]um
                 lassign [dict get $u nets] ntop nbot
-                set cx [expr {$ox + ([lindex $bot 0] + [lindex $bot 2]) / 2.0}]
-                set wq [expr {([lindex $tp 2] - [lindex $tp 0]) / 4.0}]
-                # Bottom plate: Metal5 tab down its left quarter to its track (Via4, Via3).
-                set xb [s [expr {$cx - $wq}]]
+                lassign [captabs [expr {$ox + [lindex $bot 0]}] [expr {$ox + [lindex $bot 2]}] \
+                    [expr {$ox + [lindex $tp 0]}] [expr {$ox + [lindex $tp 2]}]] xb xt
+                # Bottom plate: Metal5 tab down its left quarter (draw::captabs) to its track
+                # (Via4, Via3).
                 set yb [dict get $tracky $ch $nbot]
                 rect m5 [expr {$xb - $tab5/2}] [expr {$yb - $tab5/2}] \
                     [expr {$xb + $tab5/2}] [expr {$oy + [lindex $bot 1] + 0.1}]
@@ -324,7 +353,6 @@ proc draw::cell {root cell table guardlist} {
                 via via3 m3 m4 $xb $yb 0.4
                 # Top plate: TopMetal1 tab down its right quarter, TopVia1 onto a Metal5 pad
                 # in the channel, then Via4 and Via3 to its track.
-                set xt [s [expr {$cx + $wq}]]
                 set yt [dict get $tracky $ch $ntop]
                 rect m6 [expr {$xt - $tabt/2}] [expr {$yt - $tabt/2}] \
                     [expr {$xt + $tabt/2}] [expr {$oy + [lindex $tp 1] + 0.5}]

@@ -118,5 +118,23 @@ test core-2 {the matched pairs have their centroids together} -body {
     set bad
 } -result {}
 
+# draw::captabs: where a capacitor's two tabs come down (layout/draw.tcl; plain Tcl, sourced
+# here without Magic).
+source [file join $here draw.tcl]
+proc tabs {args} {lmap v [draw::captabs {*}$args] {format %.3f $v}}
+
+test captabs-1 {a wide top plate: the tabs down the plates' left and right quarters} -body {
+    tabs 0 10 0.8 9.2
+} -result {2.900 7.100}
+
+test captabs-2 {a top plate too narrow for a TopMetal1 tab there: the tab ends at its right edge, the Metal5 tab at the bottom plate's left edge} -body {
+    # the trim array's 2.53 um unit: Metal5 3.73 um wide, TopMetal1 2.13 um
+    tabs 0 3.73 0.8 2.93
+} -result {0.300 2.110}
+
+test captabs-3 {a top plate narrower than a TopMetal1 tab is refused} -body {
+    draw::captabs 0 3 0.8 2.2
+} -returnCodes error -match glob -result {*takes no TopMetal1 tab*}
+
 cleanupTests
 if {$::tcltest::numTests(Failed)} {exit 1}
