@@ -548,3 +548,29 @@ period, about 3 %. The five stops of the 1 ohm trial above fell in the same wind
 command substitution, which runs it in a subshell, whose children are none of the run's. Fix:
 `times` writes to build/ci-times.txt from .ci/run's own shell, and the trap reads the file (the
 CI run of a14501a: 265.3 CPU-minutes, as its shell's `time` gave).
+
+## Trim array
+
+**The trim array's first layout had 120 TM1.a and 40 M2.b errors (`signoff run
+signoff/trim.toml`, this branch, 2026-12-25).** TM1.a: each 2.53 um unit's TopMetal1 tab, 1.64
+um wide on the top plate's right quarter as on the core's wider capacitors, ran 0.29 um past the
+right edge of the unit's 2.13 um TopMetal1 plate, leaving TopMetal1 1.35 um wide beside it. Fix:
+draw::captabs (layout/draw.tcl) ends the tab at the plate's right edge on a plate that narrow
+and takes the Metal5 tab to the bottom plate's left edge, clear of the Metal5 pad under the top
+tab's TopVia1; the core's GDS is unchanged (KLayout's LayoutDiff). M2.b: the kit's generator
+draws a one-finger nmos under 0.6 um wide with its source and drain Metal2 0.105 um from its
+gate's, 4 errors on each of the logic's ten 0.5 um nmos. Fix: those nmos 0.6 um
+(spice/trim.spice). The next run: DRC 0 errors.
+
+**The model's trim bench reads the 16-unit bit 2.2 % short of 16 units, where the schematic has
+no shortfall (tb/model/trim.sp through `signoff sim` at typ, schematic, this branch,
+2026-12-25).** Under the deck's method=gear it read q4 = 93.95 fC, 156.6 fF at Vp = 0.6 V (the
+figures of design review F13), though V(xt.d4) went from 0.300 to 0.900 V; the same transient
+with bits 0 and 4 enabled read 100.23 fC under gear and 102.04 fC under method=trap, where 17
+units of 10.006 fF stepping 0.6 V move 102.06 fC, and the ac bench tb/trim.sp reads C(2^k) =
+10.006, 20.012, 40.025, 80.049 and 160.10 fF and C(31) = 310.19 fF. A 2 ns maximum step under
+gear changed nothing (q4 93.96 fC). Cause, as far as these runs go: the current that the Gear
+method gives through VMASS, integrated by `meas integ` across the PH2 edge, falls short of the
+charge moved: by 0.4 % on bit 0, 1.7 % on bit 1 and 2.2-2.7 % on bits 2-4, whose units load
+their drivers 2 and 4 times as much. Not fixed here: the model's trim weights (trimcal) and F13's
++-303 fF come from that bench.
