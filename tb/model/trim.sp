@@ -21,7 +21,11 @@ VT3 t3 0 0
 VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
-.option method=gear reltol=1e-4
+* method=trap: the charge is read as the integral of the MASS source's current across the PH2
+* edge, and under method=gear that integral fell short of the charge moved, by 0.4 % on bit 0 and
+* 2.2-2.7 % on bits 2-4 (the 16-unit bit read 156.6 fF for 16 x 10.006 fF; signoff sim at typ,
+* schematic, 2026-12-25: doc/failures.md), where trap reads 102.04 fC for 102.06 fC moved.
+.option method=trap reltol=1e-4
 .control
 * the control section reads the supply from its source: {vdd} is not seen here
 let vh = @vdd[dc]

@@ -572,5 +572,5 @@ units of 10.006 fF stepping 0.6 V move 102.06 fC, and the ac bench tb/trim.sp re
 gear changed nothing (q4 93.96 fC). Cause, as far as these runs go: the current that the Gear
 method gives through VMASS, integrated by `meas integ` across the PH2 edge, falls short of the
 charge moved: by 0.4 % on bit 0, 1.7 % on bit 1 and 2.2-2.7 % on bits 2-4, whose units load
-their drivers 2 and 4 times as much. Not fixed here: the model's trim weights (trimcal) and F13's
-+-303 fF come from that bench.
+their drivers 2 and 4 times as much. F13's +-303 fF came from that bench. Fix: tb/model/trim.sp
+runs under method=trap, and the model's trim weights (trimcal, runs/model.txt) with it.
