@@ -128,7 +128,7 @@ test captabs-1 {a wide top plate: the tabs down the plates' left and right quart
 } -result {2.900 7.100}
 
 test captabs-2 {a top plate too narrow for a TopMetal1 tab there: the tab ends at its right edge, the Metal5 tab at the bottom plate's left edge} -body {
-    # the trim array's 2.53 um unit: Metal5 3.73 um wide, TopMetal1 2.13 um
+    # a 2.53 um cap_cmim: Metal5 3.73 um wide, TopMetal1 2.13 um
     tabs 0 3.73 0.8 2.93
 } -result {0.300 2.110}
 
