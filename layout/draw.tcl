@@ -24,6 +24,7 @@
 
 namespace eval draw {
     variable guards {}   ;# NET GUARD pairs of the cell being drawn (draw::cell)
+    variable fetparams {} ;# generator parameters for every MOS finger of the cell (draw::cell)
     # --- geometry (um); the kit's rule in parentheses ---
     variable grid      0.005
     variable gap       0.5    ;# between fingers' cells (Activ 0.21, Metal2 stubs 0.21 apart)
@@ -111,13 +112,28 @@ proc draw::order {nets} {
     return $out
 }
 
+# The name of a finger's (or a capacitor's) cell: u_MODEL_wW_lL, and for a MOS finger drawn with
+# generator parameters of its own (draw::cell's FETPARAMS) each of them appended as _KEYVALUE,
+# so that fingers drawn differently never share a name.
+proc draw::unitname {model w l {params {}}} {
+    set name [string map {. p} "u_${model}_w${w}_l${l}"]
+    if {$model ne "cap_cmim"} {
+        foreach {k v} $params {append name _$k[string map {. p + p - m} $v]}
+    }
+    return $name
+}
+
 # One finger (or one capacitor) of a model and size, drawn once by the kit's generator into its
 # own cell. Returns the cell's name and, relative to its origin: its bounding box and the boxes
 # of its terminals (MOS: the Metal2 strips of drain and source, the Metal2 gate pad; cap: the
 # Metal5 bottom plate and the TopMetal1 top plate).
 proc draw::unitcell {model w l} {
     variable cells
-    set name [string map {. p} "u_${model}_w${w}_l${l}"]
+    variable fetparams
+    # FETPARAMS reach fingers of 1 um and more: a narrower finger's contact strip holds one via
+    # however it is anchored, and at 0.5 um the anchored one came within 0.16 um of the gate pad.
+    set fp [expr {$w >= 1.0 ? $fetparams : {}}]
+    set name [unitname $model $w $l $fp]
     if {[info exists cells($name)]} {return $cells($name)}
     cellname create $name
     load $name
@@ -128,7 +144,7 @@ proc draw::unitcell {model w l} {
             # generator's Metal2 strips on drain, source and gate, no guard ring (the row has
             # its own tap).
             set p [dict merge [sg13g2::${model}_defaults] [dict create w $w l $l nf 1 m 1 \
-                guard 0 topc 1 botc 0 doports 0 viasrc 100 viadrn 100 viagate 100]]
+                guard 0 topc 1 botc 0 doports 0 viasrc 100 viadrn 100 viagate 100] $fp]
             sg13g2::${model}_draw $p
         }
         cap_cmim {
@@ -166,10 +182,16 @@ proc draw::unitcell {model w l} {
 # Draws CELL (spice/CELL.spice and the block files of the subcircuits it instantiates) from the
 # placement table TABLE (rows as place::units takes them) with the guarded nets GUARDS (NET GUARD
 # pairs: in every channel and in the trunks, NET runs between two wires of GUARD) and writes
-# $LAYOUT_OUT/CELL.gds.
-proc draw::cell {root cell table guardlist} {
+# $LAYOUT_OUT/CELL.gds. FETPARAMS (default none) are generator parameters given to every MOS
+# finger of 1 um or more over the defaults above, e.g. {viasrc +1 viadrn +1}: Via1 and Metal2
+# only at the lower end of each drain and source contact strip, where its stub comes in, and not
+# along the finger, which halves the finger's drain-source capacitance (extracted by Magic:
+# 1.43 to 0.76 fF for a 5 um nmos finger).
+proc draw::cell {root cell table guardlist {fetlist {}}} {
     variable guards
+    variable fetparams
     set guards $guardlist
+    set fetparams $fetlist
     variable gap; variable pitch; variable trw; variable stubw; variable tpitch
     variable margin; variable capgap; variable capmargin; variable tab5; variable tabt
     variable tapw; variable tapgap; variable wellx

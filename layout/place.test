@@ -1,5 +1,6 @@
 # place.test -- tcltest cases of the core layout's netlist reader and placement table
-# (layout/netlist.tcl, layout/place.tcl). Run by `make layout` before Magic draws anything:
+# (layout/netlist.tcl, layout/place.tcl) and of draw.tcl's unit names. Run by `make layout`
+# before Magic draws anything:
 #   tclsh layout/place.test
 # Exits non-zero when a case fails.
 package require tcltest 2
@@ -10,6 +11,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here netlist.tcl]
 source [file join $here place.tcl]
+# draw.tcl only defines procedures when sourced; its unit names need no Magic
+source [file join $here draw.tcl]
 
 # A small netlist in the core's shape: two matched devices, a dummy's model, a capacitor.
 set small {
@@ -88,6 +91,12 @@ test check-3 {abba refuses devices of different sizes} -body {
 test check-4 {a device placed twice, or in a row of the wrong kind, stops the build} -body {
     place::units $smalldevs {{p pmos {line xa.XM1 xa.XM2}} {c cap {line xa.XC1 xa.XC1}}}
 } -returnCodes error -match glob -result {*is a sg13_lv_nmos*placed twice*}
+
+test draw-1 {a finger's cell name: unchanged without FETPARAMS, each parameter appended with them} -body {
+    list [draw::unitname sg13_lv_nmos 5.0 0.13] \
+        [draw::unitname sg13_lv_nmos 5.0 0.13 {viasrc +1 viadrn +1}] \
+        [draw::unitname cap_cmim 25.77 25.77 {viasrc +1}]
+} -result {u_sg13_lv_nmos_w5p0_l0p13 u_sg13_lv_nmos_w5p0_l0p13_viasrcp1_viadrnp1 u_cap_cmim_w25p77_l25p77}
 
 # The core itself: its netlists and the table agree, and the matched groups are common-centroid.
 set files {}
