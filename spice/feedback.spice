@@ -12,48 +12,58 @@
 *   PH1 closes the reset switches (Cf shorted, the OTA in unity feedback).
 * Unit: 1 pF = 25.77 um square (1.5 fF/um2 * 664 um2 + 0.04 fF/um * 103 um at typical).
 .subckt feedback VDD VSS INP INN OUTP OUTN CF1 CF0 CALF PH1 PH1B
-* --- decode, static CMOS, minimum devices (static pins) ---
+* --- decode, static CMOS, small devices (static pins); the NMOS 1 um wide, not the 0.5 um
+* minimum: the kit generator's 0.5 um finger, drawn one finger a cell with its gate contact
+* on top, has its gate pad 0.155 um from its drain and source Metal2 (M2.b: 0.21 um) ---
 * n01 = NOR(CF1, CF0)
 XD1P1 d1 CF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD1P2 n01 CF0 d1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD1N1 n01 CF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD1N2 n01 CF0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD1N1 n01 CF1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD1N2 n01 CF0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * selB = NOR(n01, CALF)
 XD2P1 d2 n01 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD2P2 selB CALF d2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD2N1 selB n01 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD2N2 selB CALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD2N1 selB n01 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD2N2 selB CALF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cf1b = NOT CF1; selC = NOR(cf1b, CALF)
 XD3P cf1b CF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD3N cf1b CF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD3N cf1b CF1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD4P1 d4 cf1b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD4P2 selC CALF d4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD4N1 selC cf1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD4N2 selC CALF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD4N1 selC cf1b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD4N2 selC CALF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * complements
 XD5P selBb selB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD5N selBb selB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD5N selBb selB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD6P selCb selC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD6N selCb selC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD6N selCb selC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- side N: Cf from OUTP to INN ---
 XCAN INN OUTP cap_cmim w=25.77u l=25.77u
 XCBN INN BBN cap_cmim w=25.77u l=25.77u
 XCC1N INN BCN cap_cmim w=25.77u l=25.77u
 XCC2N INN BCN cap_cmim w=25.77u l=25.77u
-* selection switches: static, 4 um, R_on about 1 kohm in series with 1-2 pF (ns)
+* selection switches: static, 4 um, R_on about 1 kohm in series with 1-2 pF (ns). The 8 um
+* switches of the C units in one finger, not two: each finger's drain and source stubs and its
+* neighbour add capacitance from the output to the unit's bottom plate, which adds to Cf
+* while the unit is unselected (the layout, layout/feedback.tcl)
 XSBON BBN selB OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSBOP BBN selBb OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSBIN BBN selBb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSBIP BBN selB INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSCON BCN selC OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XSCOP BCN selCb OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSCON BCN selC OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSCOP BCN selCb OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XSCIN BCN selCb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSCIP BCN selC INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * reset: 20 um transmission gate; with about 11 pF of MASS on INN its R_on*C must stay well
-* below the phase-1 loop's crossover (R7).
-XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* below the phase-1 loop's crossover (R7). Its drain-source capacitance adds straight to Cf:
+* the NMOS in one 20 um finger and the PMOS in two 10 um fingers (at most 20 um from their
+* n-well tap, LU.a), not four fingers, which read 6.4 fF against 3.4 fF for the NMOS alone
+* (extracted by Magic from the drawing of layout/draw.tcl). Closed at VCMI, the gate reads
+* 246 / 1269 / 83 ohm at typ / slow / fast (tb/feedback.sp, schematic, this branch; 323 ohm at
+* typ with four fingers each: the models' per-finger width).
+XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * --- side P: Cf from OUTN to INP, the same ---
 XCAP INP OUTN cap_cmim w=25.77u l=25.77u
@@ -64,12 +74,12 @@ XSBOPN BBP selB OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 XSBOPP BBP selBb OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSBIPN BBP selBb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSBIPP BBP selB INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSCOPN BCP selC OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XSCOPP BCP selCb OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSCOPN BCP selC OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSCOPP BCP selCb OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XSCIPN BCP selCb INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSCIPP BCP selC INP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRPN INP PH1 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XRPP INP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRPN INP PH1 OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XRPP INP PH1B OUTN VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * --- dummy: 10 pF on INP in two 5 pF devices (57.7 um square), bottom plates on VSS. It
 * matches the 10 pF of C1 + C2 on MASS, so both halves have the same feedback factor.
