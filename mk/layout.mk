@@ -5,8 +5,9 @@
 # Included by the top Makefile, which sets ROOT (the project's root) and BUILD ($(ROOT)/build).
 # Alone: make -f mk/layout.mk ROOT=$PWD BUILD=$PWD/build layout
 #
-#   layout        the placement procedures' tcltest cases (layout/place.test), then the GDS of
-#                 every block of LAYOUT_CELLS; fails when any fails, and leaves no GDS behind a
+#   layout        the placement procedures' tcltest cases (layout/place.test) and each drawn
+#                 block's own (layout/CELL.test, where there is one), then the GDS of every
+#                 block of LAYOUT_CELLS; fails when any fails, and leaves no GDS behind a
 #                 failed run
 #   layout-png    doc/CELL_layout.png from each GDS (KLayout, layout/png.py); committed, so it is
 #                 not part of check
@@ -25,13 +26,18 @@ LAYOUT_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # The drawn blocks: each has its script layout/CELL.tcl (its placement table, then draw::cell)
 # and is written to build/layout/CELL.gds.
-LAYOUT_CELLS := core
+LAYOUT_CELLS := core feedback
 
 .PHONY: layout layout-png
 
 layout:
 	mkdir -p $(BUILD)/tcl/tmp
 	tclsh $(ROOT)/layout/place.test -tmpdir $(BUILD)/tcl/tmp
+	@for cell in $(LAYOUT_CELLS); do \
+	  if [ -f $(ROOT)/layout/$$cell.test ]; then \
+	    tclsh $(ROOT)/layout/$$cell.test -tmpdir $(BUILD)/tcl/tmp || exit 1; \
+	  fi; \
+	done
 	mkdir -p $(LAYOUT_DIR)
 	@for cell in $(LAYOUT_CELLS); do \
 	  rm -f $(LAYOUT_DIR)/$$cell.gds; \
