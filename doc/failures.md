@@ -548,3 +548,26 @@ period, about 3 %. The five stops of the 1 ohm trial above fell in the same wind
 command substitution, which runs it in a subshell, whose children are none of the run's. Fix:
 `times` writes to build/ci-times.txt from .ci/run's own shell, and the trap reads the file (the
 CI run of a14501a: 265.3 CPU-minutes, as its shell's `time` gave).
+
+**The drawn feedback block's Cf at 1 pF read 3.4 % (side N) and 3.9 % (side P) above its unit,
+and 0.93 % at 4 pF.** (`signoff sim signoff/feedback.toml feedback --corner typ` on the first
+layout of branch draw-feedback, 2026-12-25, extracted; the schematic block reads within 4e-5 %.)
+Cause: capacitance from drain to source of the switches in the Cf path, which adds straight to
+Cf: each finger's Metal1 and Metal2 contact strips lie 0.25-0.3 um apart across the gate (1.43 fF
+for a 5 um finger, extracted by Magic), each finger's drain and source stubs run side by side to
+their tracks, and neighbouring fingers face each other; the 20 um reset gates in four fingers had
+12.9 fF a side, and at 1 pF the open output switches of the unselected units add theirs too.
+Fix: Via1 and Metal2 only at the strips' lower end (draw::cell's FETPARAMS; 0.76 fF for a 5 um
+finger), the reset NMOS in one finger and its PMOS in two, the C units' 8 um output switches in
+one, and a row for each side and function of the switches (layout/feedback.tcl): 1.71 / 1.69 %
+at 1 pF, 0.49 % at 4 pF, P against N 0.017 %. Not fixed in full: the 1 pF codes stay 1.55-1.89 %
+high over the corners (stretch row cf_match_1p, limit 1.0 %), since about 10 fF of the fingers'
+own contact strips remain (0.15 fF per um of finger, 64 um of reset gate and open output
+switches on the 1 pF path).
+
+**The feedback block's first DRC run found LU.a and M2.b.** (`signoff run signoff/feedback.toml`
+on branch draw-feedback, 2026-12-25.) LU.a: the reset PMOS drawn in one 20 um finger had its far
+end 20.6 um from the row's n-well tap (at most 20 um). M2.b: the decode's 0.5 um NMOS fingers,
+drawn one finger a cell by the kit's generator, have their gate pad 0.155 um from their drain and
+source Metal2 (0.21 um). Fix: the reset PMOS in two 10 um fingers, the decode NMOS 1 um wide
+(spice/feedback.spice); the next run read DRC 0 errors.
