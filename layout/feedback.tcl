@@ -62,13 +62,13 @@ namespace eval feedback {
         {rpp pmos {line XRPP}}
         {rpn pmos {line XRP}}
         {ring0 cap
-            {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN}}
+            {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN}}
         {cf0 cap
-            {dummy XCAN} {line XCC1N XCAN XCAP XCC2P} {dummy XCAN}}
+            {dummy XCBN} {line XCC1N XCAN XCAP XCC2P} {dummy XCBN}}
         {cf1 cap
-            {dummy XCAN} {line XCC1P XCBP XCBN XCC2N} {dummy XCAN}}
+            {dummy XCBN} {line XCC1P XCBP XCBN XCC2N} {dummy XCBN}}
         {ring1 cap
-            {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN} {dummy XCAN}}
+            {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN} {dummy XCBN}}
         {cd cap
             {line XCD1 XCD2}}
     }

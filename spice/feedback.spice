@@ -39,7 +39,14 @@ XD6P selCb selC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XD6N selCb selC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- side N: Cf from OUTP to INN ---
-XCAN INN OUTP cap_cmim w=25.77u l=25.77u
+* A, the unit always in, is 25.55 um square, 17 fF less than the others: the drawn block adds
+* about 17 fF to every code's Cf, the same at each corner (wiring from the output to its summing
+* node, and the unselected units' switches and bottom plates; tb/feedback.sp on the extraction,
+* signoff run of signoff/feedback.toml, 2026-12-25: with A at 25.77 um, Cf at code 00 read
+* 1.0173 / 1.1167 / 0.9179 pF against units of 1.0003 / 1.0996 / 0.9008 at typ / slow / fast,
+* +1.7-1.9 %, and 4.0206 pF at code 10, +0.48 %). With A smaller by that, every code's drawn Cf
+* is its units' value.
+XCAN INN OUTP cap_cmim w=25.55u l=25.55u
 XCBN INN BBN cap_cmim w=25.77u l=25.77u
 XCC1N INN BCN cap_cmim w=25.77u l=25.77u
 XCC2N INN BCN cap_cmim w=25.77u l=25.77u
@@ -66,7 +73,7 @@ XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u p
 XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * --- side P: Cf from OUTN to INP, the same ---
-XCAP INP OUTN cap_cmim w=25.77u l=25.77u
+XCAP INP OUTN cap_cmim w=25.55u l=25.55u
 XCBP INP BBP cap_cmim w=25.77u l=25.77u
 XCC1P INP BCP cap_cmim w=25.77u l=25.77u
 XCC2P INP BCP cap_cmim w=25.77u l=25.77u
