@@ -1,5 +1,5 @@
-* rocap: the analog top of the readout. It has no devices of its own (estimated wire loads
-* aside); each block is one subcircuit file in spice/.
+* rocap: the analog top of the readout. It has no devices of its own (estimated loads of the
+* routes between blocks aside); each block is one subcircuit file in spice/.
 *
 * Ports: VDD VSS CLK VCMI VCMO VEXH VEXL MASS E1 E2 OUTP OUTN CF1 CF0 T5 T4 T3 T2 T1 T0 CALF
 *        CMPO PH1
@@ -36,8 +36,12 @@ xlpf VSS bop bon OUTP OUTN lpf
 xcmp VDD VSS bop bon stb CMPO cmp
 * ispare, the bias block's spare output for a second sensing axis, is left open: its PMOS
 * mirror output rises to VDD and carries no current.
-* estimated wire loads between blocks (schematic only)
-CWMASS MASS VSS 50f
+* Estimated loads of the routes between the blocks, which no top level draws yet; each drawn
+* block brings its own wiring in its extraction. MASS: the route from the core, the feedback
+* block and the trim array to the sensor's pad, about 300 um of shielded Metal3/Metal4 at about
+* 0.1 fF/um. (50 fF stood for all of MASS's wiring while feedback and trim were schematics;
+* drawn, they have 172 fF and 98 fF of their own on it, extracted.)
+CWMASS MASS VSS 30f
 CWHP hp VSS 10f
 CWHN hn VSS 10f
 CWBOP bop VSS 30f

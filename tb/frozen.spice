@@ -53,8 +53,8 @@ XL VSS bop bon OUTP OUTN lpf
 XK VDD VSS bop bon VSS cmpo cmp
 COP OUTP VSS 2p
 CON OUTN VSS 2p
-* estimated wire loads between blocks, as spice/rocap.spice has them (SN is MASS)
-CWMASS SN VSS 50f
+* estimated loads of the routes between blocks, as spice/rocap.spice has them (SN is MASS)
+CWMASS SN VSS 30f
 CWHP hp VSS 10f
 CWHN hn VSS 10f
 CWBOP bop VSS 30f

@@ -20,7 +20,7 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 *   cf     Cf reset (PH1), INN to OUTP at Cf = 4 pF (CF1 CF0 = 10); tau = R_on * C(INN), with
 *          INN loaded as MASS is in the IP (spice/rocap.spice): the sensor's C1 and C2 to their
 *          electrodes and its 1 pF pad (tb/sensor.spice), the trim array with every unit off, and
-*          the 50 fF wire estimate. Not in C here: the OTA's input gate and the CMFB's 1 pF
+*          the 30 fF estimate of the route between blocks. Not in C here: the OTA's input gate and the CMFB's 1 pF
 *          sense capacitor to CMC, which the whole-IP benches carry.
 * Phase windows: the phase generator spice/phases.spice at 100 kHz and at 250 kHz (two copies,
 * each clocked through a kit inverter, an ideal 5 uA into IB through 1 kohm (the bias block's
@@ -31,8 +31,9 @@ switches: R_on of each mid-rail switch at its node voltage, and its settling wit
 * Figures: r_*_kohm, c_*_pf, tau_*_ns, w_*_us (windows), n_*_100k and n_*_250k (window/tau), and
 * min_tau_100k, min_tau_250k, the least over the switches (0.1 % settling needs 6.9).
 * A measure that finds no point prints an Error line and ends ngspice with exit code 1.
-* The blocks are read from their schematics (these includes), also where the core is drawn: the
-* extracted wiring on node A and the summing nodes is not in C here.
+* The core's blocks are read from their schematics (these includes; ota, cmfb and cds are not
+* cells of their own), so the core's extracted wiring on node A and the summing nodes is not in
+* C here; the feedback block and the trim array are cells, and signoff gives their extraction.
 .include ../spice/cds.spice
 .include ../spice/cmfb.spice
 .include ../spice/feedback.spice
@@ -103,8 +104,8 @@ XSENS VEXH VEXL FINN 0 0 sensor c0=5p mis=0
 * the trim array, T5..T0 = 0: its 31 units of 10 fF with their bottom plates on the bit
 * drivers at VEXL (phase 1: PH2 = 0); the code moves no capacitance, only which way a unit steps
 XTRIM VDD 0 FINN LO LO LO LO LO LO LO HI VEXH VEXL trim
-* the IP's wire estimate on MASS (CWMASS in spice/rocap.spice)
-CWF FINN 0 50f
+* the IP's estimate of the route on MASS between the blocks (CWMASS in spice/rocap.spice)
+CWF FINN 0 30f
 
 * --- phase generators at 100 kHz (nodes *_1) and 250 kHz (nodes *_2) ---
 * Their own supply VDDP ramps from 0 V in 1 us: unpowered at the operating point, they leave the
