@@ -1,17 +1,17 @@
 # The datasheet: doc/datasheet.md and its plots doc/plots/*.png, and the results section of
 # README.md, written by scripts/datasheet.tcl from the folders that completed sign-off runs leave
 # behind (report.json, spec/values.csv and each bench run's data): `signoff run
-# signoff/rocap.toml` in build/signoff/rocap and `signoff run signoff/core.toml` in
-# build/signoff/core, with build/signoff/commit.txt, the commit that they ran. It runs no
+# signoff/NAME.toml` in build/signoff/NAME for every configuration (rocap, the whole IP, and each
+# drawn block's), with build/signoff/commit.txt, the commit that they ran. It runs no
 # simulation; run the sign-off first (make check). The plots need gnuplot (Debian package
-# gnuplot-nox), and the layout picture doc/core_layout.png (make layout-png) must exist. Any
+# gnuplot-nox), and each drawn block's picture doc/CELL_layout.png (make layout-png) must exist. Any
 # missing or garbled input fails the target and leaves the committed datasheet and README as
 # they were.
 #
 # Included by the top Makefile, which sets ROOT (the project's root) and BUILD ($(ROOT)/build).
 # Alone: make -f mk/datasheet.mk ROOT=$PWD BUILD=$PWD/build datasheet
 #
-#   datasheet          from DATASHEET_RUNS (default: the two sign-off folders above)
+#   datasheet          from DATASHEET_RUNS (default: the sign-off folders above)
 #   signoff-commit     writes SIGNOFF_COMMIT (build/signoff/commit.txt): `commit` (git rev-parse
 #                      --short HEAD), `date` (UTC) and `tree` (clean, or the number of tracked
 #                      files modified). make check runs it before its `signoff run`s (signoff
@@ -25,7 +25,7 @@
 DATASHEET_MK     := $(lastword $(MAKEFILE_LIST))
 ROOT             ?= $(abspath $(dir $(DATASHEET_MK))..)
 BUILD            ?= $(ROOT)/build
-DATASHEET_RUNS   ?= $(BUILD)/signoff/rocap $(BUILD)/signoff/core
+DATASHEET_RUNS   ?= $(patsubst %.toml,$(BUILD)/signoff/%,$(notdir $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))))
 DATASHEET_FLAGS  ?=
 DATASHEET_README ?= $(ROOT)/README.md
 SIGNOFF_COMMIT   ?= $(BUILD)/signoff/commit.txt

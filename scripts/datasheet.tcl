@@ -4,9 +4,10 @@
 #
 # make datasheet: doc/datasheet.md and its plots (doc/plots/*.png) from the data that sign-off
 # runs leave behind, and the marked results section of README.md (-readme). Each FOLDER is a
-# run folder, by default build/signoff/rocap (`signoff run signoff/rocap.toml`) and
-# build/signoff/core (`signoff run signoff/core.toml`); several folders are read together, and
-# a row or a bench run may stand in one of them only. A folder holds
+# run folder, by default build/signoff/NAME for every configuration signoff/NAME.toml
+# (`signoff run signoff/NAME.toml`: rocap, the whole IP, and each drawn block's own); several
+# folders are read together, and a row or a bench run may stand in one of them only. A folder
+# holds
 #   report.json                    verdict and checks (its time is the run's date)
 #   spec/values.csv                row,where,value,unit,netlist: every figure of every row
 #   spec/BENCH/POINT/              one bench run: run.sp or command.log.cmd, cells.spice, data
@@ -25,15 +26,15 @@
 # scripts/datasheet.tcl` and `<!-- end of results -->` of FILE (README.md): the runs and each
 # row's values by corner with its status, from sign-off runs only (refused with -sim).
 #
-# Read here: the rows and corners of the configurations (-config, default signoff/rocap.toml and
-# signoff/core.toml, with their includes); spice/rocap.spice's ports; and, for the plots,
+# Read here: the rows and corners of the configurations (-config, default every signoff/NAME.toml
+# but the locked limits files, with their includes); spice/rocap.spice's ports; and, for the plots,
 #   linearity/POINT/linearity.dat  transfer and INL, measured as scripts/post.tcl does (its
 #                                  procedures are sourced, and its inl_pct must come out again)
 #   model/POINT/cal.txt            the real-number model's calibration over C1 - C2, with the
 #                                  transistor rows residual_p230 and residual_m170 as points
 #   loop/POINT/loop.dat            |T| and 180 + arg T of the three loops
 #   noise/POINT/noise_*.dat        the .noise spectra behind the noise estimate
-#   doc/core_layout.png            the drawn core (make layout-png), shown as it is
+#   doc/CELL_layout.png            each drawn block (make layout-png), shown as it is
 # Plots are drawn by gnuplot (pngcairo) into -work (build/datasheet) and copied, with the
 # datasheet, into place only when all of them were made. Anything missing, garbled or
 # inconsistent (commit.txt missing, a README without its markers) stops the script with a
@@ -1149,6 +1150,7 @@ proc datasheet::markdown {figures} {
         envelope, at every process corner and at 100 and 250 kHz, and names the worst point of\
         each: the far corner wherever every point was read (one run stopped there, at fast and\
         100 kHz: signoff/pending)." ""
+    lappend md "## Trim range" "" [trim_text] ""
     set sims [llength [lsearch -all -exact [lmap r [dict get $ctx runs] {dict get $r kind}] sim]]
     if {$sims} {
         lappend runs "" "[expr {$sims == [llength $runs] ? "All of these are" : "$sims of these are"}]\
@@ -1189,34 +1191,76 @@ proc datasheet::markdown {figures} {
     return [join $md \n]
 }
 
+# The trim array's reach at each corner (row trim_range of signoff/trim.toml: C(31) of the drawn
+# array as extracted), against the specification's +-310 fF.
+proc datasheet::trim_text {} {
+    set vs [values_of trim_range]
+    if {![llength $vs]} {return "No run among these measured the trim array's range (row trim_range, signoff/trim.toml)."}
+    set parts {}
+    set runs {}
+    foreach v $vs {
+        lappend parts [format "+-%.0f fF at %s" [dict get $v value] [dict get $v w corner]]
+        set r [describe [dict get $v run]]
+        if {$r ni $runs} {lappend runs $r}
+    }
+    return "The trim array cancels C1 - C2 in steps of one unit, 10 fF at typ, scaling with\
+        cap_cmim as Cf does. Its range, C(31) of the drawn array as extracted (row trim_range):\
+        [join $parts {, }]. The specification describes +-310 fF; at a corner where the range is\
+        smaller, a sensor imbalance beyond it is left partly uncancelled (the residual rows are at\
+        +230 and -170 fF). From the [join $runs {; }]."
+}
+
 # The layout's figure; DOC is the datasheet's folder, from which its path is given.
-proc datasheet::layout_figure {doc} {
+proc datasheet::layout_figure {doc cell what} {
     variable ctx
     variable root
-    set png [file join $root doc core_layout.png]
+    set png [file join $root doc ${cell}_layout.png]
     if {![file isfile $png] || ![png::isPNG $png]} {error "no layout picture $png (make layout-png)"}
-    set core {}
+    # the DRC and LVS of the block's own configuration, signoff/CELL.toml (build/signoff/CELL)
+    set state ""
     foreach r [dict get $ctx runs] {
-        if {[dict get $r kind] ne "signoff"} continue
+        if {[dict get $r kind] ne "signoff" || [file tail [dict get $r dir]] ne $cell} continue
         set checks [dict get $r report checks]
         set found {}
         foreach check {drc lvs} {
-            if {[dict exists $checks $check status]} {lappend found "[string toupper $check] [dict get $checks $check status]"}
+            if {![dict exists $checks $check status]} {error "[dict get $r name]: its report has no $check check"}
+            lappend found "[string toupper $check] [dict get $checks $check status]"
         }
-        if {[llength $found]} {lappend core "[join $found {, }] in the [describe $r]"}
+        set state "[join $found {, }] in the [describe $r]."
     }
-    set state [expr {[llength $core] ? "[join $core {; }]." : "No sign-off run among these judged its DRC and LVS."}]
-    if {[catch {exec git -C $root log -1 --format=%h -- doc/core_layout.png} commit]} {
-        error "git log of doc/core_layout.png failed: $commit"
+    if {$state eq ""} {set state "No sign-off run among these judged its DRC and LVS."}
+    if {[catch {exec git -C $root log -1 --format=%h -- doc/${cell}_layout.png} commit]} {
+        error "git log of doc/${cell}_layout.png failed: $commit"
     }
     set when [expr {$commit eq "" ? "not committed yet" : "last committed in [string trim $commit]"}]
     set info [png::imageInfo $png]
     set w [dict get $info width]
     set h [dict get $info height]
-    return [dict create title "Layout of the core" path [relative $doc $png] width 320 caption \
-        "The drawn core (OTA, CMFB and CDS: spice/core.spice) as drawn by layout/core.tcl, pictured\
-        from build/layout/core.gds by `make layout-png` (layout/png.py), not by this script\
-        (doc/core_layout.png, $w x $h pixels, $when). Source: the layout. $state"]
+    return [dict create title "Layout of $cell" path [relative $doc $png] width 320 caption \
+        "$what as drawn by layout/$cell.tcl, pictured from build/layout/$cell.gds by `make\
+        layout-png` (layout/png.py), not by this script (doc/${cell}_layout.png, $w x $h pixels,\
+        $when). Source: the layout. $state"]
+}
+
+# The drawn blocks: the [[cell]] tables of signoff/rocap.toml that have a layout, in their order,
+# each with the words of its picture's caption.
+proc datasheet::drawn_cells {} {
+    variable root
+    set words {
+        core     "The drawn core (OTA, CMFB and CDS: spice/core.spice)"
+        feedback "The feedback block (both Cf arrays in one common-centroid array with a ring of dummies, their switches and the 10 pF dummy: spice/feedback.spice)"
+        trim     "The trim array (31 units of 10 fF interleaved common-centroid in a ring of dummies, the sign multiplexer and the bit drivers: spice/trim.spice)"
+        cmp      "The comparator (StrongARM with its SR latch: spice/cmp.spice)"
+    }
+    set cells {}
+    foreach t [read_config [file join $root signoff rocap.toml]] {
+        if {[dict get $t kind] ne "array" || [dict get $t name] ne "cell"} continue
+        if {![dict exists $t keys layout] || [dict get $t keys layout] eq ""} continue
+        set name [dict get $t keys name]
+        if {![dict exists $words $name]} {error "signoff/rocap.toml: drawn cell $name has no words for its picture (datasheet::drawn_cells)"}
+        lappend cells $name [dict get $words $name]
+    }
+    return $cells
 }
 
 # ------------------------------------------------------------------------ main
@@ -1251,8 +1295,11 @@ proc datasheet::main {argv} {
             default {lappend dirs [file normalize $a]}
         }
     }
-    if {![llength $configs]} {set configs [list [file join $root signoff rocap.toml] [file join $root signoff core.toml]]}
-    if {![llength $dirs]} {set dirs [list [file join $root build signoff rocap] [file join $root build signoff core]]}
+    # by default every configuration of signoff/ (not the locked limits files it includes) and
+    # the folder of each one's sign-off run, build/signoff/NAME
+    set all [lsort [lsearch -all -inline -not [glob -directory [file join $root signoff] *.toml] *.limits.toml]]
+    if {![llength $configs]} {set configs $all}
+    if {![llength $dirs]} {set dirs [lmap f $all {file join $root build signoff [file rootname [file tail $f]]}]}
     if {$sim && $readme ne ""} {
         error "-readme with -sim: the README's results come from sign-off runs only"
     }
@@ -1317,7 +1364,9 @@ proc datasheet::main {argv} {
         dict set f path [relative [file dirname $out] [file join $plots [dict get $f png]]]
         lappend figures $f
     }
-    set figures [linsert $figures 0 [layout_figure [file dirname $out]]]
+    set layouts {}
+    foreach {cell what} [drawn_cells] {lappend layouts [layout_figure [file dirname $out] $cell $what]}
+    set figures [linsert $figures 0 {*}$layouts]
     set text [markdown $figures]
     if {$readme ne ""} {set readme_text [readme_text $readme [readme_section]]}
 
