@@ -20,7 +20,10 @@
 #                       calibration over -310..+310 fF: runs/model.txt (mk/model.mk)
 #   make test           the Tcl measurement procedures' tcltest cases and the logic's Icarus
 #                       benches
-#   make layout         the drawn core, build/layout/core.gds (mk/layout.mk)
+#   make layout         the drawn blocks (core, feedback, trim and comparator),
+#                       build/layout/CELL.gds (mk/layout.mk)
+#   make az-250k        the core bench's auto-zero settling at the 250 kHz stretch clock, at
+#                       typ, slow and fast: runs/az_settle_250k.txt (mk/az250k.mk)
 #   make crossings      every block bench at the crossing corners, recorded in runs/crossings.txt
 #                       (mk/crossings.mk)
 #   make flow           the calibration logic through the stock OpenROAD flow into build/flow/,
@@ -47,6 +50,7 @@ include mk/model.mk
 include mk/calsweep.mk
 include mk/ohm.mk
 include mk/sensorsweep.mk
+include mk/az250k.mk
 
 .PHONY: all typ cal mc mc-cal test check
 

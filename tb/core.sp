@@ -14,7 +14,10 @@ Rocap core bench: gain of the drawn core from the sensor to the held CDS output,
 * averaged over the hold of the last period of each level (PH2S opens at CLK rising, (k+1/2)*tp).
 * Figure: err_pct = 100 * ((vpos - vneg) / (4 * 100 fF * Vp / Cf) - 1), with Cf = 4 units at
 * this corner's cap_cmim value (as tb/gain.sp; 1 unit with the parameter cf1 = 0) and
-* Vp = VEXH - VEXL; vpos_mv, vneg_mv, cf_pf.
+* Vp = VEXH - VEXL; vpos_mv, vneg_mv, cf_pf. The feedback block's schematic has its unit A drawn
+* 17 fF small for the wiring that its layout adds (spice/feedback.spice), so here, on the
+* schematic, Cf at 4 pF is 0.43 % under 4 units and err_pct reads about 0.4 % less negative than
+* the drawn block would give (the whole-IP benches simulate the drawn block).
 * Settling before the auto-zero (design review F8): in period 9 (dC = +100 fF, settled), a
 * bench-only current into the summing nodes puts a differential charge of +-50 fC on them as
 * the Cf reset opens (I = -+qaz * d(V(PH1 through 20 ns))/dt / VDD, switched on only around that
