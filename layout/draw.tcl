@@ -17,7 +17,10 @@
 # bottom plate (Metal5) through a Metal5 tab, the top plate (TopMetal1) through a TopMetal1 tab
 # and TopVia1. A stub never turns, so two nets meet only where a via joins a stub to its own
 # track or a track to its own trunk. A guarded net runs, in every channel and in the trunks,
-# between two wires of its guard (draw::cell's GUARDS).
+# between two wires of its guard (draw::cell's GUARDS). A finger may be drawn mirrored, drain on
+# the right (place.tcl's flip, abbaflip and mirror groups); matched nets (draw::cell's PAIRS) get
+# equal wiring, and nets local to a few rows may have their trunks nearer the devices or on the
+# right (draw::cell's SIDES).
 #
 # Magic exits 0 on a Tcl error of its own: each block's script catches every error of
 # draw::cell and exits 1.
@@ -163,11 +166,35 @@ proc draw::unitcell {model w l} {
     return $cells($name)
 }
 
+# Where a stub of NET ends in channel CH, whose track is at YT: at its own track, or, for a net
+# of a matched pair (draw::cell's PAIRS) whose partner has a track in CH too, at the farther of
+# the two tracks from the devices (FAR: min below the row, max above it), so that both nets'
+# stubs have equal lengths and cross the same tracks.
+proc draw::stubend {pairs tracky ch net yt far} {
+    foreach {a b} $pairs {
+        foreach {x y} [list $a $b $b $a] {
+            if {$x eq $net && [dict exists $tracky $ch $y]} {
+                set yp [dict get $tracky $ch $y]
+                return [expr {$far eq "min" ? min($yt, $yp) : max($yt, $yp)}]
+            }
+        }
+    }
+    return $yt
+}
+
 # Draws CELL (spice/CELL.spice and the block files of the subcircuits it instantiates) from the
 # placement table TABLE (rows as place::units takes them) with the guarded nets GUARDS (NET GUARD
 # pairs: in every channel and in the trunks, NET runs between two wires of GUARD) and writes
-# $LAYOUT_OUT/CELL.gds.
-proc draw::cell {root cell table guardlist} {
+# $LAYOUT_OUT/CELL.gds. PAIRS (optional, default none) is a flat list of net pairs A B that must
+# see equal wiring: in every channel that holds both, their tracks run over one span
+# (place::balance), their stubs to the farther of their two tracks, their trunks over one
+# height, and a guard's shields follow. SIDES (optional, default none) is a dict with the keys
+# near and right, each a list of nets, neither guarded nor guarding nor in a pair, whose trunks
+# leave the left edge's order: near, left to right, after the guarded nets' trunks (the nearest
+# the devices on the left); right, left to right, on the right of the rows that the net's
+# channels serve, as far from their last fingers as the near trunks from their first. A net
+# local to a few rows then has short tracks, and two such nets, one a side, mirror each other.
+proc draw::cell {root cell table guardlist {pairs {}} {sides {}}} {
     variable guards
     set guards $guardlist
     variable gap; variable pitch; variable trw; variable stubw; variable tpitch
@@ -260,18 +287,32 @@ proc draw::cell {root cell table guardlist} {
     dict for {g gd} $guards {
         if {$g in $trunks && $gd ni $trunks} {lappend trunks $gd}
     }
+    set near [expr {[dict exists $sides near] ? [dict get $sides near] : {}}]
+    set right [expr {[dict exists $sides right] ? [dict get $sides right] : {}}]
+    foreach net [concat $near $right] {
+        if {$net ni $trunks} {error "SIDES: $net is no trunk (no port, and in one channel only)"}
+        if {[dict exists $guards $net] || $net in [dict values $guards] || $net in $pairs} {
+            error "SIDES: $net is guarded, a guard or in a pair; its trunk stays in the left order"
+        }
+    }
     set trunkx [dict create]
     set shieldx [dict create]
     set x 1.0
-    foreach t [order $trunks] {
+    set lefttrunks [lmap n $trunks {expr {$n in $near || $n in $right ? [continue] : $n}}]
+    set ordered [order $lefttrunks]
+    foreach net $near {lappend ordered [list $net main ""]}
+    foreach t $ordered {
         lassign $t net role guarded
         if {$role eq "main"} {
             dict set trunkx $net [s $x]
         } else {
-            dict set shieldx $guarded [s $x]
+            # Every shield trunk of the guarded net: two where its guard's own trunk is not
+            # beside it (a second net guarded by the same guard).
+            dict lappend shieldx $guarded [s $x]
         }
         set x [expr {$x + $tpitch}]
     }
+    set xleft [expr {$x - $tpitch}]
     set xdev [expr {$x + 2.0}]
 
     # --- rows, from the bottom up ---
@@ -291,6 +332,7 @@ proc draw::cell {root cell table guardlist} {
     }
     set y 0.0
     set xmax $xdev
+    set rowend [dict create]
     foreach row $rows {
         lassign $row name kind units
         if {$kind eq "cap"} {
@@ -361,6 +403,19 @@ proc draw::cell {root cell table guardlist} {
             set oy [expr {$base - [lindex $bb 1]}]
             box values 0 0 0 0
             getcell $cname child 0 0 parent [s $ox]um [s $oy]um
+            if {[dict exists $u flip] && [dict get $u flip]} {
+                # A mirrored finger (place.tcl's flip, abbaflip, mirror): the new instance,
+                # selected, turned over about its own middle, and its terminals with it.
+                sideways
+                select clear
+                set sx [expr {[lindex $bb 0] + [lindex $bb 2]}]
+                set mirrored [dict create]
+                dict for {t box} $terms {
+                    lassign $box x0 y0 x1 y1
+                    dict set mirrored $t [list [expr {$sx - $x1}] $y0 [expr {$sx - $x0}] $y1]
+                }
+                set terms $mirrored
+            }
             lappend placed [list $u [s $ox] [s $oy] $terms]
             set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $gap}]
             set top [expr {max($top, $oy + [lindex $bb 3])}]
@@ -382,7 +437,8 @@ proc draw::cell {root cell table guardlist} {
                 lassign [dict get $terms $t] x0 y0 x1 y1
                 set xc [s [expr {$ox + ($x0 + $x1) / 2.0}]]
                 set yt [dict get $tracky $ch $net]
-                rect m2 [expr {$xc - $stubw/2}] [expr {$yt - $trw/2}] \
+                set ye [stubend $pairs $tracky $ch $net $yt min]
+                rect m2 [expr {$xc - $stubw/2}] [expr {$ye - $trw/2}] \
                     [expr {$xc + $stubw/2}] [expr {$oy + $y0 + 0.1}]
                 via via2 m2 m3 $xc $yt
                 dict lappend stubs $ch [list $net $xc]
@@ -390,8 +446,9 @@ proc draw::cell {root cell table guardlist} {
             lassign [dict get $terms g] x0 y0 x1 y1
             set xc [s [expr {$ox + ($x0 + $x1) / 2.0}]]
             set yt [dict get $tracky $gch $ng]
+            set ye [stubend $pairs $tracky $gch $ng $yt max]
             rect m2 [expr {$xc - $stubw/2}] [expr {$oy + $y1 - 0.1}] \
-                [expr {$xc + $stubw/2}] [expr {$yt + $trw/2}]
+                [expr {$xc + $stubw/2}] [expr {$ye + $trw/2}]
             via via2 m2 m3 $xc $yt
             dict lappend stubs $gch [list $ng $xc]
         }
@@ -415,7 +472,26 @@ proc draw::cell {root cell table guardlist} {
                 [expr {$xend + $wellx}] $top
         }
         set xmax [expr {max($xmax, $xend)}]
+        dict set rowend $name.sd $xend
+        dict set rowend $name.g $xend
         set y $rowtop
+    }
+    # Right-hand trunks (SIDES right): beyond the last finger of every row whose channels hold
+    # one of them, mirroring the near trunks' distance from the first fingers.
+    if {[llength $right]} {
+        set xr 0
+        dict for {ch nets} $chnets {
+            foreach net $right {
+                if {$net in $nets && [dict exists $rowend $ch]} {
+                    set xr [expr {max($xr, [dict get $rowend $ch])}]
+                }
+            }
+        }
+        set x [expr {$xr + ($xdev + 2.0) - $xleft}]
+        foreach net $right {
+            dict set trunkx $net [s $x]
+            set x [expr {$x + $tpitch}]
+        }
     }
 
     # --- tracks and trunks ---
@@ -429,9 +505,32 @@ proc draw::cell {root cell table guardlist} {
             if {![dict exists $lo $net] || $x < [dict get $lo $net]} {dict set lo $net $x}
             if {![dict exists $hi $net] || $x > [dict get $hi $net]} {dict set hi $net $x}
         }
+        set from [dict create]
+        if {[llength $pairs]} {
+            # Matched pairs: both tracks over one span, from the first trunk (or stub) of the
+            # two to the last stub of the two.
+            set spans [dict create]
+            dict for {net yt} [dict get $tracky $ch] {
+                set x0 [expr {[dict exists $trunkx $net] ? [dict get $trunkx $net] : [dict get $lo $net]}]
+                dict set spans $net [list $x0 [dict get $hi $net]]
+            }
+            dict for {net sp} [place::balance $spans $pairs] {
+                if {$net ni $pairs} continue
+                dict set from $net [s [lindex $sp 0]]
+                dict set hi $net [s [lindex $sp 1]]
+            }
+            # A guard's own track beside a guarded net reaches at least as far as the guarded
+            # net's track, as the guard's shields do.
+            dict for {g gd} $guards {
+                if {[dict exists $hi $g] && [dict exists $hi $gd]} {
+                    dict set hi $gd [expr {max([dict get $hi $gd], [dict get $hi $g])}]
+                }
+            }
+        }
         set list {}
         dict for {net yt} [dict get $tracky $ch] {
-            lappend list [list $net $yt [dict get $lo $net] [dict get $hi $net]]
+            set x0 [expr {[dict exists $from $net] ? [dict get $from $net] : [dict get $lo $net]}]
+            lappend list [list $net $yt $x0 [dict get $hi $net]]
         }
         # A shield runs from its net's trunk to the end of the guarded net's track.
         if {[dict exists $shields $ch]} {
@@ -444,7 +543,14 @@ proc draw::cell {root cell table guardlist} {
             lassign $tr net yt x0 x1
             if {[dict exists $trunkx $net]} {
                 set xt [dict get $trunkx $net]
-                set x0 $xt
+                if {$net in $right} {
+                    # A right-hand trunk: the track runs from its first stub to the trunk.
+                    set x1 $xt
+                } else {
+                    set x0 $xt
+                }
+                # A matched pair's track may start left of its own trunk, under its partner's.
+                if {[dict exists $from $net]} {set x0 [expr {min($xt, [dict get $from $net])}]}
                 via via3 m3 m4 $xt $yt
                 if {![dict exists $span $net]} {dict set span $net [list $yt $yt]}
                 lassign [dict get $span $net] a b
@@ -454,16 +560,20 @@ proc draw::cell {root cell table guardlist} {
             rect m3 [expr {$x0 - $trw/2}] [expr {$yt - $trw/2}] [expr {$x1 + $trw/2}] [expr {$yt + $trw/2}]
         }
     }
+    # Matched pairs' trunks: one vertical span for both.
+    if {[llength $pairs]} {set span [place::balance $span $pairs]}
     # The guards' second trunks: beside the guarded net's trunk over its whole span, tied to every
     # track of the guard that crosses them.
-    dict for {g xs} $shieldx {
+    dict for {g xlist} $shieldx {
         set gd [dict get $guards $g]
         lassign [dict get $span $g] a b
         set a [expr {$a - $pitch}]
         set b [expr {$b + $pitch}]
-        rect m4 [expr {$xs - $trw/2}] [expr {$a - 0.3}] [expr {$xs + $trw/2}] [expr {$b + 0.3}]
-        foreach {net yt} $guardy {
-            if {$net eq $gd && $yt >= $a && $yt <= $b} {via via3 m3 m4 $xs $yt}
+        foreach xs $xlist {
+            rect m4 [expr {$xs - $trw/2}] [expr {$a - 0.3}] [expr {$xs + $trw/2}] [expr {$b + 0.3}]
+            foreach {net yt} $guardy {
+                if {$net eq $gd && $yt >= $a && $yt <= $b} {via via3 m3 m4 $xs $yt}
+            }
         }
     }
     foreach net $trunks {

@@ -17,6 +17,16 @@
 #   dummy DEV       one dummy finger of DEV's size, every terminal on the row's rail (VSS or
 #                   VDD), so that the neighbouring fingers see the same surroundings; LVS drops it.
 #                   In a cap row, one capacitor of DEV's size with both plates on VSS
+#   flip  DEV ...   as line, each finger drawn mirrored (drain on the right): the right half of
+#                   a row that mirrors its left half
+#   abbaflip A B    as abba, every other finger mirrored, the first one too: neighbouring
+#                   fingers face each other drain to drain and source to source, so that where A
+#                   and B share their source each drain faces the other device's drain at every
+#                   gap and the sources face the group's ends
+#   mirror A B      two devices of equal W, L and fingers, the right half of the group the
+#                   mirror image of the left half with A and B exchanged: A B A B .. | .. A' B' A'
+#                   B' (' mirrored). The two sides' fingers and terminals are mirror images about
+#                   the group's middle, the centroids one finger apart (for one finger each: A B')
 #
 # To add a device: put its name in a line group of a row of its kind (a bias device into
 # nbias or pbias).
@@ -129,6 +139,33 @@ proc place::units {devices {table ""}} {
                         }
                     }
                 }
+                flip {
+                    foreach d $devs {
+                        for {set i 0} {$i < [dict get $devices $d ng]} {incr i} {
+                            lappend units [dict replace [unit $devices $d] flip 1]
+                        }
+                    }
+                }
+                abbaflip - mirror {
+                    if {[llength $devs] != 2} {
+                        lappend problems "row $name: $style takes two devices, not [llength $devs]"
+                        continue
+                    }
+                    lassign $devs a b
+                    set same 1
+                    foreach p {w l ng} {
+                        if {[dict get $devices $a $p] != [dict get $devices $b $p]} {
+                            lappend problems "row $name: $style $a $b differ in $p\
+                                ([dict get $devices $a $p], [dict get $devices $b $p])"
+                            set same 0
+                        }
+                    }
+                    if {!$same} continue
+                    set n [dict get $devices $a ng]
+                    foreach {d f} [order2 $style $a $b $n] {
+                        lappend units [dict replace [unit $devices $d] flip $f]
+                    }
+                }
                 abba {
                     if {[llength $devs] != 2} {
                         lappend problems "row $name: abba takes two devices, not [llength $devs]"
@@ -169,7 +206,8 @@ proc place::units {devices {table ""}} {
                     lappend units $u
                 }
                 default {
-                    lappend problems "row $name: group style $style is none of line, abba, dummy"
+                    lappend problems "row $name: group style $style is none of line, abba, dummy,\
+                        flip, abbaflip, mirror"
                 }
             }
         }
@@ -187,8 +225,46 @@ proc place::units {devices {table ""}} {
     return $out
 }
 
+# The fingers of an abbaflip or mirror group of two devices A B of N fingers each, left to
+# right: a flat list DEV FLIP ... (FLIP 1: the finger drawn mirrored, drain on the right).
+proc place::order2 {style a b n} {
+    set out {}
+    if {$style eq "abbaflip"} {
+        for {set i 0} {$i < $n} {incr i} {
+            set pair [expr {$i % 2 == 0 ? [list $a $b] : [list $b $a]}]
+            foreach d $pair {lappend out $d [expr {[llength $out] / 2 % 2 == 0}]}
+        }
+        return $out
+    }
+    # mirror: the left half A B A B .. (n fingers), then its mirror image with A and B exchanged
+    set left {}
+    for {set i 0} {$i < $n} {incr i} {lappend left [expr {$i % 2 == 0 ? $a : $b}]}
+    foreach d $left {lappend out $d 0}
+    foreach d [lreverse $left] {lappend out [expr {$d eq $a ? $b : $a}] 1}
+    return $out
+}
+
 proc place::unit {devices d} {
     set dev [dict get $devices $d]
     return [dict create dev $d model [dict get $dev model] w [dict get $dev w] \
         l [dict get $dev l] nets [dict get $dev nets] dummy 0]
+}
+
+# Matched nets' tracks in one channel. SPANS is a dict NET -> {x0 x1}: a track from x0 (its trunk,
+# or its first stub) to x1 (its last stub). PAIRS is a flat list of net pairs A B that must see the
+# same wiring (draw::cell's PAIRS). Each pair with both tracks in SPANS gets one span for both,
+# from the leftmost x0 to the rightmost x1 of the two: the two tracks then run side by side over
+# the same length, past the same trunks and stubs, even where their trunks, or their last stubs,
+# stand at different x. Nets in no pair, and pairs of which one net is missing, are left as they
+# are. Also used for a pair's trunks (y0 y1 in place of x0 x1).
+proc place::balance {spans pairs} {
+    foreach {a b} $pairs {
+        if {![dict exists $spans $a] || ![dict exists $spans $b]} continue
+        lassign [dict get $spans $a] a0 a1
+        lassign [dict get $spans $b] b0 b1
+        set both [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
+        dict set spans $a $both
+        dict set spans $b $both
+    }
+    return $spans
 }

@@ -89,6 +89,41 @@ test check-4 {a device placed twice, or in a row of the wrong kind, stops the bu
     place::units $smalldevs {{p pmos {line xa.XM1 xa.XM2}} {c cap {line xa.XC1 xa.XC1}}}
 } -returnCodes error -match glob -result {*is a sg13_lv_nmos*placed twice*}
 
+proc flips {rows name} {
+    foreach row $rows {
+        if {[lindex $row 0] ne $name} continue
+        return [lmap u [lindex $row 2] {expr {[dict exists $u flip] ? [dict get $u flip] : 0}}]
+    }
+}
+
+test units-4 {flip: each finger mirrored, in the order given} -body {
+    set r [place::units $smalldevs {{p nmos {flip xa.XM2 xa.XM1}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM2 xa.XM2 xa.XM1 xa.XM1} {1 1 1 1}}
+
+test units-5 {abbaflip: abba, every other finger mirrored from the first on} -body {
+    set r [place::units $smalldevs {{p nmos {abbaflip xa.XM1 xa.XM2}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM1 xa.XM2 xa.XM2 xa.XM1} {1 0 1 0}}
+
+test units-6 {mirror: A B, then its mirror image with A and B exchanged} -body {
+    set r [place::units $smalldevs {{p nmos {mirror xa.XM1 xa.XM2}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM1 xa.XM2 xa.XM1 xa.XM2} {0 0 1 1}}
+
+test units-7 {the old styles carry no flip} -body {
+    set r [place::units $smalldevs $smallrows]
+    lmap u [lindex $r 0 2] {dict exists $u flip}
+} -result {0 0 0 0 0 0}
+
+test balance-1 {a pair's tracks get one span, from the first start to the last end} -body {
+    place::balance {A {1 5} B {3 9} C {0 2}} {A B}
+} -result {A {1 9} B {1 9} C {0 2}}
+
+test balance-2 {a pair with one net missing, and nets in no pair, are left as they are} -body {
+    place::balance {A {1 5} C {0 2}} {A B}
+} -result {A {1 5} C {0 2}}
+
 # The core itself: its netlists and the table agree, and the matched groups are common-centroid.
 set files {}
 foreach f {core ota cmfb cds} {lappend files [file join $root spice $f.spice]}
