@@ -1,5 +1,5 @@
-# place.test -- tcltest cases of the core layout's netlist reader and placement table
-# (layout/netlist.tcl, layout/place.tcl). Run by `make layout` before Magic draws anything:
+# place.test -- tcltest cases of the layouts' netlist reader and placement tables
+# (layout/netlist.tcl, layout/place.tcl, the comparator's layout/cmp.tcl). Run by `make layout` before Magic draws anything:
 #   tclsh layout/place.test
 # Exits non-zero when a case fails.
 package require tcltest 2
@@ -123,6 +123,62 @@ test balance-1 {a pair's tracks get one span, from the first start to the last e
 test balance-2 {a pair with one net missing, and nets in no pair, are left as they are} -body {
     place::balance {A {1 5} C {0 2}} {A B}
 } -result {A {1 5} C {0 2}}
+
+# The comparator (layout/cmp.tcl's tables, read without Magic).
+source [file join $here cmp.tcl]
+set cmpdevs [netlist::flatten [netlist::read [file join $root spice cmp.spice]] cmp]
+
+test cmp-1 {every device of the comparator's netlist has its place} -body {
+    llength [place::units $cmpdevs $cmp::rows]
+} -result [llength $cmp::rows]
+
+test cmp-2 {the input pair is common-centroid, and each gap faces like terminals} -body {
+    set bad {}
+    foreach row [place::units $cmpdevs $cmp::rows] {
+        if {[lindex $row 0] ne "pair"} continue
+        set pos [dict create]
+        set i 0
+        set sides {}
+        foreach u [lindex $row 2] {
+            if {![dict get $u dummy]} {
+                dict lappend pos [dict get $u dev] $i
+                # the finger's left and right terminal: drain left unless mirrored
+                lappend sides [expr {[dict get $u flip] ? {s d} : {d s}}]
+            }
+            incr i
+        }
+        set c1 [expr {[tcl::mathop::+ {*}[dict get $pos XM1]] / 4.0}]
+        set c2 [expr {[tcl::mathop::+ {*}[dict get $pos XM2]] / 4.0}]
+        if {$c1 != $c2} {lappend bad "centroids $c1 $c2"}
+        for {set k 0} {$k < [llength $sides] - 1} {incr k} {
+            if {[lindex $sides $k 1] ne [lindex $sides [expr {$k + 1}] 0]} {lappend bad "gap $k"}
+        }
+    }
+    set bad
+} -result {}
+
+test cmp-3 {the latch and logic rows are mirror images about their middles, side A to side B} -body {
+    set partner [dict create]
+    foreach {a b} $cmp::mirror {dict set partner $a $b; dict set partner $b $a}
+    set bad {}
+    foreach row [place::units $cmpdevs $cmp::rows] {
+        lassign $row name kind units
+        if {$name in {tail pair}} continue
+        set n [llength $units]
+        for {set i 0} {$i < $n} {incr i} {
+            set u [lindex $units $i]
+            set v [lindex $units [expr {$n - 1 - $i}]]
+            set fu [expr {[dict exists $u flip] && [dict get $u flip]}]
+            set fv [expr {[dict exists $v flip] && [dict get $v flip]}]
+            if {[dict get $u dummy] && [dict get $v dummy]} continue
+            if {[dict get $u dummy] || [dict get $v dummy] || $fu == $fv ||
+                [dict get $partner [dict get $u dev]] ne [dict get $v dev]} {
+                lappend bad "$name $i"
+            }
+        }
+    }
+    set bad
+} -result {}
 
 # The core itself: its netlists and the table agree, and the matched groups are common-centroid.
 set files {}

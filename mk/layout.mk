@@ -1,6 +1,8 @@
-# Layout of the core: layout/core.tcl, run by Magic in batch, draws spice/core.spice (ota + cmfb
-# + cds) from the netlists' sizes and layout/place.tcl's placement and writes
-# build/layout/core.gds, which signoff/core.toml judges (DRC, LVS, extraction, core_gain).
+# Layout of the drawn blocks: layout/CELL.tcl, run by Magic in batch, draws spice/CELL.spice from
+# the netlists' sizes and its placement table and writes build/layout/CELL.gds, which
+# signoff/CELL.toml judges: the core (layout/core.tcl: ota + cmfb + cds; DRC, LVS, extraction,
+# its rows of tb/core.sp) and the comparator (layout/cmp.tcl; DRC, LVS, extraction, cmp_decision
+# of tb/cmp.sp).
 #
 # Included by the top Makefile, which sets ROOT (the project's root) and BUILD ($(ROOT)/build).
 # Alone: make -f mk/layout.mk ROOT=$PWD BUILD=$PWD/build layout
@@ -11,8 +13,8 @@
 #   layout-png    doc/CELL_layout.png from each GDS (KLayout, layout/png.py); committed, so it is
 #                 not part of check
 #
-# Magic exits 0 on a Tcl error of its own, so core.tcl catches every error and exits 1, and the
-# rule checks for the GDS as well.
+# Magic exits 0 on a Tcl error of its own, so each block's script catches every error and exits
+# 1, and the rule checks for the GDS as well.
 
 LAYOUT_MK  := $(lastword $(MAKEFILE_LIST))
 ROOT       ?= $(abspath $(dir $(LAYOUT_MK))..)
@@ -25,7 +27,7 @@ LAYOUT_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # The drawn blocks: each has its script layout/CELL.tcl (its placement table, then draw::cell)
 # and is written to build/layout/CELL.gds.
-LAYOUT_CELLS := core
+LAYOUT_CELLS := core cmp
 
 .PHONY: layout layout-png
 

@@ -18,9 +18,11 @@
 *   measured weights move little.
 *
 * Between the latch and the SR latch, two inverters a side. The first is skewed (NMOS
-* 1u/0.13u against PMOS 0.3u/0.5u, threshold ~0.3 V): OA and OB fall together before they
-* separate, and near balance both would cross a mid-rail threshold, setting both NAND inputs
-* low and glitching OUT. The inverters also give OA and OB equal loads whatever OUT holds (a
+* 1u/0.13u against PMOS 0.5u/0.83u, threshold 0.48 V at typ, 0.51 V at slow, 0.44 V at fast,
+* below mid-rail; DC sweep of the inverter alone on the schematic, signoff sim of a scratch deck
+* on branch draw-cmp, 2026-12-25): OA and OB fall together before they separate, and near
+* balance both would cross a mid-rail threshold, setting both NAND inputs low and glitching
+* OUT. The inverters also give OA and OB equal loads whatever OUT holds (a
 * NAND input's load depends on its output state, which made the comparator favour its last
 * decision).
 
@@ -34,10 +36,10 @@ XMT TL STB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * Gate about 80 fF on each buffer output, which the buffers' unity-gain loop holds.
 XM1 P1 INP TL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM2 P2 INN TL VSS sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* M3, M4: NMOS of the latch, 8u x 0.5u (its offset enters at 0.30 of the input's), two fingers.
+* M3, M4: NMOS of the latch, 8u x 0.5u (its offset enters at 0.33 of the input's), two fingers.
 XM3 OA OB P1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM4 OB OA P2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* M5, M6: PMOS of the latch, 2u x 0.5u (they turn on last; weight 0.025).
+* M5, M6: PMOS of the latch, 2u x 0.5u (they turn on last; weight 0.06 at typ, 0.10 at fast).
 XM5 OA OB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 OB OA VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MR1-MR4: precharge while STB is low; the inner nodes P1/P2 too, so that no charge from the
@@ -48,11 +50,14 @@ XMR3 P1 STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMR4 P2 STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- buffers: skewed inverter (low threshold), then a plain inverter, each side ---
-XMIA1P IA OA VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* MIA1P, MIB1P 0.5u/0.83u, the W/L of the first cut's 0.3u/0.5u (threshold within 6 mV of it
+* at every corner, the same sweep): the kit's generator draws a 0.3 um finger with Metal1 pads
+* of 0.063 um2 on source and drain (M1.d, 0.09) and 0.177 um from the gate contact's (M1.b, 0.18).
+XMIA1P IA OA VDD VDD sg13_lv_pmos w=0.5u l=0.83u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIA1N IA OA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIA2P SAB IA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIA2N SAB IA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIB1P IB OB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIB1P IB OB VDD VDD sg13_lv_pmos w=0.5u l=0.83u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIB1N IB OB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIB2P SBB IB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIB2N SBB IB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
