@@ -548,3 +548,33 @@ period, about 3 %. The five stops of the 1 ohm trial above fell in the same wind
 command substitution, which runs it in a subshell, whose children are none of the run's. Fix:
 `times` writes to build/ci-times.txt from .ci/run's own shell, and the trap reads the file (the
 CI run of a14501a: 265.3 CPU-minutes, as its shell's `time` gave).
+
+## Comparator layout
+
+**The first comparator layout read +4.5 mV of offset with nominal devices (extracted layout,
+tb/cmpoff.sp at typ through a scratch configuration on branch draw-cmp, 2026-12-25; the
+schematic reads +0.02 mV).** The comparator is this sensitive to its wiring: on the schematic,
+1 fF more on OA moves the offset by +5.3 mV and 1 fF on P1 by +4.5 mV. Causes, found by
+splitting the extracted OA and OB into their pieces: every generator finger has its drain on the
+left, so in the abba input pair the first A finger's drain faced the end dummy (P1 to VSS 2.6 fF
+more than P2); and the sorted channel order gave OA and OB different neighbours and track
+lengths. Fix: the pair's fingers mirrored every other one, the latch and logic rows drawn as
+mirror images, OA/OB, P1/P2 and INP/INN between VSS shields with tracks, stubs and trunks of one
+length (layout/draw.tcl's PAIRS). That left -1.7 mV, and OB 1.2 fF more to VSS than OA, all of
+it on its trunk: draw.tcl kept one shield trunk for each guarded net, the second written over
+the first, so a second net guarded by the same net had its left shield missing and the next
+net's shield 1.6 um away. Fix: both shield trunks drawn (the core, whose guards each guard one
+net, is unchanged). The layout now reads +0.02 mV.
+
+**The extracted comparator took 6.6 ns at slow to decide 1 mV against the row's 5 ns (tb/cmp.sp,
+signoff sim on branch draw-cmp, 2026-12-25; schematic 2.25 ns).** Cause: the SR latch's and
+buffers' nets had their trunks at the far left, in the left edge's sorted order, behind the 18
+slots of the guarded nets' trunks, so that every one of their tracks crossed them (IA 27 fF and
+IB 45 fF of wire in the first layout's extraction); the skewed first inverter's 0.5 um PMOS took
+2.3 ns to raise IA (0.95 ns on the schematic). Fix: side A's logic nets' trunks nearest the
+devices and side B's on the right (layout/draw.tcl's SIDES): IA 10 fF, IB 11 fF, 4.15 ns at slow.
+
+**The kit's generator drew the 0.3u/0.5u PMOS of the skewed inverters with Metal1 off its rules
+(KLayout DRC of the first layout: M1.d, 0.063 um2 pads on source and drain against 0.09; M1.b,
+0.177 um from the gate contact's pad against 0.18).** Fix: MIA1P and MIB1P 0.5u/0.83u, the same
+W/L; the inverter's threshold moves by 6 mV at most over the corners (DC sweep, schematic).
