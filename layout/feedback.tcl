@@ -87,7 +87,7 @@ source [file join $here netlist.tcl]
 source [file join $here place.tcl]
 source [file join $here draw.tcl]
 
-if {[catch {draw::cell $root feedback $feedback::rows $feedback::guards \
+if {[catch {draw::cell $root feedback $feedback::rows $feedback::guards {} {} \
         $feedback::fetparams} err]} {
     puts stderr "feedback.tcl: $err"
     exit 1

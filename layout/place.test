@@ -1,6 +1,6 @@
-# place.test -- tcltest cases of the core layout's netlist reader and placement table
-# (layout/netlist.tcl, layout/place.tcl) and of draw.tcl's unit names. Run by `make layout`
-# before Magic draws anything:
+# place.test -- tcltest cases of the layouts' netlist reader and placement tables
+# (layout/netlist.tcl, layout/place.tcl, the comparator's layout/cmp.tcl) and of draw.tcl's unit
+# names. Run by `make layout` before Magic draws anything:
 #   tclsh layout/place.test
 # Exits non-zero when a case fails.
 package require tcltest 2
@@ -97,6 +97,97 @@ test draw-1 {a finger's cell name: unchanged without FETPARAMS, each parameter a
         [draw::unitname sg13_lv_nmos 5.0 0.13 {viasrc +1 viadrn +1}] \
         [draw::unitname cap_cmim 25.77 25.77 {viasrc +1}]
 } -result {u_sg13_lv_nmos_w5p0_l0p13 u_sg13_lv_nmos_w5p0_l0p13_viasrcp1_viadrnp1 u_cap_cmim_w25p77_l25p77}
+
+proc flips {rows name} {
+    foreach row $rows {
+        if {[lindex $row 0] ne $name} continue
+        return [lmap u [lindex $row 2] {expr {[dict exists $u flip] ? [dict get $u flip] : 0}}]
+    }
+}
+
+test units-4 {flip: each finger mirrored, in the order given} -body {
+    set r [place::units $smalldevs {{p nmos {flip xa.XM2 xa.XM1}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM2 xa.XM2 xa.XM1 xa.XM1} {1 1 1 1}}
+
+test units-5 {abbaflip: abba, every other finger mirrored from the first on} -body {
+    set r [place::units $smalldevs {{p nmos {abbaflip xa.XM1 xa.XM2}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM1 xa.XM2 xa.XM2 xa.XM1} {1 0 1 0}}
+
+test units-6 {mirror: A B, then its mirror image with A and B exchanged} -body {
+    set r [place::units $smalldevs {{p nmos {mirror xa.XM1 xa.XM2}} {c cap {line xa.XC1}}}]
+    list [seq $r p] [flips $r p]
+} -result {{xa.XM1 xa.XM2 xa.XM1 xa.XM2} {0 0 1 1}}
+
+test units-7 {the old styles carry no flip} -body {
+    set r [place::units $smalldevs $smallrows]
+    lmap u [lindex $r 0 2] {dict exists $u flip}
+} -result {0 0 0 0 0 0}
+
+test balance-1 {a pair's tracks get one span, from the first start to the last end} -body {
+    place::balance {A {1 5} B {3 9} C {0 2}} {A B}
+} -result {A {1 9} B {1 9} C {0 2}}
+
+test balance-2 {a pair with one net missing, and nets in no pair, are left as they are} -body {
+    place::balance {A {1 5} C {0 2}} {A B}
+} -result {A {1 5} C {0 2}}
+
+# The comparator (layout/cmp.tcl's tables, read without Magic).
+source [file join $here cmp.tcl]
+set cmpdevs [netlist::flatten [netlist::read [file join $root spice cmp.spice]] cmp]
+
+test cmp-1 {every device of the comparator's netlist has its place} -body {
+    llength [place::units $cmpdevs $cmp::rows]
+} -result [llength $cmp::rows]
+
+test cmp-2 {the input pair is common-centroid, and each gap faces like terminals} -body {
+    set bad {}
+    foreach row [place::units $cmpdevs $cmp::rows] {
+        if {[lindex $row 0] ne "pair"} continue
+        set pos [dict create]
+        set i 0
+        set sides {}
+        foreach u [lindex $row 2] {
+            if {![dict get $u dummy]} {
+                dict lappend pos [dict get $u dev] $i
+                # the finger's left and right terminal: drain left unless mirrored
+                lappend sides [expr {[dict get $u flip] ? {s d} : {d s}}]
+            }
+            incr i
+        }
+        set c1 [expr {[tcl::mathop::+ {*}[dict get $pos XM1]] / 4.0}]
+        set c2 [expr {[tcl::mathop::+ {*}[dict get $pos XM2]] / 4.0}]
+        if {$c1 != $c2} {lappend bad "centroids $c1 $c2"}
+        for {set k 0} {$k < [llength $sides] - 1} {incr k} {
+            if {[lindex $sides $k 1] ne [lindex $sides [expr {$k + 1}] 0]} {lappend bad "gap $k"}
+        }
+    }
+    set bad
+} -result {}
+
+test cmp-3 {the latch and logic rows are mirror images about their middles, side A to side B} -body {
+    set partner [dict create]
+    foreach {a b} $cmp::mirror {dict set partner $a $b; dict set partner $b $a}
+    set bad {}
+    foreach row [place::units $cmpdevs $cmp::rows] {
+        lassign $row name kind units
+        if {$name in {tail pair}} continue
+        set n [llength $units]
+        for {set i 0} {$i < $n} {incr i} {
+            set u [lindex $units $i]
+            set v [lindex $units [expr {$n - 1 - $i}]]
+            set fu [expr {[dict exists $u flip] && [dict get $u flip]}]
+            set fv [expr {[dict exists $v flip] && [dict get $v flip]}]
+            if {[dict get $u dummy] && [dict get $v dummy]} continue
+            if {[dict get $u dummy] || [dict get $v dummy] || $fu == $fv ||
+                [dict get $partner [dict get $u dev]] ne [dict get $v dev]} {
+                lappend bad "$name $i"
+            }
+        }
+    }
+    set bad
+} -result {}
 
 # The core itself: its netlists and the table agree, and the matched groups are common-centroid.
 set files {}

@@ -1,8 +1,8 @@
 # Layout of the drawn blocks: each layout/CELL.tcl, run by Magic in batch, draws spice/CELL.spice
 # from the netlists' sizes and its own placement table (layout/draw.tcl's procedures) and writes
 # build/layout/CELL.gds, which signoff/CELL.toml judges (DRC, LVS, extraction and the block's
-# own row): the core (ota + cmfb + cds, placement in layout/place.tcl), the feedback block and
-# the trim array.
+# own row): the core (ota + cmfb + cds, placement in layout/place.tcl), the feedback block, the
+# trim array and the comparator.
 #
 # Included by the top Makefile, which sets ROOT (the project's root) and BUILD ($(ROOT)/build).
 # Alone: make -f mk/layout.mk ROOT=$PWD BUILD=$PWD/build layout
@@ -14,8 +14,8 @@
 #   layout-png    doc/CELL_layout.png from each GDS (KLayout, layout/png.py); committed, so it is
 #                 not part of check
 #
-# Magic exits 0 on a Tcl error of its own, so each script catches every error and exits 1, and
-# the rule checks for the GDS as well.
+# Magic exits 0 on a Tcl error of its own, so each block's script catches every error and exits
+# 1, and the rule checks for the GDS as well.
 
 LAYOUT_MK  := $(lastword $(MAKEFILE_LIST))
 ROOT       ?= $(abspath $(dir $(LAYOUT_MK))..)
@@ -28,7 +28,7 @@ LAYOUT_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # The drawn blocks: each has its script layout/CELL.tcl (its placement table, then draw::cell)
 # and is written to build/layout/CELL.gds.
-LAYOUT_CELLS := core feedback trim
+LAYOUT_CELLS := core feedback trim cmp
 
 .PHONY: layout layout-png
 
