@@ -44,6 +44,9 @@ xcmp VDD VSS bop bon stb CMPO cmp
 CWMASS MASS VSS 30f
 CWHP hp VSS 10f
 CWHN hn VSS 10f
-CWBOP bop VSS 30f
-CWBON bon VSS 30f
+* BOP, BON: the routes from the buffers to the filter and the comparator. (30 fF stood for all of
+* their wiring while the comparator was a schematic; drawn, it has 20 fF of its own on each
+* input, extracted.)
+CWBOP bop VSS 10f
+CWBON bon VSS 10f
 .ends rocap

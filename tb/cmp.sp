@@ -1,8 +1,9 @@
 cmp: the comparator's decision time at +-1 mV, from STB rising to OUT settled
 * The comparator spice/cmp.spice alone, driven as tb/cmpoff.sp drives it: its own supply, the
 * strobe from a kit inverter (sg13g2_inv_1) fed by a source with 1 ns edges, each input from an
-* ideal source through 3 kohm with 0.1 pF on the input node (an output buffer above its loop
-* bandwidth, its drains and the estimated wire), the common mode at VCMO = 0.55 V, OUT into
+* ideal source through 3 kohm with 60 fF on the input node (an output buffer above its loop
+* bandwidth, its drains and the estimated route; the comparator's own input wiring is in its
+* extraction), the common mode at VCMO = 0.55 V, OUT into
 * 100 fF (a kit logic input and its wire).
 *
 * Four strobes, 60 ns apart, STB high for 30 ns of each: INP - INN = +1, -1, +1, -1 mV ({vdm}),
@@ -32,8 +33,8 @@ VHN CM SIN PWL(0 {vdm/2} 65n {vdm/2} 66n {-vdm/2} 125n {-vdm/2} 126n {vdm/2}
 + 185n {vdm/2} 186n {-vdm/2})
 RIP SIP INP 3k
 RIN SIN INN 3k
-CIP INP 0 0.1p
-CIN INN 0 0.1p
+CIP INP 0 60f
+CIN INN 0 60f
 XDUT VDD 0 INP INN STB OUT cmp
 CL OUT 0 100f
 .ic v(OUT)=0 v(XDUT.QB)={vdd}

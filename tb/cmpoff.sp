@@ -2,9 +2,10 @@ cmpoff: input offset of the comparator, one mismatch sample, by a binary search 
 * The comparator spice/cmp.spice alone, from its own supply. Its strobe comes from a kit inverter
 * (sg13g2_inv_1) fed by a source with 1 ns edges, as the phase generator's last inverter drives
 * it in the IP. Each input comes, as from an output buffer (spice/buf.spice, unity gain), from an
-* ideal source through 3 kohm with 0.1 pF on the input node: above the buffer's 4 MHz loop
+* ideal source through 3 kohm with 60 fF on the input node: above the buffer's 4 MHz loop
 * bandwidth its output resistance is about 1/gm6 (gm6 about 0.35 mS), and the node holds the
-* buffer's output drains (about 50 fF) and the IP's 30 fF of estimated wire (spice/rocap.spice).
+* buffer's output drains (about 50 fF) and the IP's 10 fF estimate of the route from the buffer
+* (spice/rocap.spice); the comparator's own 20 fF of input wiring comes with its extraction.
 * The common mode is VCMO = 0.55 V, where the calibration decides (both inputs near balance).
 *
 * One strobe a transient, 80 ns: STB low (precharged) to 20 ns, then rising; the decision is
@@ -30,8 +31,8 @@ VHP SIP CM dc 0
 VHN CM SIN dc 0
 RIP SIP INP 3k
 RIN SIN INN 3k
-CIP INP 0 0.1p
-CIN INN 0 0.1p
+CIP INP 0 60f
+CIN INN 0 60f
 XDUT VDD 0 INP INN STB OUT cmp
 * OUT drives a kit logic input and its wire
 CL OUT 0 100f

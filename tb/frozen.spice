@@ -57,8 +57,8 @@ CON OUTN VSS 2p
 CWMASS SN VSS 30f
 CWHP hp VSS 10f
 CWHN hn VSS 10f
-CWBOP bop VSS 30f
-CWBON bon VSS 30f
+CWBOP bop VSS 10f
+CWBON bon VSS 10f
 * bench-only DC paths (1 GH)
 L1 aop SN 1G
 L2 aon SP 1G
@@ -84,6 +84,6 @@ XL VSS BO bon OUTP OUTN lpf
 XK VDD VSS BO bon VSS cmpo cmp
 COP OUTP VSS 2p
 CON OUTN VSS 2p
-CW1 BO VSS 30f
-CW2 bon VSS 30f
+CW1 BO VSS 10f
+CW2 bon VSS 10f
 .ends outbuf
