@@ -18,8 +18,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
 # cmp: the comparator's SR latch changes only at the strobe, which fires 31-50 ns before PH1
-# rises and resolves within 3 ns. Latest change: 28 ns before the edge, taken as 25 ns; earliest:
-# 50 ns before it. Both count from the previous edge.
+# rises, and settles within 2.6 ns at fast and 4.2 ns at slow (row cmp_decision of
+# signoff/cmp.toml, the drawn comparator as extracted, at 1 mV). Latest change: 28 ns before
+# the edge at fast, taken as 25 ns; earliest: 50 ns before it. Both count from the previous edge.
 set_input_delay -clock clk -max [expr {$clk_period - 25}] [get_ports cmp]
 set_input_delay -clock clk -min [expr {$clk_period - 50}] [get_ports cmp]
 
