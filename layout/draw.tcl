@@ -191,7 +191,7 @@ proc draw::unitcell {model w l} {
 # left edge, as far as the plate allows from the Metal5 pad under the top tab's TopVia1, which
 # its path down passes in the channel (at least 0.3 um, M5.b 0.21; on the trim array's unit
 # 1.1 um, where 0.3 um had coupled each unit's bottom plate to MASS by 0.15 fF more, extracted:
-# signoff extract signoff/trim.toml trim on this branch, 2026-12-25).
+# signoff extract signoff/trim.toml trim, 2026-12-25).
 proc draw::captabs {bx0 bx1 tx0 tx1} {
     variable tab5; variable tabt
     set cx [expr {($bx0 + $bx1) / 2.0}]

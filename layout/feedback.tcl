@@ -19,7 +19,7 @@
 #               drain stub and its source stub run side by side, 0.25 um apart, to their tracks).
 #               Two rows for both sides' switches, as a first drawing had them, read Cf at 1 pF
 #               1.71 % (N) and 1.95 % (P) above its unit; these rows, with the same devices,
-#               1.62 % and 1.60 % (extracted, tb/feedback.sp at typ, this branch)
+#               1.62 % and 1.60 % (extracted, tb/feedback.sp at typ, 2026-12-25)
 #   ring0, cf0, cf1, ring1
 #               the eight 1 pF Cf units of both sides in one 2 x 4 common-centroid array, with a
 #               ring of dummy units (both plates on VSS) around it:

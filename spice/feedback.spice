@@ -67,7 +67,7 @@ XSCIP BCN selC INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * the NMOS in one 20 um finger and the PMOS in two 10 um fingers (at most 20 um from their
 * n-well tap, LU.a), not four fingers, which read 6.4 fF against 3.4 fF for the NMOS alone
 * (extracted by Magic from the drawing of layout/draw.tcl). Closed at VCMI, the gate reads
-* 246 / 1269 / 83 ohm at typ / slow / fast (tb/feedback.sp, schematic, this branch; 323 ohm at
+* 246 / 1269 / 83 ohm at typ / slow / fast (tb/feedback.sp, schematic, 2026-12-25; 323 ohm at
 * typ with four fingers each: the models' per-finger width).
 XRN INN PH1 OUTP VSS sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XRP INN PH1B OUTP VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

@@ -552,7 +552,7 @@ CI run of a14501a: 265.3 CPU-minutes, as its shell's `time` gave).
 ## Trim array
 
 **The trim array's first layout had 120 TM1.a and 40 M2.b errors (`signoff run
-signoff/trim.toml`, this branch, 2026-12-25).** TM1.a: each 2.53 um unit's TopMetal1 tab, 1.64
+signoff/trim.toml`, 2026-12-25).** TM1.a: each 2.53 um unit's TopMetal1 tab, 1.64
 um wide on the top plate's right quarter as on the core's wider capacitors, ran 0.29 um past the
 right edge of the unit's 2.13 um TopMetal1 plate, leaving TopMetal1 1.35 um wide beside it. Fix:
 draw::captabs (layout/draw.tcl) ends the tab at the plate's right edge on a plate that narrow
@@ -563,7 +563,7 @@ gate's, 4 errors on each of the logic's ten 0.5 um nmos. Fix: those nmos 0.6 um
 (spice/trim.spice). The next run: DRC 0 errors.
 
 **The model's trim bench reads the 16-unit bit 2.2 % short of 16 units, where the schematic has
-no shortfall (tb/model/trim.sp through `signoff sim` at typ, schematic, this branch,
+no shortfall (tb/model/trim.sp through `signoff sim` at typ, schematic,
 2026-12-25).** Under the deck's method=gear it read q4 = 93.95 fC, 156.6 fF at Vp = 0.6 V (the
 figures of design review F13), though V(xt.d4) went from 0.300 to 0.900 V; the same transient
 with bits 0 and 4 enabled read 100.23 fC under gear and 102.04 fC under method=trap, where 17
