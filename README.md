@@ -156,24 +156,28 @@ $FLOW_HOME, the ihp-sg13g2 kit under $PDK_ROOT, and these Debian packages, which
 they are missing (.ci/run says what uses each): tcl8.6, tcllib, make, g++, perl, python3,
 python3-yaml, time, patch, git, gnuplot-nox, fonts-dejavu-core and mawk. `signoff run signoff/rocap.toml` judges every
 row of the specification (the locked limits in signoff/rocap.limits.toml) and the project's own
-rows; `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS, its extracted gain;
-signoff/core.limits.toml). The last line of each is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
+rows; `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS, its extracted gain
+and its auto-zero settling; signoff/core.limits.toml), and signoff/feedback.toml,
+signoff/trim.toml and signoff/cmp.toml each judge one drawn block alone (DRC, LVS, extraction
+and one row of its own: Cf at each code against its units, every trim code's step against one
+LSB, the comparator's decision time at 1 mV). The last line of each is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list
 of what is not met or not built yet.
 
 Two commands do all the set-up:
 
 - `make typ`: says what it runs and about how long it takes (one ngspice run of the main bench
   at the typical corner, about 9 minutes on one core), builds the logic's co-simulation model
-  and the core's layout, and runs it: the whole IP from power-up, calibration of +230 fF, then
+  and the drawn blocks' layouts, and runs it: the whole IP from power-up, calibration of +230 fF, then
   +-100 fF at Cf = 4 pF and at Cf = 2 pF, printing the figures of main_typ, main and main_cf2
   when it ends.
 - `make check`: the test command, which CI (.ci/run) calls: it builds everything from source
-  (the logic's model, the core's layout), runs the tcltest cases of the measurement procedures
-  and of the layout's placement, and the logic's Icarus benches, writes the commit it runs into
-  build/signoff/commit.txt, then runs `signoff run` on both configurations (signoff/rocap.toml
-  on every core; signoff/core.toml on half of them once rocap.toml reaches its planted faults,
-  which leave most cores idle; its log, build/check/core.log, is printed once it ends) and
+  (the logic's model, the drawn blocks' layouts), runs the tcltest cases of the measurement
+  procedures and of the layouts' placement, and the logic's Icarus benches, writes the commit it
+  runs into build/signoff/commit.txt, then runs `signoff run` on every configuration
+  (signoff/rocap.toml on every core; each drawn block's on half of them once rocap.toml reaches
+  its planted faults, which leave most cores idle; their logs, build/check/NAME.log, are printed
+  once they end) and
   prints signoff/pending. CI prints at its end, pass or fail, its wall time, the CPU time of
   every process that it started (bash's own accounting of its children, `times`: user and
   system) and its five longest runs; doc/benches.md gives the last figures and what sets them.
@@ -189,8 +193,9 @@ envelope, 10 kohm of proof-mass lead and 5 pF and 2 pF more on the proof mass an
 electrodes, at every corner and at 100 and 250 kHz, runs/sensor_sweep.txt: which point is the
 worst), `make flow` (rocap_cal
 through the OpenROAD flow into build/flow/), `make datasheet` (doc/datasheet.md, its plots and
-the README's results section from the last sign-off run's data), `make layout` (build/layout/core.gds from layout/core.tcl), `make layout-png`
-(doc/core_layout.png), `make cal MIS=230f` (one calibration of that C1 - C2, a number of fF
+the README's results section from the last sign-off run's data), `make layout` (build/layout/CELL.gds of each drawn block from layout/CELL.tcl), `make layout-png`
+(doc/CELL_layout.png), `make az-250k` (the core bench's auto-zero settling at the 250 kHz
+stretch clock at every corner, runs/az_settle_250k.txt), `make cal MIS=230f` (one calibration of that C1 - C2, a number of fF
 within -310..+310 with an optional f, at typ and 100 kHz; `FCLK=250k` for the stretch clock;
 it checks both first and says what it runs and about how long), `make mc` (the offset bench over 30
 mismatch samples at the slow corner, recorded in runs/mc.txt with its failures), `make crossings`
@@ -202,9 +207,10 @@ doc/budgets.md), `make test`.
 
 - spice/: one subcircuit a file (bias, ota, cmfb, cds, core, feedback, trim, drive, phases,
   buf, lpf, cmp, rocap), with the reasons for the sizes beside the devices.
-- layout/: the core's layout, drawn by a Magic Tcl script from the netlists' sizes and a
-  placement table (core.tcl, netlist.tcl, place.tcl with its tcltest cases place.test), and
-  png.py for its picture. The GDS is built, never committed.
+- layout/: the drawn blocks (core, feedback, trim, cmp), each drawn by a short Magic Tcl script
+  with its own placement table (CELL.tcl, with its tcltest cases CELL.test where it has them)
+  through the shared drawing procedures (draw.tcl, netlist.tcl, place.tcl with the core's table,
+  tcltest cases place.test), and png.py for their pictures. The GDS is built, never committed.
 - tb/: the benches (doc/benches.md), tb/blocks/ the block benches used while designing
   (run by hand with `tclsh scripts/ngrun.tcl CORNER DECK`, at the crossing corners by
   `make crossings`); tb/steps.spice the benches' breakpoints (generated by tb/steps.tcl).
@@ -220,10 +226,10 @@ doc/budgets.md), `make test`.
 - tests/: tcltest cases (tests/cases/, generated by tests/cases/make_cases.tcl), the logic's
   Icarus benches (tests/logic/), planted faults (tests/faults/).
 - runs/: records of the longer runs (make mc, make mc-cal, make cal-sweep, make supply-ohm,
-  make sensor-sweep,
+  make sensor-sweep, make az-250k,
   make crossings, make model, the OTA's and the comparator's block figures).
 - doc/: design_review.rst (the review table: R1-R8, F1-F18 and the second review's cases, each
   with its test and latest result), failures.md (each design failure, cause and fix),
   benches.md (each bench, its span and cost, and the shortened benches against the first cut),
   budgets.md (each block's budget, which `make crossings` checks), datasheet.md and its
-  plots, core_layout.png.
+  plots, CELL_layout.png of each drawn block.
