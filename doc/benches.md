@@ -30,15 +30,18 @@ the filter and the top's wiring from it to the pins are read too (design review 
 | cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 309-391 s |
 | loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 9-13 s |
 | startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
-| supply | supply, pins | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9 | transient, 9 periods; reltol 1e-3 | 62-72 s |
-| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset sample in the auto-zero state, the signal sample in phase 2 | 2 op + 3 noise sweeps | 5 s |
-| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, inputs through 3 kohm and 0.1 pF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 12-15 s a sample |
+| supply | supply, pins, pins_level | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9, and against 2*dC*Vp/Cf (pins_level, +-10 %: the planted fault sh_wrong_phase is aimed at it) | transient, 9 periods; reltol 1e-3 | 62-72 s |
+| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset state (what the Cf reset leaves, counted at the az_settle bound), the reset sample V(A) - V(OUT) in the auto-zero state, the signal sample in phase 2 | 3 op + 4 noise sweeps | 5 s |
+| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, the drawn comparator as extracted, inputs through 3 kohm and 60 fF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 12-15 s a sample |
 | switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 68-71 s |
 | logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | 3 s |
 | model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant and DC gain by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core, reltol 1e-3), the gain bench's transient, ac and dc | 221-231 s |
 | trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | 16-17 s |
 | flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | 80 s |
-| core (signoff/core.toml) | core_gain, az_settle, az_settle_1p (+ az_settle_1p_250k, stretch) | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF; in period 9 a +-50 fC differential charge on the summing nodes as the Cf reset opens, and the step it leaves at the OTA outputs over the last 0.5 us before PHAZ falls (against the period before); then Cf = 1 pF from period 18 and the same in period 20; two runs a corner, at 100 and 250 kHz | transient, 21.6 periods | 190-215 s (signoff sim at typ, 2026-12-25) |
+| core (signoff/core.toml) | core_gain, az_settle, az_settle_1p | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF; in period 9 a +-50 fC differential charge on the summing nodes as the Cf reset opens, and the step it leaves at the OTA outputs over the last 0.5 us before PHAZ falls (against the period before); then Cf = 1 pF from period 18 and the same in period 20; one run a corner (make az-250k runs it at 250 kHz, not in CI) | transient, 21.6 periods | 190-215 s (signoff sim at typ, 2026-12-25) |
+| feedback (signoff/feedback.toml) | cf_match (+ cf_match_1p, pn_match, stretch) | the drawn feedback block as extracted, every pin on a DC source: Cf of each side at each code (ac transcapacitance at 100 kHz) against n cap_cmim units, and the reset gate's R_on | op + 13 ac points | 2-3 s |
+| trim (signoff/trim.toml) | trim_dnl (+ trim_range, stretch) | the drawn trim array as extracted, MASS held at 0.65 V, PH2 high: C(code) into MASS from an ac source on VEXH for every code 0..31 at T5 = 1, the worst step against the LSB, and C(31) at T5 = 0 from VEXL | 35 ac points | 4-5 s |
+| cmp (signoff/cmp.toml) | cmp_decision | the drawn comparator as extracted, driven as in cmpoff: four strobes at +1, -1, +1, -1 mV, STB rising to OUT settled, each decision checked | transient, 240 ns | 7-10 s |
 
 Every transient deck includes tb/steps.spice, bench-only breakpoints (generated by tb/steps.tcl):
 every 2 ns over the 120 ns after CLK rises (the StrongARM decides, and its outputs and the
