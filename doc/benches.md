@@ -30,7 +30,7 @@ the filter and the top's wiring from it to the pins are read too (design review 
 | cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 309-391 s |
 | loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 9-13 s |
 | startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
-| supply | supply, pins, pins_level | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 7 to 9, and against 2*dC*Vp/Cf (pins_level, +-10 %: the planted fault sh_wrong_phase is aimed at it) | transient, 9 periods; reltol 1e-3 | 62-72 s |
+| supply | supply, pins, pins_level | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 9 to 11 (7 to 9 until the auto-zero moved, tb/supply.sp), and against 2*dC*Vp/Cf (pins_level, +-10 %: the planted fault sh_wrong_phase is aimed at it) | transient, 11 periods; reltol 1e-3 | 62-72 s |
 | noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset state (what the Cf reset leaves, counted at the az_settle bound), the reset sample V(A) - V(OUT) in the auto-zero state, the signal sample in phase 2 | 3 op + 4 noise sweeps | 5 s |
 | cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, the drawn comparator as extracted, inputs through 3 kohm and 60 fF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 12-15 s a sample |
 | switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 68-71 s |
