@@ -627,3 +627,16 @@ devices and side B's on the right (layout/draw.tcl's SIDES): IA 10 fF, IB 11 fF,
 (KLayout DRC of the first layout: M1.d, 0.063 um2 pads on source and drain against 0.09; M1.b,
 0.177 um from the gate contact's pad against 0.18).** Fix: MIA1P and MIB1P 0.5u/0.83u, the same
 W/L; the inverter's threshold moves by 6 mV at most over the corners (DC sweep, schematic).
+
+## Output at the pins
+
+**The row pins read -0.183 % at slow against its +-0.2 % once the auto-zero moved to the end of
+phase 1 (clean-clone CI run of 61ef6b9, 2026-12-25; -0.056 % before, in that of 9c88d6c).** The
+supply bench read the pins against BOP - BON over periods 7 to 9. Cause: the filter's output
+still lagged there, not the path: the same deck at slow run to 14 periods (2026-12-25, the drawn
+blocks extracted) read the ratio -0.29, -0.088, -0.025, -0.0068 and -0.0015 % over periods 7 to
+11, a first-order lag of about one period (the filter's 9 us at slow), while BOP - BON changed by
+under 0.01 % from period 6 on; the held signal reaches the filter later than before. Fix: the
+bench runs 11 periods and reads the pins over periods 9 to 11 (tb/supply.sp): -0.016 % at slow
+(signoff sim, 2026-12-25).
+
