@@ -110,10 +110,11 @@ test: logic-test
 
 # The configurations share the machine: signoff/rocap.toml, whose spec check is most of CI, on
 # every core; when it reaches its planted faults (build/signoff/rocap/faults appears; each fault
-# then gets a third of its jobs, and the longest, sh_wrong_phase, runs on two cores for about ten
-# minutes), every other configuration starts on half the cores (signoff/core.toml: DRC, LVS,
-# extraction, the core bench at three corners and a layout fault, about 8 core-minutes), its
-# output printed once it ends. So no run shares a core, and the fault's tail carries the rest.
+# then gets a third of its jobs), every other configuration starts on half the cores (the drawn blocks' own:
+# signoff/core.toml, DRC, LVS, extraction, the core bench at three corners and a layout fault,
+# about 10 CPU-minutes; signoff/feedback.toml, trim.toml and cmp.toml, DRC, LVS, extraction and
+# an ac or short transient bench at three corners, under a minute each), their output printed
+# once they end.
 CHECK_CORES ?= $(shell nproc)
 
 check: logic-so test layout
