@@ -11,16 +11,21 @@ Rocap offset bench: output offset after CDS, before trim, at Cf = 4 pF
 * run to 8.5 periods, 2026-12-24, doc/benches.md): the mean over period 5 was within 0.048 mV
 * of period 7's in every sample (period 6: 0.017 mV), and mean +- 3 sigma moved by 0.045 mV; the
 * first cut's 16 periods read 0.013 and 0.014 mV less than period 7 on samples 1 and 2.
-* reltol 1e-4, as in the first cut: the comparator strobes every period on inputs a few mV
-* apart, so the StrongARM regenerates slowly from near balance, and at 1e-3 two of 30 samples at
-* slow stopped there with "timestep too small" (22.6 and 23.4 ns after CLK rose; both ran at
-* 1e-4: doc/failures.md); so did 2 of 30 again with the clock held through the supply ramp, and
-* 2 more in the ramp (2026-12-24), and with breakpoints every 1 ns through the decision one
-* sample still stopped, 0.23 us after the ramp.
+* reltol 1e-3. The comparator strobes every period on inputs a few mV apart, so the StrongARM
+* regenerates slowly from near balance: at 1e-3 two of 30 samples at slow stopped there with
+* "timestep too small" (22.6 and 23.4 ns after CLK rose, 2026-12-24: doc/failures.md), so did 2
+* of 30 again with the clock held through the supply ramp, and 2 more in the ramp, and with
+* breakpoints every 1 ns through the decision one sample still stopped, 0.23 us after the ramp;
+* the bench ran at 1e-4 since. With the breakpoints of tb/steps.tcl as they are now (through
+* the supply ramp and the bias's start-up, and every 1 ns over 10-30 ns after CLK rises), all 30
+* samples at slow ran to their ends at 1e-3 (signoff sim --samples 30, the drawn blocks
+* extracted, 2026-12-25): mean -/+ 3 sigma -3.0916 / +2.1935 mV, against -3.092 / +2.194 mV at
+* 1e-4 in the CI run of 3563590, each sample within 4.2 uV of its value there, at about 1/1.4 of
+* the CPU time.
 .include env.spice
 .include pins.spice
 .param mis = 0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 VDCS dc_pf 0 0
 .tran 100n {6*tp} uic
 .meas tran tstop param='6*tp'

@@ -3,7 +3,7 @@
 #
 # Breakpoints through the events of each clock period where a latch or a switch decides: every
 # 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
-# after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 8 ns over 0.8-1.3 us after
+# after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 1 ns over 10-30 ns of it, every 8 ns over 0.8-1.3 us after
 # CLK rises (PH1E and PH1 fall, the Cf reset opens), every 8 ns over the 140 ns after CLK falls
 # (PHAZ, PH2 and the electrodes' steps), and every 8 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
 # and supplies; every 16 ns there stopped the cal bench at typ, -170 fF, reltol 1e-4, 1.064 us
@@ -47,10 +47,19 @@ set delay 0.25e-9
 # The Cf reset's early end (PH1E, then PH1 one delay unit later, about 1.0-1.1 us after CLK
 # rises over the corners: spice/phases.spice's second ramp) gets the PH2S window's spacing: the
 # core bench at typ stopped with "timestep too small" 1.001 us after CLK rose without it.
+# The StrongARM's decision (STB rises 13-22 ns after CLK over the corners and the latch decides
+# in 2.6-4.2 ns, drawn comparator as extracted: row cmp_decision) gets every 1 ns over 10-30 ns
+# after CLK rises: with every 2 ns there the main bench at fast stopped with "timestep too
+# small" 14.0 ns after CLK rose in its 37th period (365.014 us) in the clean-clone CI run of
+# 3563590, the first with the drawn comparator; that deck with every 1 ns over 8-40 ns ran past
+# that period (to 375 us, where it was cut), and so did it with trtol 1 in place of xtrtol 7,
+# at 1.35 times the CPU time (2026-12-25).
 set windows {
     {0       140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 8e-9  fall}
-    {0       120e-9  2e-9  rise}
+    {0       8e-9    2e-9  rise}
+    {10e-9   30e-9   1e-9  rise}
+    {32e-9   120e-9  2e-9  rise}
     {0.80e-6 1.30e-6 8e-9  rise}
 }
 set out [open [file join [file dirname [info script]] steps.spice] w]

@@ -26,7 +26,7 @@ the filter and the top's wiring from it to the pins are read too (design review 
 | main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 532-556 s |
 | gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 187-220 s |
 | linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 564-594 s |
-| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-4 | 59-77 s a sample |
+| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-3 (1e-4 until 2026-12-25: tb/offset.sp) | 59-77 s a sample |
 | cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 309-391 s |
 | loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 9-13 s |
 | startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
