@@ -577,7 +577,7 @@ runs under method=trap, and the model's trim weights (trimcal, runs/model.txt) w
 
 **The drawn feedback block's Cf at 1 pF read 3.4 % (side N) and 3.9 % (side P) above its unit,
 and 0.93 % at 4 pF.** (`signoff sim signoff/feedback.toml feedback --corner typ` on the first
-layout of branch draw-feedback, 2026-12-25, extracted; the schematic block reads within 4e-5 %.)
+layout, 2026-12-25, extracted; the schematic block reads within 4e-5 %.)
 Cause: capacitance from drain to source of the switches in the Cf path, which adds straight to
 Cf: each finger's Metal1 and Metal2 contact strips lie 0.25-0.3 um apart across the gate (1.43 fF
 for a 5 um finger, extracted by Magic), each finger's drain and source stubs run side by side to
@@ -586,13 +586,16 @@ their tracks, and neighbouring fingers face each other; the 20 um reset gates in
 Fix: Via1 and Metal2 only at the strips' lower end (draw::cell's FETPARAMS; 0.76 fF for a 5 um
 finger), the reset NMOS in one finger and its PMOS in two, the C units' 8 um output switches in
 one, and a row for each side and function of the switches (layout/feedback.tcl): 1.71 / 1.69 %
-at 1 pF, 0.49 % at 4 pF, P against N 0.017 %. Not fixed in full: the 1 pF codes stay 1.55-1.89 %
-high over the corners (stretch row cf_match_1p, limit 1.0 %), since about 10 fF of the fingers'
-own contact strips remain (0.15 fF per um of finger, 64 um of reset gate and open output
-switches on the 1 pF path).
+at 1 pF, 0.49 % at 4 pF, P against N 0.017 %. That left the 1 pF codes 1.55-1.89 % high over
+the corners (stretch row cf_match_1p, limit 1.0 %): about 17 fF on every code, the same at each
+corner, of which about 10 fF are the fingers' own contact strips (0.15 fF per um of finger, 64 um
+of reset gate and open output switches on the 1 pF path). Then unit A, always in, was drawn
+17 fF small (25.55 um square; spice/feedback.spice): cf_match 0.11 / 0.006 / 0.22 % and the 1 pF
+codes 0.011 / 0.16 / 0.19 % (typ / slow / fast, `signoff run signoff/feedback.toml`,
+2026-12-25, extracted).
 
 **The feedback block's first DRC run found LU.a and M2.b.** (`signoff run signoff/feedback.toml`
-on branch draw-feedback, 2026-12-25.) LU.a: the reset PMOS drawn in one 20 um finger had its far
+on the first layout, 2026-12-25.) LU.a: the reset PMOS drawn in one 20 um finger had its far
 end 20.6 um from the row's n-well tap (at most 20 um). M2.b: the decode's 0.5 um NMOS fingers,
 drawn one finger a cell by the kit's generator, have their gate pad 0.155 um from their drain and
 source Metal2 (0.21 um). Fix: the reset PMOS in two 10 um fingers, the decode NMOS 1 um wide
@@ -639,4 +642,26 @@ blocks extracted) read the ratio -0.29, -0.088, -0.025, -0.0068 and -0.0015 % ov
 under 0.01 % from period 6 on; the held signal reaches the filter later than before. Fix: the
 bench runs 11 periods and reads the pins over periods 9 to 11 (tb/supply.sp): -0.016 % at slow
 (signoff sim, 2026-12-25).
+
+## Clean-clone CI with the drawn blocks
+
+**The main bench at fast stopped with "timestep too small" 14.0 ns after CLK rose in its 37th
+period (365.014 us; clean-clone CI run of 3563590, 2026-12-25, the first with the feedback
+block, the trim array and the comparator drawn and extracted), so main and main_cf2 had no value
+at fast.** 14 ns after CLK is where STB fires the StrongARM at fast; the run with the
+comparator's schematic (61ef6b9) had run through. Cause, as far as the runs go: the latch's
+regeneration inside one of the steps that breakpoints every 2 ns allow (tools' note on PSP103's
+Newton divergence). Fix: breakpoints every 1 ns over 10-30 ns after CLK rises, where the
+StrongARM decides at every corner (tb/steps.tcl); that run's deck with them ran past the period
+to 375 us, where it was cut (so did it with every 1 ns over 8-40 ns, and with trtol 1 in place of
+xtrtol 7 at 1.35 times the CPU time). Over the whole IP the finer window costs about 10 time
+steps more a period.
+
+**The same run: the planted fault trim_sign_swapped was not caught (trim_cal held at 0 failures
+with the patch in).** Cause: the fault patches spice/trim.spice, and the benches simulate the
+trim array's extraction from build/layout/trim.gds, which the patch did not redraw. Fix: the
+fault rebuilds the copy's layout (`build = "make layout"` in signoff/rocap.toml), so the array
+is drawn from the patched netlist; `signoff run signoff/rocap.toml --only faults` then read
+trim_cal 621 failures at every corner (weights of the wrong sign, qpos -187 fC), and the other
+three faults caught as before (2026-12-25).
 
