@@ -5,7 +5,7 @@
 # 2 ns over the 120 ns after CLK rises (S/H opens, STB fires the StrongARM, which decides 15-35 ns
 # after CLK at slow, PH2 falls, PH1 rises and clocks the logic), every 1 ns over 10-30 ns of it, every 8 ns over 0.8-1.3 us after
 # CLK rises (PH1E and PH1 fall, the Cf reset opens), every 8 ns over the 140 ns after CLK falls
-# (PHAZ, PH2 and the electrodes' steps), and every 8 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
+# (PHAZ, PH2 and the electrodes' steps) and every 2 ns over 18-64 ns of it, and every 8 ns over 0.7-1.3 us after CLK falls (PH2S closes the sample-and-hold: 0.74-1.1 us after CLK falls over the corners
 # and supplies; every 16 ns there stopped the cal bench at typ, -170 fF, reltol 1e-4, 1.064 us
 # after CLK fell, in the CI run of b7e2655, and that deck with every 8 ns ran to its end:
 # doc/failures.md). ngspice cuts its step to a tenth of the gap at each breakpoint and never
@@ -54,8 +54,15 @@ set delay 0.25e-9
 # 3563590, the first with the drawn comparator; that deck with every 1 ns over 8-40 ns ran past
 # that period (to 375 us, where it was cut), and so did it with trtol 1 in place of xtrtol 7,
 # at 1.35 times the CPU time (2026-12-25).
+# PHAZ falls about 20 ns after CLK falls and PH2 rises one delay unit later, stepping the
+# electrodes: every 2 ns over 18-64 ns after CLK falls. With every 8 ns there the gain bench at
+# fast with the sensor envelope's far corner (gain_pos_env) stopped with "timestep too small"
+# 45.9 ns after CLK fell in its third period (30.0459 us, node vcmi) in the clean-clone CI run of
+# 8845800, and that deck with every 2 ns there ran past the stop (to 42 us, where it was cut).
 set windows {
-    {0       140e-9  8e-9  fall}
+    {0       16e-9   8e-9  fall}
+    {18e-9   64e-9   2e-9  fall}
+    {72e-9   140e-9  8e-9  fall}
     {0.70e-6 1.30e-6 8e-9  fall}
     {0       8e-9    2e-9  rise}
     {10e-9   30e-9   1e-9  rise}

@@ -113,11 +113,14 @@ runs/crossings.txt). About 1 % of the gain error is the drawn core's wiring on t
 -1.24 / -1.14 / -1.42 % extracted now).
 
 The planted faults, each a patch that signoff applies to a copy: sh_wrong_phase (the
-sample-and-hold on PH1E where the top joins the core) is caught by gain_pos; lpf_outputs_swapped
+sample-and-hold on PH1E where the top joins the core) is caught by pins_level, the level at the
+pins in the supply bench, the shortest whole-IP bench through the whole signal path (gain_pos
+catches it too, in runs almost twice as long); lpf_outputs_swapped
 (the output filter's outputs swapped where the top instantiates it) is caught by pins, the row
 that reads V(OUTP) - V(OUTN) at the pins against the filter's input (-200 %); trim_sign_swapped
 (the trim array's sign multiplexer with its inputs swapped) moves the model's trim weights, and
-the model's calibration with them fails trim_cal; judge_first_sample (rocap_cal deciding on the
+the model's calibration with them fails trim_cal (the copy's trim layout is drawn again from the
+patched netlist, since the benches simulate the drawn array as extracted); judge_first_sample (rocap_cal deciding on the
 first sample after a code change, R5) is caught by logic_bench; cap_plates_swapped (the layout
 script swaps every capacitor's plates) is caught by LVS in signoff/core.toml.
 

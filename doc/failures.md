@@ -665,3 +665,14 @@ is drawn from the patched netlist; `signoff run signoff/rocap.toml --only faults
 trim_cal 621 failures at every corner (weights of the wrong sign, qpos -187 fC), and the other
 three faults caught as before (2026-12-25).
 
+
+**The gain bench at fast with the sensor envelope's far corner stopped with "timestep too small"
+45.9 ns after CLK fell in its third period (30.0459 us, ngspice naming node vcmi; clean-clone CI
+run of 8845800, 2026-12-25), so gain_pos_env and gain_neg_env had no value at fast.** That deck
+had run to its end in the CI run of 3563590; between the two only the breakpoints every 1 ns
+through the StrongARM's decision came in, which moved every later time step. 46 ns after CLK
+falls PHAZ has fallen and PH2 rises, stepping the electrodes into 10 kohm of lead and 5 pF more on
+the proof mass. Cause, as far as the runs go: a step of up to 3.2 ns (breakpoints every 8 ns)
+over that edge, the Newton divergence of the tools' note; the deck rerun alone from its folder
+stopped at the same time. Fix: breakpoints every 2 ns over 18-64 ns after CLK falls
+(tb/steps.tcl); the same deck with them ran past the stop to 42 us, where it was cut.
