@@ -893,7 +893,7 @@ proc datasheet::plot_noise {work} {
     foreach p $points {
         set c [dict get $p corner]
         set col [colour $c]
-        foreach {tag dt what} {a 1 "A, reset sample" h 2 "H, signal sample" out 1 "output buffers"} {
+        foreach {tag dt what} {a 1 "A - OUT, reset sample" h 2 "H, signal sample" out 1 "output buffers"} {
             set d [read_spectrum [file join [dict get $p dir] noise_$tag.dat]]
             if {![dict exists $d onoise_spectrum]} {error "[file join [dict get $p dir] noise_$tag.dat] has no vector onoise_spectrum"}
             set file [columns [file join $work noise_${tag}_$c.dat] "f_hz nv_per_rthz" \
@@ -913,11 +913,14 @@ proc datasheet::plot_noise {work} {
     return [dict create png noise.png title "Noise (estimate)" caption \
         "The .noise spectra behind the noise row, an ESTIMATE: ngspice has no periodic noise\
         analysis, so tb/noise.sp runs .noise on the circuit frozen in each phase and folds the\
-        sampling in by hand. Left: the noise on the CDS nodes A in the auto-zero state (the reset\
-        sample stored on the auto-zero capacitors) and on the held nodes H in phase 2 (the signal\
-        sample), each integrated over fclk/2..1 GHz and folded into 0.1..200 Hz by the sampling at\
-        fclk; right: the output buffers' and filters' own noise at OUTP - OUTN in 0.1..200 Hz.\
-        Noise below fclk/2 (the OTA's 1/f noise), which CDS cancels to first order, is left out.\
+        sampling in by hand. Left: the reset sample that the auto-zero capacitors store, V(A) -\
+        V(OUT) of each side in the auto-zero state, and the noise on the held nodes H in phase 2\
+        (the signal sample), each integrated over fclk/2..1 GHz and folded into 0.1..200 Hz by the\
+        sampling at fclk; right: the output buffers' and filters' own noise at OUTP - OUTN in\
+        0.1..200 Hz. The Cf reset's own kT/C, which CDS cancels since the auto-zero samples after\
+        the charge amplifier has settled, is counted only for the part the row az_settle bounds\
+        (0.1 % of it; not plotted). Noise below fclk/2 (the OTA's 1/f noise), which CDS cancels to\
+        first order, is left out.\
         The estimate in 0.1..200 Hz: [join $notes {; }]. [provenance noise $points]"]
 }
 
