@@ -57,8 +57,9 @@ include mk/az250k.mk
 all: logic-so
 
 # make typ's time estimate, in minutes: the wall time of the main bench at typ in the last
-# sign-off run (build/signoff/rocap/spec/main/typ/, its run.log.cmd to its run.log).
-TYP_MINUTES ?= 9
+# sign-off run (build/signoff/rocap/spec/main/typ/, its run.log.cmd to its run.log): the CI run
+# of c842715, on cores about 2.5 times as slow as those of earlier runs (9 minutes there).
+TYP_MINUTES ?= 27
 
 # It says first what it runs and for how long, then builds the logic's model and the layout.
 # `signoff sim ... main --corner typ` runs every row of the bench main at typ (main_typ, main and
@@ -74,8 +75,9 @@ typ:
 
 # make cal's time estimate, in minutes: the wall time of the cal bench at typ, 100 kHz, in the
 # last sign-off run (build/signoff/rocap/spec/cal/typ_mis_2.3e-13/, its run.log.cmd to its
-# run.log); at 250 kHz it simulates the same number of periods.
-CAL_MINUTES ?= 7
+# run.log; the CI run of c842715, 7 minutes on the earlier runs' cores); at 250 kHz it
+# simulates the same number of periods.
+CAL_MINUTES ?= 19
 
 # It checks MIS and FCLK first (scripts/calargs.tcl), says what it runs and for how long, then
 # builds the logic's model and the layout and runs the one calibration that was asked for.
@@ -112,9 +114,9 @@ test: logic-test
 # every core; when it reaches its planted faults (build/signoff/rocap/faults appears; each fault
 # then gets a third of its jobs), every other configuration starts on half the cores (the drawn blocks' own:
 # signoff/core.toml, DRC, LVS, extraction, the core bench at three corners and a layout fault,
-# about 10 CPU-minutes; signoff/feedback.toml, trim.toml and cmp.toml, DRC, LVS, extraction and
-# an ac or short transient bench at three corners, under a minute each), their output printed
-# once they end.
+# 19.6 CPU-minutes of runs in the CI run of c842715; signoff/feedback.toml, trim.toml
+# and cmp.toml, DRC, LVS, extraction and an ac or short transient bench at three corners, about
+# a minute each), their output printed once they end.
 CHECK_CORES ?= $(shell nproc)
 
 check: logic-so test layout

@@ -5,10 +5,11 @@ The project's review table: each finding of the design review of the plan (R1-R8
 reviews of the first, second and third landings (F1-F18) and of the second-axis plan and the
 realistic sensor (F19-F23), its fix in the design, the test or run that shows it fixed, and that
 run's latest result; then the cases of the second review of the plan.
-Unless a line says otherwise, figures come from the clean-clone CI run of 9c88d6c (2026-12-25:
-``signoff run signoff/rocap.toml``, the whole-IP benches with the drawn core simulated as
-extracted from its layout and every other block from its schematic, and ``signoff run
-signoff/core.toml``, the drawn core alone), as doc/datasheet.md gives them; "schematic" or
+Unless a line says otherwise, figures come from the clean-clone CI run of c842715 (2026-12-25:
+``signoff run signoff/rocap.toml``, the whole-IP benches with the drawn core, feedback block,
+trim array and comparator simulated as extracted from their layouts and every other block from
+its schematic, and ``signoff run`` of signoff/core.toml, signoff/feedback.toml,
+signoff/trim.toml and signoff/cmp.toml, each drawn block alone), as doc/datasheet.md gives them; "schematic" or
 "extracted" is said where a figure is quoted. Corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, res and cap wcs), fast (ff, 1.32 V, 85 C, res and cap bcs). What is not met stands in
 ``signoff/pending`` with its reason.
@@ -20,13 +21,21 @@ R1. Gain depends on the mismatch between the two input networks
    Fix: the SC CMFB (``spice/cmfb.spice``) senses the summing nodes and holds them at VCMI, so Cf
    carries the whole charge. Test: rows ``gain_pos``, ``gain_neg``, ``main``, ``main_typ`` at
    every corner, with the 1 pF pad on MASS (``tb/sensor.spice``), and the own rows
-   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.21 / -1.11 / -1.38 %,
-   gain_neg -1.24 / -1.11 / -1.43 % (typ / slow / fast), main -1.22 / -1.11 / -1.40 %, main_cf2
-   -1.32 / -1.20 / -1.53 %: met. The own rows at 1.08 V: gain_pos_108 -1.26 / -1.11 / -1.47 %,
-   gain_neg_108 -1.27 / -1.11 / -1.48 %: met (the CI run of a14501a, with the first cut's CMFB:
-   gain_pos -1.29 / -1.13 / -1.56 %). About 1 % of each error is the drawn core's wiring on the
-   CDS nodes A (core bench: -0.1 % on the schematic and -1.1 to -1.5 % extracted on the core of
-   a14501a; core_gain -1.24 / -1.14 / -1.42 % extracted now).
+   ``gain_pos_108``, ``gain_neg_108`` at 1.08 V. Latest: gain_pos -1.26 / -1.12 / -1.48 %,
+   gain_neg -1.28 / -1.12 / -1.53 % (typ / slow / fast), main -1.27 / -1.12 / -1.50 %, main_cf2
+   -1.41 / -1.20 / -1.72 %, gain_1p (Cf = 1 pF, the linearity bench's slope at 1.08 V)
+   -1.58 / -1.16 / -2.16 %: met. The own rows at 1.08 V: gain_pos_108 -1.31 / -1.12 / -1.57 %,
+   gain_neg_108 -1.32 / -1.12 / -1.59 %: met (the CI run of 9c88d6c, before the auto-zero moved
+   and the feedback block, trim array and comparator were drawn: gain_pos -1.21 / -1.11 /
+   -1.38 %). Where the error comes from moved with those changes: the core bench (the drawn core
+   extracted, the feedback block from its schematic) reads core_gain -0.82 / -0.71 / -1.00 % (-1.24 /
+   -1.14 / -1.42 % in the CI run of 9c88d6c, where CAZ sampled 20 ns after the reset opened), and
+   the gain bench at typ (``signoff sim`` of c842715 with layout keys taken out of copies of
+   signoff/rocap.toml, 2026-12-25) read gain_pos -0.786 % with the feedback block, trim array and
+   comparator from their schematics, -1.256 % with the feedback block alone extracted, -0.787 %
+   with the trim array or the comparator alone, and -1.259 % with all three: about 0.47 % of the
+   error comes with the drawn feedback block (its cf_match is 0.11 % at 4 pF, so most of it is
+   not its Cf; what in its wiring makes it was not taken apart).
    That the gain does not depend on how well the dummy matches MASS holds only as far as the
    summing nodes' common-mode loop is strong: F23, whose rows hold the gain for the sensor
    envelope's capacitance on MASS.
@@ -36,16 +45,16 @@ R2. The output sign was inverted
    CMPO = 1 for OUTP > OUTN; the logic keeps a bit while CMPO = T5. Test: ``gain_pos`` (a
    swapped sign reads -200 %), tcltest cases ``gain_error-swapped``, ``span_error-swapped`` and
    ``post-gain-swapped`` (``tests/measure.test``), ``residual_p230``, ``residual_m170``.
-   Latest: sign correct at every corner (gain_pos -1.1 to -1.4 %, not -200 %); the swapped-sign
-   cases pass (``make test``: 258 passed, 0 failed); residuals below 2 mV (R5).
+   Latest: sign correct at every corner (gain_pos -1.26 / -1.12 / -1.48 %, not -200 %); the
+   swapped-sign cases pass (``make test``: 258 passed, 0 failed); residuals below 2 mV (R5).
 
 R3. The sample-and-hold was transparent for the whole of phase 2
    Fix: the S/H closes on PH2S, which ``spice/phases.spice`` raises about 1 us after PH2 from a
    bias-starved ramp. Test: gain rows at every corner, ``gain_pos_250k``, ``gain_neg_250k``
    (stretch), ``model_gain`` (the real-number model, whose S/H takes the held value at PH2S
    with the memory that the core bench measures, against the transistor gain bench at the same
-   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.19 / -1.11 / -1.33 %,
-   gain_neg -1.23 / -1.12 / -1.40 %; model_gain -0.092 / -0.096 / -0.118 % (limit +-2 %): met.
+   corner). Latest: gain rows as in R1; at 250 kHz (stretch) gain_pos -1.24 / -1.12 / -1.44 %,
+   gain_neg -1.28 / -1.13 / -1.50 %; model_gain -0.076 / -0.095 / -0.115 % (limit +-2 %): met.
 
 R4. Mid-rail switches are dead at the slow corner
    Fix: not the plan's boosted switches: transmission gates sized for each switch's window, as
@@ -53,10 +62,11 @@ R4. Mid-rail switches are dead at the slow corner
    ``switch_settling`` (``tb/switches.sp``: R_on of every mid-rail switch at its node voltage
    times the capacitance it settles, against its phase's high time; the least number of time
    constants, 0.1 % needs 6.9) and its 250 kHz stretch row; the gain, nonlinearity and residual
-   rows at the slow corner. Latest: switch_settling 199 / 27.3 / 616 time constants (typ / slow /
-   fast), 78.2 / 10.1 / 243 at 250 kHz (schematic; the CMFB's switches now settle 2 pF, not
-   250 fF): met; slow-corner gain -1.11 / -1.11 %, nonlinearity 0.017 % FS, residuals 1.08 and
-   -1.11 mV: met.
+   rows at the slow corner. Latest: switch_settling 129.3 / 17.9 / 375.1 time constants (typ /
+   slow / fast), 79.3 / 10.4 / 245.8 at 250 kHz (schematic; the CMFB's switches settle
+   2 pF, through 3 um since the auto-zero moved, F8): met; slow-corner gain -1.12 /
+   -1.12 %, nonlinearity 0.018 % FS, residuals
+   1.10 and -1.11 mV: met.
 
 R5. The logic judged each code on the first sample
    Fix: ``rtl/rocap_cal.sv`` is clocked by PH1, after STB has resolved; two periods a decision.
@@ -65,37 +75,45 @@ R5. The logic judged each code on the first sample
    held-value memory, model/rocap_model_tb.sv, over every C1 - C2 in -310..+310 fF at
    comparator offsets 0 and +-5.25 mV), and the planted fault ``judge_first_sample`` (the R5
    slip itself, which logic_bench must catch). Latest:
-   residual_p230 -0.46 / 1.08 / -0.02 mV, residual_m170 -1.91 / -1.11 / -1.82 mV (typ / slow /
-   fast), 13 periods to done in every run (limit 32); at 250 kHz -0.44 / 1.09 / 0.09 and -1.88 /
-   -1.10 / -1.71 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621 model
-   cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
+   residual_p230 0.85 / 1.10 / 1.07 mV, residual_m170 -1.89 / -1.11 / -1.70 mV (typ / slow /
+   fast), 13 periods to done in every run (limit 32); at 250 kHz 0.89 / 1.12 / -0.32 and
+   -1.85 / -1.09 / -1.57 mV, 13 periods; logic_bench 0 failures (1803 path cases, 3 x 621
+   model cases): met. The fault judge_first_sample, applied by hand to a copy: the path bench reports
    30 failures (codes a step or more off the ideal), so logic_bench fails; the bench around the
    model reports none, since a code a step or two off still leaves the residual inside the
    specification's +-12 mV (it judges the residual, the path bench the code). The model's own
    calibration at each corner's parameters (row ``model_cal``): 0 failures of 621 at typ, slow
-   and fast (runs/model.txt of 53827bb: residuals within -6.52..+4.34 mV at fast, where the 8.9
-   fF step of cap_cmim leaves +310 fF out of range: 31 steps = 275 fF).
+   and fast (runs/model.txt, with the trim weights under method=trap, F13: residuals within
+   -2.34..+0.87 mV at typ; at fast +310 fF is out of the trim's range of 283 fF).
 
 R6. The loop benches had no valid operating point
    Fix: ``tb/frozen.spice``: bench-only 1 GH inductors give the floating nodes their phase-1 DC
    point; Middlebrook probes; ``tb/loop.sp`` prints the summing nodes and gives no margin
-   outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest (core extracted,
-   F7): ota_pm 88.2 / 91.8 / 88.3 deg, cmfb_pm 88.5 / 92.4 / 88.5 deg (typ / slow / fast),
-   the summing-node check passed at every corner; noise estimate 18.2 / 16.9 / 19.7 uV: met.
+   outside VCMI +- 20 mV. Test: ``ota_pm``, ``cmfb_pm``, ``noise``. Latest (core and feedback
+   block extracted, F7): ota_pm 88.4 / 91.8 / 88.5 deg, cmfb_pm 88.6 / 92.2 / 88.7 deg (typ / slow /
+   fast), the summing-node check passed at every corner; noise estimate 18.03 / 16.80 / 19.56 uV (the
+   reset sample as V(A) - V(OUT), F8; 18.16 / 16.93 / 19.70 uV on nodes A alone in the CI run of
+   9c88d6c): met.
 
 R7. The phase-1 reset loop was never checked
    Fix: 20 um reset transmission gates sized with the OTA for the 11 pF on MASS. Test:
-   ``ota_pm_reset`` at every corner. Latest: 89.8 / 94.4 / 88.9 deg, core extracted (limit 45):
+   ``ota_pm_reset`` at every corner. Latest: 88.8 / 94.2 / 88.6 deg, core extracted (limit 45):
    met. The first cut's 104.7 / 95.0 / 109.7 deg had every phase-1 level at 0 V (F7).
 
 R8. The calibration residual budget was miscounted
    Fix: comparator sigma(offset) held to the plan's 2.5 mV: the input pair and the latch NMOS
-   of ``spice/cmp.spice`` doubled in width. Test: the own row ``cmp_offset`` (``tb/cmpoff.sp``,
-   mean +- 3 sigma over 30 mismatch samples within +-7.5 mV, at every corner), the residual
-   rows, and the residual over 30 mismatch seeds. Latest: cmp_offset mean +- 3 sigma -5.14..+5.41 mV at typ (the row's corner; sigma 1.76 mV);
-   by hand at slow 1.41 mV and at fast 2.26 mV, +7.06 mV (runs/cmpoff.txt): met; residuals as in R5; the
-   residual over 30 mismatch seeds at slow, C1 - C2 = +230 fF (``make mc-cal``, runs/mc_cal.txt;
-   whole IP, core extracted; not rerun on the present CMFB): runs/mc_cal.txt of a14501a (make mc-cal, 2026-12-25, after the CI run): 31 cases, 31 runs, all at 1e-4 (the bench's own): 31 completed, 0 stopped, 0 failed in post.tcl; periods of completed runs: 13 in 31 runs; 30 of 30 samples completed (the nominal not among them): mean +0.7924 mV, sigma 0.7745 mV (n - 1), mean +- 3 sigma -1.5311..+3.1159 mV, min -0.7634 mV, max +2.8342 mV (limit +-12 mV); the record before it, of 7f42f48 (before the breakpoint source's delay), had 4 of 30 samples stopped exactly at CLK's fall
+   of ``spice/cmp.spice`` doubled in width, and the comparator drawn with its input pair and
+   latch symmetric and cross-coupled (``layout/cmp.tcl``), simulated extracted. Test: the own
+   row ``cmp_offset`` (``tb/cmpoff.sp``, the drawn comparator as extracted, inputs through 3 kohm
+   and 60 fF; mean +- 3 sigma over 30 mismatch samples within +-7.5 mV, at typ), the residual
+   rows, and the residual over 30 mismatch seeds. Latest: cmp_offset mean +- 3 sigma
+   -3.01..+3.36 mV at typ: met (-5.14..+5.41 mV on the schematic in the CI run of
+   9c88d6c, sigma 1.76 mV; the extracted comparator's smaller spread, sigma 1.05 mV in
+   runs/cmpoff.txt, was not taken apart; slow and fast were run by hand on the schematic only,
+   1.41 and 2.26 mV); residuals as in R5; the residual over 30 mismatch samples at slow, C1 - C2
+   = +230 fF (``make mc-cal``, runs/mc_cal.txt of a14501a, before the auto-zero moved and the
+   blocks were drawn; not rerun since): 30 of 30 samples completed, mean +- 3 sigma
+   -1.53..+3.12 mV (limit +-12 mV).
 
 Review of the first landing (F1-F6)
 -----------------------------------
@@ -105,9 +123,9 @@ F1. Gain fails at ff, 85 C, 1.08 V (PMOS cascode headroom)
    cascode bias (MB8 under the diode MB5) that puts the fold node 108 / 131 / 149 mV below VDD
    at ss / tt / ff, tracking the top sources' saturation voltage. Test: the own rows
    ``gain_pos_108`` and ``gain_neg_108`` (VDD = 1.08 V at every corner), ``nonlinearity``, and
-   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.26 / -1.11 /
-   -1.47 %, gain_neg_108 -1.27 / -1.11 / -1.48 %; nonlinearity 0.032 / 0.017 / 0.124 % FS (typ /
-   slow / fast at 1.08 V, limit 0.5): met; loop gain at
+   the OTA's block bench (``runs/ota.txt``, schematic). Latest: gain_pos_108 -1.31 / -1.12 / -1.57
+   %, gain_neg_108 -1.32 / -1.12 / -1.59 %; nonlinearity 0.035 / 0.018 / 0.119 % FS (typ / slow /
+   fast at 1.08 V, limit 0.5): met; loop gain at
    1 kHz, fast, 1.08 V: 630 (was 17). Short of the plan: the OTA's gain at OUTP = 0.79 V, ff,
    85 C, 1.08 V is 59.8 dB against 66 dB (doc/failures.md).
 
@@ -122,12 +140,13 @@ F2. The linearity bench read its first level before settling
 
 F3. CDS sampled before the Cf reset opened
    Fix: the auto-zero reset on its own phase PHAZ (``spice/phases.spice``, ``spice/cds.spice``),
-   which falls one delay unit after PH1 and before PH2 (PH2 now waits for PHAZ). Test:
-   ``tb/blocks/phases_tb.sp`` (PH1 -> PHAZ and PHAZ -> PH2 gaps), the noise bench, which now
-   takes the reset sample in the auto-zero state (PH1 open, PHAZ closed), and the gain and
-   offset rows. Latest: PH1 -> PHAZ 19.4 / 24.3 / 16.0 ns, PHAZ -> PH2 40.3 / 50.6 / 33.0 ns
-   (typ / slow / fast), every gap at least 13.4 ns at the crossings (runs/crossings.txt); noise
-   18.2 / 16.9 / 19.7 uV (estimate); offset mean +- 3 sigma -2.90..+2.29 mV at slow.
+   which falls after PH1 and before PH2 (PH2 waits for PHAZ); since F8 PHAZ falls at the end of
+   phase 1, one delay unit after CLK falls, about 4 us after the Cf reset opens. Test:
+   ``tb/blocks/phases_tb.sp`` (the PH1 -> PHAZ and PHAZ -> PH2 gaps), the noise bench, which
+   takes the reset sample in the auto-zero state (PH1 open, PHAZ closed) as V(A) - V(OUT), and
+   the gain and offset rows. Latest: the Cf reset settles for 3.93 / 3.94 / 3.98 us before PHAZ
+   falls (slow / typ / fast, F8); noise 18.03 / 16.80 / 19.56 uV (estimate); offset mean +- 3 sigma
+   -3.09..+2.19 mV at slow.
 
 F4. Slow-corner stops were Newton divergence at latch decisions
    Fix: bench-only breakpoints (``tb/steps.spice``, generated by ``tb/steps.tcl``); in the first
@@ -137,28 +156,36 @@ F4. Slow-corner stops were Newton divergence at latch decisions
    falls, every 16 ns over 0.7-1.3 us (PH2S at every corner and supply); since the second round of doc/benches.md every
    10 ns through the 2 us supply ramp (the clock held through it) and every 20 ns over the 2 us
    after it, the periodic source 0.25 ns late, clear of the clock's corners, and the PH2S window
-   every 8 ns. Test: every
+   every 8 ns; since F8 every 8 ns over 0.8-1.3 us after CLK rises (the Cf reset's early end);
+   since the comparator was drawn every 1 ns over 10-30 ns after CLK rises (main at fast stopped
+   there in the CI run of 3563590); and every 2 ns over 18-64 ns after CLK falls, where PHAZ
+   falls and PH2 steps the electrodes (gain_pos_env at fast stopped there in the CI run of
+   8845800). Test: every
    transient row at every corner completes; make mc-cal and make cal-sweep (F16) over samples
-   and imbalances. Latest: in the clean-clone CI run of 9c88d6c every whole-IP transient at every corner
+   and imbalances. Latest: in the clean-clone CI run of c842715 every whole-IP transient at every corner
    ran to its end (12 cal, 12 gain, 3 linearity, 3 main, 30 offset and 3 supply runs, and the
-   planted faults' 6), as did every case of make cal-sweep at 1e-4 (runs/cal_sweep.txt, of
+   planted faults' 6 supply runs), as did every case of make cal-sweep at 1e-4 (runs/cal_sweep.txt, of
    d835aaf); make sensor-sweep (runs/sensor_sweep.txt of f0f67c3) had one of its 48 gain runs
    stop (doc/failures.md). Trials that stopped, each kept in doc/failures.md: every 6 ns
    after CLK rose (offset, slow); no ramp window (every offset sample and linearity at slow, in
    the ramp; two cal runs later); the rise window cut to 60 ns (offset sample 20 with 1 ohm);
    the periodic source on the clock's corners (4 of 30 cal samples, exactly at CLK's fall); the
-   PH2S window every 16 ns at reltol 1e-4 (cal at typ, -170 fF); the plan's 1 ohm supply (F12).
+   PH2S window every 16 ns at reltol 1e-4 (cal at typ, -170 fF); no window through the Cf
+   reset's early end (core bench at typ); every 2 ns through the StrongARM with the drawn
+   comparator (main at fast); every 8 ns through PH2's rise (gain_pos_env at fast); the plan's
+   1 ohm supply (F12).
 
 F5. A truncated last line that still parsed passed post.tcl
    Fix: ``scripts/measure.tcl`` requires wrdata's field format (the same digit and field count
    on every row) and the final newline. Test: tcltest cases ``read_data-truncated-short``,
-   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (258 of 258).
+   ``read_data-no-newline``, ``post-truncated``, ``post-no-newline``. Latest: pass (258 passed, 0 failed).
 
 F6. Boosted switches are not needed at 100 kHz
    Fix: R4 closed by a printed settling figure, and the CDS auto-zero switch widened from 1 to
    3 um (184 kohm into 4.4 pF gave 6.2 time constants at slow, 2.5 at 250 kHz). Test: rows
-   ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling 199 /
-   27.3 / 616 time constants (typ / slow / fast), 78.2 / 10.1 / 243 at 250 kHz: met.
+   ``switch_settling`` and ``switch_settling_250k`` (stretch). Latest: switch_settling
+   129.3 / 17.9 / 375.1 time constants (typ / slow / fast), 79.3 / 10.4 / 245.8 at
+   250 kHz: met (the least now the CMFB's phase-1 switches on 2 pF within PH1E's 1 us, F8).
 
 Review of the second landing (F7-F13)
 -------------------------------------
@@ -181,7 +208,9 @@ F7. The loop and noise benches never saw the drawn core
    barely moved. Since F23 CMC runs between two VDD wires and the CMFB steers the top sources:
    extracted, ota_pm 88.2 / 91.8 / 88.3 deg, cmfb_pm 88.5 / 92.4 / 88.5 deg, ota_pm_reset
    89.8 / 94.4 / 88.9 deg, the common-mode loop's |T| at 100 Hz 253 / 282 / 207 (CI of
-   9c88d6c).
+   9c88d6c). With the feedback block drawn too (CI of c842715): ota_pm 88.4 / 91.8 / 88.5 deg,
+   cmfb_pm 88.6 / 92.2 / 88.7 deg, ota_pm_reset 88.8 / 94.2 / 88.6 deg, cm_loop_gain
+   248 / 276 / 203, noise 18.03 / 16.80 / 19.56 uV (the reset sample as V(A) - V(OUT), F8).
 
 F8. The auto-zero opens before the amplifier has settled
    Fix at 100 kHz: the Cf reset ends early in phase 1, about 1 us after PH1 rises, on a second
@@ -195,22 +224,31 @@ F8. The auto-zero opens before the amplifier has settled
    az_settle_pct (a +-50 fC differential charge on the summing nodes as the reset opens; the
    step it leaves at the OTA outputs, changed over the last 0.5 us before PHAZ falls, in % of
    the step: an upper bound of the step still to come for any time constant up to 0.72 us);
-   own rows of ``signoff/core.toml``: ``az_settle`` (Cf = 4 pF) and ``az_settle_1p`` (1 pF),
-   within +-0.1 %, and ``az_settle_1p_250k`` (stretch). Latest (clean-clone CI run of 61ef6b9,
-   SIGNOFF PASS): az_settle 0.00003 / 0.00014 / -0.00012 %, az_settle_1p 0.0014 / 0.0196 /
-   0.0009 % (typ / slow / fast): met; az_settle_1p_250k 21.9 / 24.1 / 13.3 %: not met (stretch). Not done: at
-   250 kHz the settling gets 0.93-0.98 us (the stretch row reads 13-24 % at 1 pF); the noise estimate still reads the reset sample on nodes A rather than as V(A) -
-   V(OUT): signoff/pending (``auto-zero-settling``).
+   own rows of ``signoff/core.toml``: ``az_settle`` (Cf = 4 pF, period 9) and ``az_settle_1p``
+   (Cf = 1 pF, period 20, the same run), within +-0.1 % at every corner. Latest: az_settle
+   0.00002 / 0.00008 / -0.00001 %, az_settle_1p 0.0015 / 0.0215 / 0.0013 % (typ / slow / fast): met. The noise
+   estimate now takes the reset sample as V(A) - V(OUT), what CAZ stores, and counts the reset's
+   kT/C at the az_settle bound (``tb/noise.sp``): noise 18.03 / 16.80 / 19.56 uV, against 18.16 / 16.93 /
+   19.70 uV with the reset sample on nodes A alone (the CI run of 9c88d6c, before the auto-zero
+   moved). Every row still met (but the stretch row trim_range at fast, F13), the 250 kHz stretch
+   rows of the whole IP among them (gain_pos_250k
+   -1.24 / -1.12 / -1.44 %, residual_p230_250k 0.89 / 1.12 / -0.32 mV).
+   Not done at 250 kHz: phase 1 is 2 us there, and the reset's 1 us leaves the charge amplifier
+   0.93-0.98 us: the core bench reads az_settle_pct 4.4 / 10.5 / 1.4 % at 4 pF and 22.3 / 24.3 /
+   13.7 % at 1 pF (``make az-250k``, runs/az_settle_250k.txt, not in CI), so at 250 kHz CAZ still
+   stores part of the reset's kT/C and injection: signoff/pending (``auto-zero-250k``).
 
 F9. The switch bench loaded the Cf reset without the sensor
    Fix: ``tb/switches.sp`` puts on INN what MASS carries in the IP: the sensor's C1 and C2
    (5 pF each to electrodes at their phase-1 levels, ac ground) and its 1 pF pad
-   (``tb/sensor.spice``), the trim array with every unit off, and the 50 fF wire estimate;
-   C(INN) at Cf = 4 pF is 15.40 / 15.82 / 14.97 pF (was 4.04 / 4.43 / 3.64). Test: rows
-   ``switch_settling`` and ``switch_settling_250k``. Latest (``signoff sim signoff/rocap.toml
-   switches`` at each corner, 2026-12-24, schematic): n_cf_100k 997 / 245 / 3392, n_cf_250k
-   394 / 96.6 / 1344 time constants (typ / slow / fast); min_tau unchanged at 859 / 29.0 / 2581
-   and 261 / 10.1 / 861 (the CDS auto-zero switch is the least): met.
+   (``tb/sensor.spice``), the trim array with every unit off, and the wire estimate between the
+   blocks (30 fF since the feedback block and trim array were drawn); C(INN) at Cf = 4 pF is
+   15.63 / 16.05 / 15.21 pF (was 4.04 / 4.43 / 3.64). Test: rows ``switch_settling`` and
+   ``switch_settling_250k``. Latest (typ / slow / fast, schematic): the Cf reset gets
+   265 / 50 / 781 time constants at either clock, since F8 ends it about 1 us
+   into phase 1 at both (997 / 245 / 3392 at 100 kHz before);
+   switch_settling, the least of every switch, 129.3 / 17.9 / 375.1 and
+   79.3 / 10.4 / 245.8 (the CMFB's refresh to VCMI on 2 pF within PH1E): met.
 
 F10. CI took 99-135 minutes and about 800 core-minutes
    Fix (doc/benches.md, "Shortened benches"): the transient benches read the filter's input,
@@ -226,13 +264,34 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    the wall time and core-minutes that .ci/run prints, and each shortened bench against the
    first cut's figures at every corner (doc/benches.md). Since the third landing the benches
    were re-set again (design review F14-F18, doc/benches.md's second round) and CI counts CPU
-   time, not core-minutes (F17). Latest: the clean-clone CI run of 9c88d6c (2026-12-25, 8 cores): 35 min 52 s,
-   246.3 CPU-minutes as bash counts every process (F17), both configurations SIGNOFF PASS:
-   within 45 minutes and 300 CPU-minutes, not the aim of 30 and 200 after three recorded
-   attempts (doc/benches.md gives them and what separates the aim; 2 cores would need about 125
-   minutes). The CI run of a14501a took 38 min 36 s and 265.3 CPU-minutes. Every re-set figure within its tolerance of 1a62658's at every corner (largest:
-   residual_m170 at typ -0.072 mV, gain_pos_250k at fast -0.062 %, nonlinearity at fast
-   +0.008 % FS; doc/benches.md).
+   time, not core-minutes (F17). The runs of 9c88d6c (2026-12-25, 8 cores): 35 min 52 s, 246.3
+   CPU-minutes as bash counts every process (F17), both configurations SIGNOFF PASS, within 45
+   minutes and 300 CPU-minutes, not the aim of 30 and 200 after three recorded attempts
+   (doc/benches.md); of 61ef6b9 (the auto-zero moved, F8): 41 min 1 s and 295.7 CPU-minutes.
+   Latest: the clean-clone CI run of c842715 (2026-12-25, 8 cores, every configuration
+   SIGNOFF PASS): 93 min 30 s and 714.3 CPU-minutes, on a machine whose cores, eight runs at
+   once as CI runs them, are 2.3-2.8 times as slow: 9c88d6c's circuit (commit ae8e27e), its gain bench at typ, took 517 s there
+   beside the CI run of 8845800, against 187-220 s for the gain runs of 9c88d6c's CI. So the
+   figures are past 45 minutes and 300 CPU-minutes on this machine, and how far this design is
+   from 9c88d6c's 246.3 on the machine of that run is an estimate: 714.3 / 2.3-2.8 = 255-310
+   (with two runs at once the factor was 1.5-1.8: 340 s below).
+   signoff/pending (``ci-time``). What the auto-zero and the drawn blocks added, on that machine,
+   one gain run at typ, runs side by side after the CI run: 9c88d6c's circuit 340 s
+   (28,152 time points) against 439 s (37,409) for this design with the feedback block,
+   trim array and comparator from their schematics: +29 % for the auto-zero at the end of
+   phase 1 with the breakpoint windows added since (the Cf reset's early end, the StrongARM every
+   1 ns, PH2's rise every 2 ns), 33 % more time points (the reset's early end is a second
+   settling of the charge amplifier in every period); and five runs side by side, this design
+   with none of the three extracted 479 s, the feedback block alone 487 s (+1.7 %), the trim
+   array alone 497 s (+3.8 %), the comparator alone 491 s (+2.5 %), all three 503 s (+5.0 %;
+   about 680 more parasitic capacitors, the time points within 1.5 %), on every whole-IP run. Each block's own configuration costs about a minute
+   beside the faults (DRC about 30-40 s, LVS and extraction a few seconds, its row's runs 0.2,
+   0.7 and 1.5 minutes for feedback, trim and cmp), and every whole-IP
+   run and planted fault extracts the four drawn blocks first (seconds); the comparator as
+   extracted, with 60 fF on its inputs, made the 30 cmpoff runs 17.1 minutes. Taken out in the same work: the
+   core bench's three runs a corner made one, the planted fault sh_wrong_phase moved from the
+   gain bench to the supply bench, the offset bench at reltol 1e-3, the 250 kHz auto-zero case
+   out of CI (``make az-250k``). doc/benches.md gives each bench's time.
 
 F11. The project did not stand alone
    Fix: block budgets in ``doc/budgets.md`` (the architecture's Blocks table), which ``make
@@ -244,7 +303,7 @@ F11. The project did not stand alone
    ``tests/datasheet.test`` (commit-*, run-name*, readme-*), a search of the tree for machine
    paths (``grep -rnE '/tmp/|/work/|/root|[.][.]/shared'`` finds none outside .ci/run's and
    mk/layout.mk's tool locations, each a default that the environment overrides), ``make
-   datasheet`` on the CI run. Latest: the tcltest cases pass (258 of 258); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of 9c88d6c, named by that commit.
+   datasheet`` on the CI run. Latest: the tcltest cases pass (258 passed, 0 failed); the search finds only its own text here; doc/datasheet.md and the README's results section written from the clean-clone CI run of c842715, named by that commit.
 
 F12. The benches' supply is ideal
    Open, restated from the runs of 2026-12-24/25: the four cases that had stopped with the plan's
@@ -262,7 +321,24 @@ F12. The benches' supply is ideal
    the 1 ohm yet.
 
 F13. The trim array covers about +-303 fF at typ and +-275 fF at fast
-   Open: it belongs to the work that draws the trim array; signoff/pending (``trim-range``).
+   Found: the 2.1 % short 16-unit bit of the model's weights was the model's trim bench, not the
+   array: ``meas integ`` of the supply current under method=gear fell 0.4-2.7 % short of the
+   charge moved, the more the larger the bit; under method=trap the same transient reads the
+   charge of the units (doc/failures.md). Fix: ``tb/model/trim.sp`` under method=trap, and the
+   model's weights from it (``make model``, runs/model.txt: 10.07, 20.23, 40.35, 80.37, 160.54 fF
+   at typ, 311.6 fF in all; 339.6 at slow, 283.2 at fast). The array is drawn
+   (``layout/trim.tcl``): 31 units of 2.465 um, the five bits' units interleaved about the
+   array's centre with a ring of dummy units, the sign multiplexer and drivers beside it; DRC 0,
+   LVS match, and every whole-IP bench simulates it extracted. Test: ``signoff run
+   signoff/trim.toml``: the own row ``trim_dnl`` (C into MASS at every code 0..31, extracted, by
+   ac: the worst step against one LSB, C(31)/31, within 0.1 LSB) and the stretch row
+   ``trim_range`` (C(31) at least 310 fF at every corner); the datasheet's section "Trim range"
+   gives each corner's range. Latest: trim_dnl 0.034 / 0.031 / 0.038 LSB (typ / slow / fast): met,
+   the units track each other; trim_range 311.4 / 339.7 / 283.1 fF: met at typ and slow, not at
+   fast. Each step is 10 fF of C1 - C2 at typ and scales with cap_cmim as Cf does (the plan), and
+   the fast corner takes about 9 % off every unit, so with five magnitude bits no unit size gives
+   +-310 fF at fast and 10 fF at typ: signoff/pending (``trim-range``). The residual rows hold at
+   +230 and -170 fF at every corner (R5).
 
 Review of the third landing (F14-F18)
 -------------------------------------
@@ -278,9 +354,13 @@ F14. No row read the output pins
    each period after). The gain rows give BOP - BON's own sign and gain, so the pins carry
    both. The planted fault ``lpf_outputs_swapped`` (``tests/faults/lpf_outputs_swapped.patch``:
    ``xlpf VSS bop bon OUTN OUTP lpf`` in ``spice/rocap.spice``) is aimed at ``spec:pins``.
-   Test: row ``pins`` at every corner; the fault. Latest: pins 0.037 / -0.056 / -0.027 % (typ /
-   slow / fast, limit +-0.2 %): met; ``lpf_outputs_swapped`` caught by spec:pins at the three
-   corners (-200.06 to -199.97 % in the CI run of a14501a).
+   Test: row ``pins`` at every corner; the fault. Since the auto-zero moved the bench runs 11
+   periods and reads periods 9 to 11 (the filter's output still lagged over 7 to 9 at slow:
+   doc/failures.md), and the own row ``pins_level`` holds the pins' level against 2*dC*Vp/Cf
+   within +-10 % (the planted fault ``sh_wrong_phase`` is aimed at it). Latest: pins
+   0.002 / -0.016 / -0.006 % (typ / slow / fast, limit +-0.2 %), pins_level -2.83 / -2.48 / -3.68 %: met;
+   ``lpf_outputs_swapped`` caught by spec:pins and ``sh_wrong_phase`` by spec:pins_level at the
+   three corners.
 
 F15. The 1 ohm supply's pending reason rested on decks that no longer ran
    Run: ``make supply-ohm`` (``mk/ohm.mk``) copies the project, puts 1 ohm between the supply's
@@ -319,9 +399,8 @@ F17. The core-minutes that CI printed were the wall time of four tools, read by 
    from bash's own accounting of its children (``times``: user and system, in CPU-minutes),
    with the five longest runs still named by their logs; ``scripts/simtime.tcl`` and its tests
    are gone. Test: the figure printed at the end of ``.ci/run``. Latest: the clean-clone CI run
-   of 9c88d6c printed "CI CPU time of every process started (bash times): user 245.6 + system
-   0.8 = 246.3 CPU-minutes", which the shell's own ``time`` of the run gave too (user 245.6 min,
-   system 0.8 min), and its five longest runs. The run before
+   of c842715 printed "CI CPU time of every process started (bash times): user 712.2 + system 2.1 = 714.3 CPU-minutes", which the shell's own ``time`` of the run gave too
+   (user 712.2 min, system 2.1 min), and its five longest runs. The run before
    it, of 255600b, printed 0.0: ``times`` was read in a command substitution, a subshell with no
    children of its own; a14501a reads it in .ci/run's own shell (doc/failures.md).
 
@@ -363,11 +442,11 @@ F23. The gain depends on the sensor's parasitics through a weak common-mode loop
    rows at the envelope's far corner), all at every corner; ``make sensor-sweep``
    (``runs/sensor_sweep.txt``, not in CI: the gain bench at every one of the envelope's eight
    corners, at every process corner and at 100 and 250 kHz, which names the worst).
-   Latest: cm_loop_gain 253 / 282 / 207 (limit 100), gain_imbalance -0.0126 / -0.0106 / -0.0156
-   % a pF (typ / slow / fast; limit +-0.02), gain_pos_env -1.30 / -1.17 / -1.51 % and
-   gain_neg_env -1.32 / -1.18 / -1.56 % (against gain_pos -1.21 / -1.11 / -1.38 % with the ideal
-   sensor; limit +-3 %): met. ``make sensor-sweep`` (runs/sensor_sweep.txt of f0f67c3, the same
-   circuit): the far corner is the worst point at every corner and at 100 and 250 kHz wherever
+   Latest: cm_loop_gain 248 / 276 / 203 (limit 100), gain_imbalance
+   -0.0128 / -0.0108 / -0.0158 % a pF (typ / slow / fast; limit +-0.02), gain_pos_env
+   -1.36 / -1.19 / -1.63 % and gain_neg_env -1.38 / -1.19 / -1.66 % (against gain_pos
+   -1.26 / -1.12 / -1.48 % with the ideal sensor; limit +-3 %): met. ``make sensor-sweep`` (runs/sensor_sweep.txt of f0f67c3, before the
+   auto-zero moved and the blocks were drawn; not rerun since): the far corner is the worst point at every corner and at 100 and 250 kHz wherever
    all eight points were read (fast, 250 kHz: gain_neg -1.65 % there); one of the 48 runs, at
    fast and 100 kHz with no lead, 5 pF and 2 pF, stopped with "timestep too small" (listed in
    signoff/pending, doc/failures.md). Rows other than the gain rows are simulated with the

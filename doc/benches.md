@@ -21,27 +21,27 @@ is read after 8 periods (settle_periods), the offset in period 5 to 6. The suppl
 the pins, V(OUTP) - V(OUTN), against BOP - BON over the same two whole periods (row pins), so
 the filter and the top's wiring from it to the pins are read too (design review F14).
 
-| bench | rows | what it simulates | span | wall time, one run (the clean-clone CI run of 9c88d6c (2026-12-25)) |
+| bench | rows | what it simulates | span | wall time, one run (the clean-clone CI run of c842715 (2026-12-25), eight runs at once on cores 2.3-2.8 times as slow as 9c88d6c's so) |
 |---|---|---|---|---|
-| main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 532-556 s |
-| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 187-220 s |
-| linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 564-594 s |
-| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-3 (1e-4 until 2026-12-25: tb/offset.sp) | 59-77 s a sample |
-| cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 309-391 s |
-| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 9-13 s |
-| startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1 s |
-| supply | supply, pins, pins_level | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 9 to 11 (7 to 9 until the auto-zero moved, tb/supply.sp), and against 2*dC*Vp/Cf (pins_level, +-10 %: the planted fault sh_wrong_phase is aimed at it) | transient, 11 periods; reltol 1e-3 | 62-72 s |
-| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset state (what the Cf reset leaves, counted at the az_settle bound), the reset sample V(A) - V(OUT) in the auto-zero state, the signal sample in phase 2 | 3 op + 4 noise sweeps | 5 s |
-| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, the drawn comparator as extracted, inputs through 3 kohm and 60 fF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 12-15 s a sample |
-| switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 68-71 s |
-| logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | 3 s |
-| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant and DC gain by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core, reltol 1e-3), the gain bench's transient, ac and dc | 221-231 s |
-| trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | 16-17 s |
-| flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | 80 s |
-| core (signoff/core.toml) | core_gain, az_settle, az_settle_1p | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF; in period 9 a +-50 fC differential charge on the summing nodes as the Cf reset opens, and the step it leaves at the OTA outputs over the last 0.5 us before PHAZ falls (against the period before); then Cf = 1 pF from period 18 and the same in period 20; one run a corner (make az-250k runs it at 250 kHz, not in CI) | transient, 21.6 periods | 190-215 s (signoff sim at typ, 2026-12-25) |
-| feedback (signoff/feedback.toml) | cf_match (+ cf_match_1p, pn_match, stretch) | the drawn feedback block as extracted, every pin on a DC source: Cf of each side at each code (ac transcapacitance at 100 kHz) against n cap_cmim units, and the reset gate's R_on | op + 13 ac points | 2-3 s |
-| trim (signoff/trim.toml) | trim_dnl (+ trim_range, stretch) | the drawn trim array as extracted, MASS held at 0.65 V, PH2 high: C(code) into MASS from an ac source on VEXH for every code 0..31 at T5 = 1, the worst step against the LSB, and C(31) at T5 = 0 from VEXL | 35 ac points | 4-5 s |
-| cmp (signoff/cmp.toml) | cmp_decision | the drawn comparator as extracted, driven as in cmpoff: four strobes at +1, -1, +1, -1 mV, STB rising to OUT settled, each decision checked | transient, 240 ns | 7-10 s |
+| main | main_typ, main, main_cf2 | whole IP with the logic (d_cosim): power-up, reset, calibration of +230 fF at Cf = 1 pF, then at Cf = 4 pF dC = +100, -100 fF, then CF1 CF0 = 01 (Cf = 2 pF, code held) and dC = +100, -100 fF again; 5 periods a level | transient, 1 + 8 + 34.7 periods; reltol 1e-4, xtrtol 7 | 1592-1646 s |
+| gain | gain_pos, gain_neg, gain_pos_108, gain_neg_108, gain_pos_env, gain_neg_env (+ 250 kHz stretch) | whole IP, trim 0, Cf = 4 pF, dC = 0 (9.7 periods from power-up, read after 8), +100, -100 fF (5 periods each), at 100 and 250 kHz; the *_env rows with the sensor envelope's far corner (10 kohm lead, 5 pF more on the proof mass, 2 pF more on each electrode: tb/sensor.spice), one more run a corner | transient, 19.7 periods; reltol 1e-4 | 568-721 s |
+| linearity | nonlinearity | whole IP, Cf = 1 pF, 1.08 V: nine levels of dC over -100..+100 fF and a return to the first, 5 periods each, the first read 9.7 periods after power-up | transient, 56.7 periods; reltol 1e-4 | 1766-1830 s |
+| offset | offset (30 mismatch samples) | whole IP, C1 = C2, trim 0, Cf = 4 pF; period 5 to 6 read | transient, 6 periods; reltol 1e-3 (1e-4 until 2026-12-25: tb/offset.sp) | 121-158 s a sample |
+| cal | residual_p230, residual_m170, cal_periods (+ 250 kHz stretch) | as main, dC = 0, residual at Cf = 4 pF from DONE + 4 periods | transient, 1 + 8 + 21 periods; reltol 1e-4, xtrtol 7 | 987-1192 s |
+| loop | ota_pm, ota_pm_reset, cmfb_pm, buffer_pm, cm_loop_gain, gain_imbalance | frozen phase 2 and phase 1 circuits around the drawn core, loops broken at its ports INP, INN, Middlebrook double injection; the common-mode loop's gain at 100 Hz; then phase 2 again, a test charge on MASS at 100 Hz with 1 aF and 1 pF more on MASS (the gain's change a pF) | 3 op + 6 ac sweeps, 100 Hz-1 GHz, 2 ac points | 17-26 s |
+| startup | startup | bias block from 0 V (uic) through 1 ohm, and a copy released from its zero-current state | transient, 60 us | 1-2 s |
+| supply | supply, pins, pins_level | whole IP, Cf = 4 pF, dC = +100 fF; mean VDD current over periods 5 to 9; V(OUTP) - V(OUTN) against BOP - BON over periods 9 to 11 (7 to 9 until the auto-zero moved, tb/supply.sp), and against 2*dC*Vp/Cf (pins_level, +-10 %: the planted fault sh_wrong_phase is aimed at it) | transient, 11 periods; reltol 1e-3 | 212-245 s |
+| noise | noise (stretch) | .noise of the frozen circuits around the drawn core with the sampling folded in (an estimate): the reset state (what the Cf reset leaves, counted at the az_settle bound), the reset sample V(A) - V(OUT) in the auto-zero state, the signal sample in phase 2 | 3 op + 4 noise sweeps | 15-22 s |
+| cmpoff | cmp_offset (30 mismatch samples) | the comparator alone, strobed by a kit inverter, the drawn comparator as extracted, inputs through 3 kohm and 60 fF at 0.55 V; binary search over 12 strobes to 39 uV | 12 transients of 80 ns | 30-48 s a sample |
+| switches | switch_settling (+ 250 kHz stretch) | cds, cmfb and feedback held in each phase: R_on of every mid-rail switch by a 10 kHz ac current, its load (the Cf reset with the sensor, pad, trim array and wire on INN), and its phase's high time from two phase generators at 100 and 250 kHz | op, ac, transient | 151-155 s |
+| logic | logic_bench, logic_reset | Icarus: the search against a model of the path over 1803 cases (code within one step of ideal); rocap_cal around the real-number model with the typical corner's parameters (model/typ/params.svh), every C1 - C2 in -310..+310 fF at comparator offsets 0 and +-5.25 mV (residual within +-12 mV at Cf = 4 pF, 32 periods); reset test with unknown outputs | digital | 9 s |
+| model | model_gain, model_cal | command bench (scripts/model.tcl bench): block benches of tb/model/ give the real-number model (model/rocap_model.sv) its parameters at the corner: feedback Cf by ac (cf.sp), trim bit weights and sign by the charge each moves (trim.sp), buffer gain and offset by dc (buf.sp), filter time constant and DC gain by ac (lpf.sp), and the drawn core as extracted with bias, phases, drivers, feedback, trim and buffers at dC = +-100 fF (core.sp: the charge amplifier's gain error, the CDS path gain and memory, the held offset); beside them the transistor gain bench tb/gain.sp; then the model on the same schedule, both measured by post.tcl; the model's calibration over -310..+310 fF and a 200 Hz sine | 18-period transient (core, reltol 1e-3), the gain bench's transient, ac and dc | 711-759 s |
+| trimcal | trim_cal | command bench (scripts/model.tcl trimcal): the trim and feedback benches of tb/model/ alone, then the model's calibration over -310..+310 fF with those weights and Cf (the rest at design values) | short transients and ac | 29-39 s |
+| flow | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | command bench (make flow, flow/run.tcl): rocap_cal on the kit's stock OpenROAD flow (sg13g2_stdcell, CORNERS = slow fast), then timed one library corner at a time with a 5 % derate; routing and antenna violations | 250 kHz clock | 164 s |
+| core (signoff/core.toml) | core_gain, az_settle, az_settle_1p | the drawn core as extracted, with the schematic feedback, sensor, drivers, phases and bias: the held CDS step between dC = +100 and -100 fF at Cf = 4 pF; in period 9 a +-50 fC differential charge on the summing nodes as the Cf reset opens, and the step it leaves at the OTA outputs over the last 0.5 us before PHAZ falls (against the period before); then Cf = 1 pF from period 18 and the same in period 20; one run a corner (make az-250k runs it at 250 kHz, not in CI) | transient, 21.6 periods | 379-400 s |
+| feedback (signoff/feedback.toml) | cf_match (+ cf_match_1p, pn_match, stretch) | the drawn feedback block as extracted, every pin on a DC source: Cf of each side at each code (ac transcapacitance at 100 kHz) against n cap_cmim units, and the reset gate's R_on | op + 13 ac points | 2-5 s |
+| trim (signoff/trim.toml) | trim_dnl (+ trim_range, stretch) | the drawn trim array as extracted, MASS held at 0.65 V, PH2 high: C(code) into MASS from an ac source on VEXH for every code 0..31 at T5 = 1, the worst step against the LSB, and C(31) at T5 = 0 from VEXL | 35 ac points | 8-19 s |
+| cmp (signoff/cmp.toml) | cmp_decision | the drawn comparator as extracted, driven as in cmpoff: four strobes at +1, -1, +1, -1 mV, STB rising to OUT settled, each decision checked | transient, 240 ns | 25-34 s |
 
 Every transient deck includes tb/steps.spice, bench-only breakpoints (generated by tb/steps.tcl):
 every 2 ns over the 120 ns after CLK rises and every 1 ns over 10-30 ns of it (the StrongARM decides, and its outputs and the
@@ -58,6 +58,52 @@ of them once rocap.toml reaches its planted faults. At its end, pass or fail, .c
 wall time, the CPU time of every process that it started, from bash's own accounting of its
 children (`times`: user and system), and its five longest runs (wall time, from each run's
 command file to its log). Nothing parses signoff's folders for the CPU figure.
+
+In the clean-clone CI run of c842715 (2026-12-25, 8 cores, empty HOME, every configuration
+SIGNOFF PASS), the first with the auto-zero at the end of phase 1 and the feedback block, trim
+array and comparator drawn and extracted: wall time 93 min 30 s; CPU time of every process
+714.3 CPU-minutes (user 712.2 min, system 2.1 min by the shell's own `time` of .ci/run). By bench, the wall
+time of its runs in minutes (one ngspice thread each; the number of runs in brackets): cal
+222.2 (12), gain 128.8 (12), linearity 90.0
+(3), main 80.8 (3), offset 69.7
+(30), model 36.8 (3), core (signoff/core.toml)
+19.6 (3), the planted faults' supply runs 11.0
+(sh_wrong_phase) and 11.2 (lpf_outputs_swapped), cmpoff
+17.1 (30), supply 11.5 (3), switches
+7.7 (3), flow 2.7, the three drawn blocks' own rows
+0.2 (feedback), 0.7 (trim) and 1.5 (cmp), the rest
+under 3 each.
+
+These figures are of a machine whose cores, eight runs at once as CI runs them, are about 2.5
+times as slow as those of the runs below (with two runs at once about 1.7 times: 340 s below): on it, beside the CI run of 8845800 (the same benches but for one breakpoint window),
+9c88d6c's circuit (commit ae8e27e), its gain bench at typ, took 517 s (28,152 time points),
+against 187-220 s for the gain runs of 9c88d6c's own CI, and the OpenROAD flow of the unchanged
+logic took 2.7 minutes here against 80 s there. What this design adds to a whole-IP run,
+measured on that machine after the CI run of c842715, the gain bench at typ, runs side by side:
+9c88d6c's circuit 340 s (28,152 time points) against 439 s (37,409) for this design
+with the feedback block, trim array and comparator from their schematics (layout keys taken out
+of a copy's signoff/rocap.toml), +29 % for the auto-zero at the end of phase 1 with the
+breakpoint windows added since (the Cf reset's early end, the StrongARM every 1 ns, PH2's rise
+every 2 ns), in time points (33 % more): the reset's early end is a second settling of the charge
+amplifier in every period, at reltol 1e-4; and, five runs side by side, none of the three
+extracted 479 s, the feedback block alone 487 s (+1.7 %), the trim array alone 497 s (+3.8 %),
+the comparator alone 491 s (+2.5 %), all three 503 s (+5.0 %), in the cost of a time point (about
+680 more parasitic capacitors; the time points within 1.5 %). A comparison made during the CI
+run of 8845800, under other loads (655 s against 741 s), had read +13 % for the three blocks;
+the side-by-side runs replace it. The CI run of 8845800 itself (107 min 59 s, 801.3
+CPU-minutes, with comparison runs beside it on the same cores) failed on one run: gain_pos_env at fast stopped with "timestep too small" as PH2
+rose (doc/failures.md); the 2 ns window there is the only change to the run above.
+Saved in the same work: the core bench one run a corner, not three (the 1 pF case after the 4 pF
+one in the same run); the planted fault sh_wrong_phase run on the supply bench (11 periods), not
+the gain bench (19.7); the offset bench at reltol 1e-3 (30 samples at slow ran to their ends and
+read within 4.2 uV of 1e-4; tb/offset.sp); the 250 kHz auto-zero case in `make az-250k`, not CI.
+Against the limits of 45 minutes and 300 CPU-minutes this run is past both on this machine;
+714.3 / 2.3-2.8 estimates 255-310 CPU-minutes on the machine of 9c88d6c, which does not show
+it within 300 there: signoff/pending (ci-time). Levers not yet taken are those below (the phase
+generator with fewer devices, residual_p230 from the main bench's own calibration, the model
+bench's gain transient), and now the reset's early end, with which a whole-IP period takes about
+33 % more time points (which of them the settling needs and which the error control adds was not
+taken apart).
 
 In the clean-clone CI run of 9c88d6c (2026-12-25 05:55-06:31 UTC; 8 cores, empty HOME, both configurations SIGNOFF PASS): wall time 35 min 52 s; CPU time of
 every process 246.3 CPU-minutes (user 245.6 + system 0.8; the shell's own `time` of .ci/run
