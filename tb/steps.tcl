@@ -58,7 +58,9 @@ set delay 0.25e-9
 # electrodes: every 2 ns over 18-64 ns after CLK falls. With every 8 ns there the gain bench at
 # fast with the sensor envelope's far corner (gain_pos_env) stopped with "timestep too small"
 # 45.9 ns after CLK fell in its third period (30.0459 us, node vcmi) in the clean-clone CI run of
-# 8845800, and that deck with every 2 ns there ran past the stop (to 42 us, where it was cut).
+# 8845800, and that deck with every 2 ns there ran past the stop (to 42 us, where it was cut);
+# the CI run of c842715 ran every whole-IP run to its end with it. The records of make
+# sensor-sweep, mc-cal and cal-sweep are of decks before the 1 ns and 2 ns windows (not rerun).
 set windows {
     {0       16e-9   8e-9  fall}
     {18e-9   64e-9   2e-9  fall}

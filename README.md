@@ -129,7 +129,8 @@ runs/crossings.txt). About 1 % of the gain error is the drawn core's wiring on t
 The planted faults, each a patch that signoff applies to a copy: sh_wrong_phase (the
 sample-and-hold on PH1E where the top joins the core) is caught by pins_level, the level at the
 pins in the supply bench, the shortest whole-IP bench through the whole signal path (gain_pos
-catches it too, in runs almost twice as long); lpf_outputs_swapped
+caught it too in the CI run of 9c88d6c, where the fault was aimed at it, in runs almost twice
+as long); lpf_outputs_swapped
 (the output filter's outputs swapped where the top instantiates it) is caught by pins, the row
 that reads V(OUTP) - V(OUTN) at the pins against the filter's input (-200 %); trim_sign_swapped
 (the trim array's sign multiplexer with its inputs swapped) moves the model's trim weights, and
@@ -185,7 +186,7 @@ Two commands do all the set-up:
 
 - `make typ`: says what it runs and about how long it takes (one ngspice run of the main bench
   at the typical corner, about 27 minutes on one core of the machine of the CI run
-  of c842715, about 9 on the faster cores of earlier runs), builds the logic's co-simulation model
+  of c842715 with eight runs at once, about 9 on the faster cores of earlier runs), builds the logic's co-simulation model
   and the drawn blocks' layouts, and runs it: the whole IP from power-up, calibration of +230 fF, then
   +-100 fF at Cf = 4 pF and at Cf = 2 pF, printing the figures of main_typ, main and main_cf2
   when it ends.

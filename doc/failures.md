@@ -665,7 +665,6 @@ is drawn from the patched netlist; `signoff run signoff/rocap.toml --only faults
 trim_cal 621 failures at every corner (weights of the wrong sign, qpos -187 fC), and the other
 three faults caught as before (2026-12-25).
 
-
 **The gain bench at fast with the sensor envelope's far corner stopped with "timestep too small"
 45.9 ns after CLK fell in its third period (30.0459 us, ngspice naming node vcmi; clean-clone CI
 run of 8845800, 2026-12-25), so gain_pos_env and gain_neg_env had no value at fast.** That deck
@@ -675,4 +674,9 @@ falls PHAZ has fallen and PH2 rises, stepping the electrodes into 10 kohm of lea
 the proof mass. Cause, as far as the runs go: a step of up to 3.2 ns (breakpoints every 8 ns)
 over that edge, the Newton divergence of the tools' note; the deck rerun alone from its folder
 stopped at the same time. Fix: breakpoints every 2 ns over 18-64 ns after CLK falls
-(tb/steps.tcl); the same deck with them ran past the stop to 42 us, where it was cut.
+(tb/steps.tcl); the same deck with them ran past the stop to 42 us, where it was cut, and the
+clean-clone CI run of c842715 ran every whole-IP run to its end with them (12 gain, 12 cal, 3
+linearity, 3 main, 30 offset samples, 3 supply and the faults' 6). Cost: about 18 breakpoints
+more a period (24 every 2 ns where there were 6). Checked on those runs only: make sensor-sweep,
+make mc-cal and make cal-sweep were not rerun with the 1 ns and 2 ns windows, and their records
+are of earlier decks.
