@@ -424,7 +424,8 @@ second axis's CI budget
    in a state that never reaches done) holds for the one-axis logic today; its fix (a reset
    synchroniser on PH1, no state from which the engine never finishes, with a logic-bench case
    for each) is not made yet: signoff/pending (``reset-release``). None of the four has a test
-   yet.
+   yet. The datasheet's pins section and the README's Reset item give the release window that
+   ``flow/rocap_cal.sdc`` times, and the stall outside it.
 
 F23. The gain depends on the sensor's parasitics through a weak common-mode loop
    Fix: a sensor envelope, stated in the datasheet and in ``tb/sensor.spice`` as the deck

@@ -64,8 +64,14 @@ namespace eval datasheet {
         MASS "the sensor's proof mass (the OTA's inverting input)"
         E1   "drive of the sensor's electrode of C1"
         E2   "drive of the sensor's electrode of C2"
-        OUTP "filtered differential output, positive side"
-        OUTN "filtered differential output, negative side"
+        OUTP "filtered differential output, positive side: the output filter's capacitor (4.81 pF to\
+            VSS) behind 1.10 Mohm at typ (spice/lpf.spice; rppd and cap_cmim +-10 % at their corners).\
+            The figures assume 2 pF and no DC load on each pin, so the pin must drive a\
+            high-impedance input such as an ADC driver: a DC load R on each pin scales the output by\
+            R / (R + 1.10 Mohm), about 1.10 Mohm / R low (the gain row's whole 3 % at about 36 Mohm;\
+            a resistor R between OUTP and OUTN: R / (R + 2.20 Mohm)), and a switched-capacitor ADC\
+            input needs a driver between"
+        OUTN "filtered differential output, negative side; its impedance and load as OUTP's"
         CF1  "feedback capacitance select, with CF0: 00 1 pF, 01 2 pF, 10 and 11 4 pF"
         CF0  "feedback capacitance select (see CF1)"
         T5   "trim sign: 1 cancels C1 > C2 (from the calibration logic)"
@@ -1136,7 +1142,18 @@ proc datasheet::markdown {figures} {
     lappend md "## Pins" "" "Ports of spice/rocap.spice:" "" [pin_table] "" \
         "The calibration logic (rtl/rocap_cal.sv) is clocked by PH1, reads CMPO and drives T5..T0,\
         CALF and done. Hold its RST_N low for at least 8 clock periods after VDD is valid, with CLK\
-        running; the calibration then ends within 16 periods and the code holds until the next reset." ""
+        running, and release it away from PH1's rising edge: no earlier than that edge and at least\
+        2 us before the next one (within 2 us after the edge at 250 kHz, within 8 us at 100 kHz).\
+        That is the window flow/rocap_cal.sdc times at the 250 kHz clock: rst_n's input delay 0 to\
+        2 us after PH1's rising edge, removal against that edge and recovery against the next, met\
+        at the slow and fast library corners (the flow's setup and hold rows). PH1 rises three of\
+        the phase generator's delay units (about 17 ns each at typical) after CLK, so a release on\
+        CLK's rising edge comes just before PH1's and outside the window. Every flop of the logic\
+        is reset asynchronously: a release inside the flops' recovery and removal window can let\
+        CALF leave reset at the first PH1 edge while the search's pointer does not, and the search\
+        then never reaches done, with Cf held at 1 pF and the trim at 0 until the next reset.\
+        Released in the window, the calibration ends within 16 periods and the code holds until\
+        the next reset." ""
     lappend md "## Sensor envelope" "" \
         "The rows hold for a MEMS die within this envelope (tb/sensor.spice), with the ideal sensor\
         (C1, C2 and 1 pF pads on MASS, E1 and E2) as its nominal point:" "" \

@@ -160,10 +160,26 @@ clock, timed one library corner at a time with a 5 % derate); its figures above 
 - Pins (spice/rocap.spice): VDD VSS CLK (100 kHz, high = phase 1: the Cf reset, then the auto-zero) VCMI (0.65 V) VCMO
   (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
 - Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
+- Outputs OUTP and OUTN: each is the output filter's capacitor (4.81 pF to VSS) behind 1.10 Mohm
+  at typ (spice/lpf.spice; rppd and cap_cmim +-10 % at their corners). The figures assume 2 pF and
+  no DC load on each pin, so the pin must drive a high-impedance input such as an ADC driver: a DC
+  load R on each pin scales the output by R / (R + 1.10 Mohm), about 1.10 Mohm / R low (the gain
+  row's whole 3 % at about 36 Mohm; a resistor R between OUTP and OUTN: R / (R + 2.20 Mohm)), and
+  a switched-capacitor ADC input needs a driver between.
 - Reset: hold RST_N of the calibration logic low for at least 8 clock periods after VDD is
-  valid, with CLK running. The 8 periods are a choice (bias, CMFB and CDS settle well within it
-  at every corner simulated); a shorter reset has not been simulated. Calibration then ends within
-  16 periods (13 at every corner simulated) and the code holds until the next reset.
+  valid, with CLK running, and release it away from PH1's rising edge: no earlier than that edge
+  and at least 2 us before the next one (within 2 us after the edge at 250 kHz, within 8 us at
+  100 kHz). That is the window flow/rocap_cal.sdc times at the 250 kHz clock (rst_n's input delay
+  0 to 2 us after PH1's rising edge: removal against that edge, recovery against the next, met at
+  the slow and fast library corners). PH1 rises three of the phase generator's delay units (about
+  17 ns each at typical) after CLK, so a release on CLK's rising edge comes just before PH1's and
+  outside the window. Every flop of the logic is reset asynchronously: a release inside the flops'
+  recovery and removal window can let CALF leave reset at the first PH1 edge while the search's
+  pointer does not, and the search then never reaches done, with Cf held at 1 pF and the trim at
+  0 until the next reset (signoff/pending, reset-release). The 8 periods are a choice (bias, CMFB
+  and CDS settle well within it at every corner simulated); a shorter reset has not been
+  simulated. Released in the window, calibration ends within 16 periods (13 at every corner
+  simulated) and the code holds until the next reset.
 - The logic is rtl/rocap_cal.sv (clock PH1, input CMPO, outputs T5..T0, CALF, done).
 
 ## Tools and commands
