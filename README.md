@@ -45,7 +45,9 @@ with an empty HOME, 2026-12-25): SIGNOFF PASS for every configuration, CI wall t
 714.3 CPU-minutes as bash counts every process that it started, on a machine whose cores,
 eight runs at once, are about 2.5 times as slow as those of the earlier CI runs (doc/benches.md
 says what each bench costs, what the auto-zero and the drawn blocks added, and why CI is past its limits of 45 minutes
-and 300 CPU-minutes: signoff/pending). Figures come from the whole IP with the four drawn
+and 300 CPU-minutes: signoff/pending). The latest clean-clone CI run, of f4cf5d8 (2026-12-26, the
+same circuits and benches, changed documents), passed every configuration in 39 min 52 s and
+302.3 CPU-minutes: within 45 minutes, 2.3 CPU-minutes past 300. Figures come from the whole IP with the four drawn
 blocks, the charge amplifier's core, the feedback block, the trim array and the comparator,
 simulated as extracted from their layouts and every other block from its schematic;
 signoff/core.toml, signoff/feedback.toml, signoff/trim.toml and signoff/cmp.toml judge each drawn
