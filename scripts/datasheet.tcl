@@ -1146,7 +1146,8 @@ proc datasheet::markdown {figures} {
         2 us before the next one (within 2 us after the edge at 250 kHz, within 8 us at 100 kHz).\
         That is the window flow/rocap_cal.sdc times at the 250 kHz clock: rst_n's input delay 0 to\
         2 us after PH1's rising edge, removal against that edge and recovery against the next, met\
-        at the slow and fast library corners (the flow's setup and hold rows). PH1 rises three of\
+        at the slow and fast library corners (the flow's setup and hold rows; hold slack 0.15 ns at\
+        fast in the clean-clone CI runs of c842715 and f4cf5d8). PH1 rises three of\
         the phase generator's delay units (about 17 ns each at typical) after CLK, so a release on\
         CLK's rising edge comes just before PH1's and outside the window. Every flop of the logic\
         is reset asynchronously: a release inside the flops' recovery and removal window can let\

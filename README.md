@@ -173,7 +173,8 @@ clock, timed one library corner at a time with a 5 % derate); its figures above 
   and at least 2 us before the next one (within 2 us after the edge at 250 kHz, within 8 us at
   100 kHz). That is the window flow/rocap_cal.sdc times at the 250 kHz clock (rst_n's input delay
   0 to 2 us after PH1's rising edge: removal against that edge, recovery against the next, met at
-  the slow and fast library corners). PH1 rises three of the phase generator's delay units (about
+  the slow and fast library corners; hold slack 0.15 ns at fast in the clean-clone CI runs of
+  c842715 and f4cf5d8). PH1 rises three of the phase generator's delay units (about
   17 ns each at typical) after CLK, so a release on CLK's rising edge comes just before PH1's and
   outside the window. Every flop of the logic is reset asynchronously: a release inside the flops'
   recovery and removal window can let CALF leave reset at the first PH1 edge while the search's
