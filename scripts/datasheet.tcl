@@ -65,7 +65,8 @@ namespace eval datasheet {
         E1   "drive of the sensor's electrode of C1"
         E2   "drive of the sensor's electrode of C2"
         OUTP "filtered differential output, positive side: the output filter's capacitor (4.81 pF to\
-            VSS) behind 1.10 Mohm at typ (spice/lpf.spice; rppd and cap_cmim +-10 % at their corners).\
+            VSS) behind 1.10 Mohm at typ (the schematic's values in spice/lpf.spice, not a simulation;\
+            rppd and cap_cmim +-10 % at their corners).\
             The figures assume 2 pF and no DC load on each pin, so the pin must drive a\
             high-impedance input such as an ADC driver: a DC load R on each pin scales the output by\
             R / (R + 1.10 Mohm), about 1.10 Mohm / R low (the gain row's whole 3 % at about 36 Mohm;\
@@ -1148,7 +1149,8 @@ proc datasheet::markdown {figures} {
         2 us after PH1's rising edge, removal against that edge and recovery against the next, met\
         at the slow and fast library corners (the flow's setup and hold rows; hold slack 0.15 ns at\
         fast in the clean-clone CI runs of c842715 and f4cf5d8). PH1 rises three of\
-        the phase generator's delay units (about 17 ns each at typical) after CLK, so a release on\
+        the phase generator's delay units (about 17 ns each at typical, spice/phases.spice's\
+        schematic estimate) after CLK, so a release on\
         CLK's rising edge comes just before PH1's and outside the window. Every flop of the logic\
         is reset asynchronously: a release inside the flops' recovery and removal window can let\
         CALF leave reset at the first PH1 edge while the search's pointer does not, and the search\

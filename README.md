@@ -45,9 +45,9 @@ with an empty HOME, 2026-12-25): SIGNOFF PASS for every configuration, CI wall t
 714.3 CPU-minutes as bash counts every process that it started, on a machine whose cores,
 eight runs at once, are about 2.5 times as slow as those of the earlier CI runs (doc/benches.md
 says what each bench costs, what the auto-zero and the drawn blocks added, and why CI is past its limits of 45 minutes
-and 300 CPU-minutes: signoff/pending). The latest clean-clone CI run, of f4cf5d8 (2026-12-26, the
-same circuits and benches, changed documents), passed every configuration in 39 min 52 s and
-302.3 CPU-minutes: within 45 minutes, 2.3 CPU-minutes past 300. Figures come from the whole IP with the four drawn
+and 300 CPU-minutes: signoff/pending). The clean-clone CI runs of f4cf5d8 and 17533ab (2026-12-26,
+the same circuits and benches, changed documents) passed every configuration in 39 min 52 s and
+302.3 CPU-minutes and in 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. Figures come from the whole IP with the four drawn
 blocks, the charge amplifier's core, the feedback block, the trim array and the comparator,
 simulated as extracted from their layouts and every other block from its schematic;
 signoff/core.toml, signoff/feedback.toml, signoff/trim.toml and signoff/cmp.toml judge each drawn
@@ -163,7 +163,8 @@ clock, timed one library corner at a time with a 5 % derate); its figures above 
   (0.55 V) VEXH (0.9 V) VEXL (0.3 V) MASS E1 E2 OUTP OUTN CF1 CF0 T5..T0 CALF CMPO PH1.
 - Feedback capacitance: CF1 CF0 = 00: 1 pF, 01: 2 pF, 10 and 11: 4 pF; CALF = 1 forces 1 pF.
 - Outputs OUTP and OUTN: each is the output filter's capacitor (4.81 pF to VSS) behind 1.10 Mohm
-  at typ (spice/lpf.spice; rppd and cap_cmim +-10 % at their corners). The figures assume 2 pF and
+  at typ (the schematic's values in spice/lpf.spice, not a simulation; rppd and cap_cmim +-10 % at
+  their corners). The figures assume 2 pF and
   no DC load on each pin, so the pin must drive a high-impedance input such as an ADC driver: a DC
   load R on each pin scales the output by R / (R + 1.10 Mohm), about 1.10 Mohm / R low (the gain
   row's whole 3 % at about 36 Mohm; a resistor R between OUTP and OUTN: R / (R + 2.20 Mohm)), and
@@ -175,7 +176,7 @@ clock, timed one library corner at a time with a 5 % derate); its figures above 
   0 to 2 us after PH1's rising edge: removal against that edge, recovery against the next, met at
   the slow and fast library corners; hold slack 0.15 ns at fast in the clean-clone CI runs of
   c842715 and f4cf5d8). PH1 rises three of the phase generator's delay units (about
-  17 ns each at typical) after CLK, so a release on CLK's rising edge comes just before PH1's and
+  17 ns each at typical, spice/phases.spice's schematic estimate) after CLK, so a release on CLK's rising edge comes just before PH1's and
   outside the window. Every flop of the logic is reset asynchronously: a release inside the flops'
   recovery and removal window can let CALF leave reset at the first PH1 edge while the search's
   pointer does not, and the search then never reaches done, with Cf held at 1 pF and the trim at

@@ -99,9 +99,9 @@ the gain bench (19.7); the offset bench at reltol 1e-3 (30 samples at slow ran t
 read within 4.2 uV of 1e-4; tb/offset.sp); the 250 kHz auto-zero case in `make az-250k`, not CI.
 Against the limits of 45 minutes and 300 CPU-minutes this run is past both on this machine;
 714.3 / 2.3-2.8 estimates 255-310 CPU-minutes on the machine of 9c88d6c, which does not show
-it within 300 there: signoff/pending (ci-time). The clean-clone CI run of f4cf5d8 (2026-12-26,
-the same circuits and benches) took 39 min 52 s and 302.3 CPU-minutes, every configuration SIGNOFF
-PASS: within 45 minutes and 2.3 CPU-minutes past 300. Levers not yet taken are those below (the phase
+it within 300 there: signoff/pending (ci-time). The clean-clone CI runs of f4cf5d8 and 17533ab
+(2026-12-26, the same circuits and benches, every configuration SIGNOFF PASS) took 39 min 52 s
+and 302.3 CPU-minutes and 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. Levers not yet taken are those below (the phase
 generator with fewer devices, residual_p230 from the main bench's own calibration, the model
 bench's gain transient), and now the reset's early end, with which a whole-IP period takes about
 33 % more time points (which of them the settling needs and which the error control adds was not
