@@ -9,6 +9,8 @@
 #
 # Floor plan, from the bottom up: the placement table's rows, each with its wiring channels.
 #   MOS row:  source/drain channel | substrate or well tap | fingers | gate channel
+#             (the tap also runs up the row's left end where the fingers reach farther above
+#             it than 20 um)
 #   cap row:  channel | capacitors
 # Wiring is by layer: device terminals on Metal1 (the generator's contacts) and Metal2 (its vias
 # and our vertical stubs); Metal3 horizontal tracks in the channels, one per net; Metal4 vertical
@@ -44,6 +46,8 @@ namespace eval draw {
     variable tapw      0.36   ;# tap diffusion height (Cont 0.16 + 2 x 0.07 + margin)
     variable tapgap    0.6    ;# tap diffusion to fingers' cells
     variable wellx     0.5    ;# n-well beyond the pmos row's tap and fingers
+    variable tapreach  20.0   ;# farthest any part of a finger's diffusion may lie from its
+                              ;# well or substrate tap (LU.a, LU.b: 20 um)
 }
 
 proc draw::s {v} {
@@ -251,7 +255,7 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
     set fetparams $fetlist
     variable gap; variable pitch; variable trw; variable stubw; variable tpitch
     variable margin; variable capgap; variable capmargin; variable tab5; variable tabt
-    variable tapw; variable tapgap; variable wellx
+    variable tapw; variable tapgap; variable wellx; variable tapreach
 
     set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "$root/build/layout"}]
     file mkdir $out
@@ -448,6 +452,7 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
         set x [expr {$xdev + 2.0}]
         set top $base
         set placed {}
+        set reach {}
         foreach u $units {
             lassign [unitcell [dict get $u model] [dict get $u w] [dict get $u l]] cname bb terms
             set ox [expr {$x - [lindex $bb 0]}]
@@ -468,6 +473,7 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
                 set terms $mirrored
             }
             lappend placed [list $u [s $ox] [s $oy] $terms]
+            lappend reach [dict get $u dev] $x [expr {$oy + [lindex $bb 3]}]
             set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $gap}]
             set top [expr {max($top, $oy + [lindex $bb 3])}]
         }
@@ -518,6 +524,29 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
         rect m2 [expr {$xs - $stubw/2}] [expr {$yt - $trw/2}] [expr {$xs + $stubw/2}] $ytap
         via via2 m2 m3 $xs $yt
         dict lappend stubs $ch [list $rail $xs]
+        # Where the fingers reach farther above the strip than a tap may be (LU.a, LU.b), the
+        # tap also runs up the row's left end, in the 2 um before the first finger, to 0.5 um
+        # below the fingers' top, and every finger whose top lies beyond the strip's reach must
+        # then start within that reach of this column.
+        set striptop [expr {$ytap + $tapw / 2.0}]
+        if {$top - $striptop > $tapreach} {
+            set ct [expr {$top - 0.5}]
+            rect $dtype $xt0 [expr {$ytap - $tapw/2}] [expr {$xt0 + $tapw}] $ct
+            rect $ctype [expr {$xt0 + 0.07}] [expr {$ytap - $tapw/2 + 0.07}] \
+                [expr {$xt0 + $tapw - 0.07}] [expr {$ct - 0.07}]
+            rect m1 [expr {$xt0 + 0.02}] [expr {$ytap - $tapw/2 + 0.07}] \
+                [expr {$xt0 + $tapw - 0.02}] [expr {$ct - 0.07}]
+            # Metal1 filled out to the rail's via pad, which would leave a notch (M1.b).
+            rect m1 [expr {$xt0 + 0.02}] [expr {$ytap - $tapw/2 + 0.07}] \
+                [expr {$xs + $trw / 2.0}] [expr {$ytap + $trw / 2.0}]
+            foreach {key fx ftop} $reach {
+                if {$ftop - $striptop > $tapreach && $fx - ($xt0 + $tapw) > $tapreach} {
+                    error "row $name: $key reaches [format %.2f [expr {$ftop - $striptop}]] um\
+                        above its tap and starts [format %.2f [expr {$fx - $xt0 - $tapw}]] um\
+                        from the tap's column (at most $tapreach um from a tap)"
+                }
+            }
+        }
         if {$kind eq "pmos"} {
             rect nwell [expr {$xt0 - $wellx}] [expr {$ytap - $tapw/2 - $wellx}] \
                 [expr {$xend + $wellx}] $top

@@ -64,8 +64,9 @@ XSCIN BCN selCb INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XSCIP BCN selC INN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * reset: 20 um transmission gate; with about 11 pF of MASS on INN its R_on*C must stay well
 * below the phase-1 loop's crossover (R7). Its drain-source capacitance adds straight to Cf:
-* the NMOS in one 20 um finger and the PMOS in two 10 um fingers (at most 20 um from their
-* n-well tap, LU.a), not four fingers, which read 6.4 fF against 3.4 fF for the NMOS alone
+* the NMOS in one 20 um finger, its substrate tap run up beside it (at most 20 um from every
+* part of it, LU.b; layout/draw.tcl), and the PMOS in two 10 um fingers (at most 20 um from
+* their n-well tap, LU.a), not four fingers, which read 6.4 fF against 3.4 fF for the NMOS alone
 * (extracted by Magic from the drawing of layout/draw.tcl). Closed at VCMI, the gate reads
 * 246 / 1269 / 83 ohm at typ / slow / fast (tb/feedback.sp, schematic, 2026-12-25; 323 ohm at
 * typ with four fingers each: the models' per-finger width).

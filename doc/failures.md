@@ -601,6 +601,16 @@ drawn one finger a cell by the kit's generator, have their gate pad 0.155 um fro
 source Metal2 (0.21 um). Fix: the reset PMOS in two 10 um fingers, the decode NMOS 1 um wide
 (spice/feedback.spice); the next run read DRC 0 errors.
 
+**The feedback block's reset NMOS had the top of its 20 um finger 20.78 um from its substrate
+tap (LU.b, at most 20 um; KLayout, on the layout of 2525f5e).** The sign-off run's DRC passed it:
+the kit deck's LU.b flags only an N+ region with no part within 20 um of a tie, and this
+finger's lower end is near its row's tap. Cause: a row's only tap is the strip under its
+fingers. Fix: where a row's fingers reach more than 20 um above that strip, the tap also runs up
+the row's left end beside the first finger (layout/draw.tcl), 1.64 um from the reset NMOS; the
+netlist is unchanged. `signoff run signoff/feedback.toml` (2026-12-26): DRC and LVS pass,
+cf_match 0.11 / 0.008 / 0.22 % (typ / slow / fast, extracted), within 0.001 % of the run of
+c842715.
+
 ## Comparator layout
 
 **The first comparator layout read +4.5 mV of offset with nominal devices (extracted layout,
