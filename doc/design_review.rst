@@ -270,9 +270,10 @@ F10. CI took 99-135 minutes and about 800 core-minutes
    (doc/benches.md); of 61ef6b9 (the auto-zero moved, F8): 41 min 1 s and 295.7 CPU-minutes.
    On 2026-12-26, the clean-clone CI runs of f4cf5d8 and 17533ab (8 cores, every configuration
    SIGNOFF PASS; circuits and benches as at c842715): 39 min 52 s and 302.3 CPU-minutes, 42 min
-   6 s and 319.6 CPU-minutes, within 45 minutes, past 300; that of 5573950 (the same benches,
-   two tap columns more in the feedback block's layout, every configuration SIGNOFF PASS): 59 min
-   13 s and 444.9 CPU-minutes, past both, its long benches running 1.35-1.5 times as long. Before them, the clean-clone CI run of c842715 (2026-12-25,
+   6 s and 319.6 CPU-minutes, within 45 minutes, past 300; those of 5573950 and be12812 (the
+   same benches, two tap columns more in the feedback block's layout, every configuration SIGNOFF
+   PASS): 59 min 13 s and 444.9 CPU-minutes, 64 min 43 s and 492.7 CPU-minutes, past both, their
+   long benches running 1.35-1.7 times as long. Before them, the clean-clone CI run of c842715 (2026-12-25,
    8 cores, every configuration SIGNOFF PASS): 93 min 30 s and 714.3 CPU-minutes, on a machine whose cores, eight runs at
    once as CI runs them, are 2.3-2.8 times as slow: 9c88d6c's circuit (commit ae8e27e), its gain bench at typ, took 517 s there
    beside the CI run of 8845800, against 187-220 s for the gain runs of 9c88d6c's CI. So the

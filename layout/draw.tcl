@@ -69,6 +69,14 @@ proc draw::via {type below above x y {pad 0.3}} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# A tap: diffusion of Magic type DTYPE over the box, contacts of CTYPE 0.07 um inside it (their
+# least enclosure), and Metal1 over the contacts, 0.02 um inside the box's ends.
+proc draw::tap {dtype ctype x0 y0 x1 y1} {
+    rect $dtype $x0 $y0 $x1 $y1
+    rect $ctype [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    rect m1 [expr {$x0 + 0.02}] [expr {$y0 + 0.07}] [expr {$x1 - 0.02}] [expr {$y1 - 0.07}]
+}
+
 # Bounding box of the paint of LAYERS inside the region (in the cell being edited), or "".
 proc draw::found {layers x0 y0 x1 y1} {
     box values [s $x0]um [s $y0]um [s $x1]um [s $y1]um
@@ -513,11 +521,7 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
         set xt0 [expr {$xdev}]
         set dtype [expr {$kind eq "nmos" ? "psd" : "nsd"}]
         set ctype [expr {$kind eq "nmos" ? "psc" : "nsc"}]
-        rect $dtype $xt0 [expr {$ytap - $tapw/2}] $xend [expr {$ytap + $tapw/2}]
-        rect $ctype [expr {$xt0 + 0.07}] [expr {$ytap - $tapw/2 + 0.07}] \
-            [expr {$xend - 0.07}] [expr {$ytap + $tapw/2 - 0.07}]
-        rect m1 [expr {$xt0 + 0.02}] [expr {$ytap - $tapw/2 + 0.07}] \
-            [expr {$xend - 0.02}] [expr {$ytap + $tapw/2 - 0.07}]
+        tap $dtype $ctype $xt0 [expr {$ytap - $tapw/2}] $xend [expr {$ytap + $tapw/2}]
         set xs [s [expr {$xt0 + 0.6}]]
         via via1 m1 m2 $xs $ytap
         set yt [dict get $tracky $ch $rail]
@@ -531,11 +535,7 @@ proc draw::cell {root cell table guardlist {pairs {}} {sides {}} {fetlist {}}} {
         set striptop [expr {$ytap + $tapw / 2.0}]
         if {$top - $striptop > $tapreach} {
             set ct [expr {$top - 0.5}]
-            rect $dtype $xt0 [expr {$ytap - $tapw/2}] [expr {$xt0 + $tapw}] $ct
-            rect $ctype [expr {$xt0 + 0.07}] [expr {$ytap - $tapw/2 + 0.07}] \
-                [expr {$xt0 + $tapw - 0.07}] [expr {$ct - 0.07}]
-            rect m1 [expr {$xt0 + 0.02}] [expr {$ytap - $tapw/2 + 0.07}] \
-                [expr {$xt0 + $tapw - 0.02}] [expr {$ct - 0.07}]
+            tap $dtype $ctype $xt0 [expr {$ytap - $tapw/2}] [expr {$xt0 + $tapw}] $ct
             # Metal1 filled out to the rail's via pad, which would leave a notch (M1.b).
             rect m1 [expr {$xt0 + 0.02}] [expr {$ytap - $tapw/2 + 0.07}] \
                 [expr {$xs + $trw / 2.0}] [expr {$ytap + $trw / 2.0}]

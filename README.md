@@ -47,10 +47,10 @@ eight runs at once, are about 2.5 times as slow as those of the earlier CI runs 
 says what each bench costs, what the auto-zero and the drawn blocks added, and why CI is past its limits of 45 minutes
 and 300 CPU-minutes: signoff/pending). The clean-clone CI runs of f4cf5d8 and 17533ab (2026-12-26,
 the same circuits and benches, changed documents) passed every configuration in 39 min 52 s and
-302.3 CPU-minutes and in 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. That of
-5573950 (2026-12-26, two tap columns more in the feedback block's layout) passed every
-configuration in 59 min 13 s and 444.9 CPU-minutes, past both, its long benches running 1.35-1.5 times as long
-(signoff/pending, ci-time). Figures come from the whole IP with the four drawn
+302.3 CPU-minutes and in 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. Those of
+5573950 and be12812 (2026-12-26, two tap columns more in the feedback block's layout) passed every
+configuration in 59 min 13 s and 444.9 CPU-minutes and in 64 min 43 s and 492.7 CPU-minutes, past
+both, their long benches running 1.35-1.7 times as long (signoff/pending, ci-time). Figures come from the whole IP with the four drawn
 blocks, the charge amplifier's core, the feedback block, the trim array and the comparator,
 simulated as extracted from their layouts and every other block from its schematic;
 signoff/core.toml, signoff/feedback.toml, signoff/trim.toml and signoff/cmp.toml judge each drawn

@@ -101,11 +101,11 @@ Against the limits of 45 minutes and 300 CPU-minutes this run is past both on th
 714.3 / 2.3-2.8 estimates 255-310 CPU-minutes on the machine of 9c88d6c, which does not show
 it within 300 there: signoff/pending (ci-time). The clean-clone CI runs of f4cf5d8 and 17533ab
 (2026-12-26, the same circuits and benches, every configuration SIGNOFF PASS) took 39 min 52 s
-and 302.3 CPU-minutes and 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. That
-of 5573950 (2026-12-26, two tap columns more in the feedback block's layout, every configuration
-SIGNOFF PASS) took 59 min 13 s and 444.9 CPU-minutes, past both, with linearity at 17.4-19.6
-minutes a corner and main at 15.7-15.8 against 12.3-13.1 and 11.3-11.5 before, a slower machine as
-far as the runs show. Levers not yet taken are those below (the phase
+and 302.3 CPU-minutes and 42 min 6 s and 319.6 CPU-minutes: within 45 minutes, past 300. Those
+of 5573950 and be12812 (2026-12-26, two tap columns more in the feedback block's layout, every
+configuration SIGNOFF PASS) took 59 min 13 s and 444.9 CPU-minutes and 64 min 43 s and 492.7
+CPU-minutes, past both, with linearity at 17.4-20.7 minutes a corner and main at 15.7-19.2
+against 12.3-13.1 and 11.3-11.5 before, a slower machine as far as the runs show. Levers not yet taken are those below (the phase
 generator with fewer devices, residual_p230 from the main bench's own calibration, the model
 bench's gain transient), and now the reset's early end, with which a whole-IP period takes about
 33 % more time points (which of them the settling needs and which the error control adds was not

@@ -607,7 +607,8 @@ the kit deck's LU.b flags only an N+ region with no part within 20 um of a tie, 
 finger's lower end is near its row's tap. Cause: a row's only tap is the strip under its
 fingers. Fix: where a row's fingers reach more than 20 um above that strip, the tap also runs up
 the row's left end beside the first finger (layout/draw.tcl), 1.64 um from the reset NMOS; the
-netlist is unchanged. `signoff run signoff/feedback.toml` (2026-12-26): DRC and LVS pass,
+netlist is unchanged. The column's first cut left a 0.11 um Metal1 notch beside the rail's via
+pad (M1.b, found by the sign-off DRC); its Metal1 is filled out to the pad. `signoff run signoff/feedback.toml` (2026-12-26): DRC and LVS pass,
 cf_match 0.11 / 0.008 / 0.22 % (typ / slow / fast, extracted), within 0.001 % of the run of
 c842715.
 
